@@ -1,0 +1,36 @@
+"""Builds every primitive cell into build/cells."""
+
+import argparse
+from pathlib import Path
+
+from .mos import mos
+from .pair import pair
+
+# cells signed off in signoff/primitives.toml
+CELLS = {
+    "nfet_w0p42_l0p5_nf1": lambda: mos("n", width=0.42, length=0.5, fingers=1, name="nfet_w0p42_l0p5_nf1"),
+    "nfet_w2_l0p5_nf4": lambda: mos("n", width=2.0, length=0.5, fingers=4, dummies=1, name="nfet_w2_l0p5_nf4"),
+    "pair_abba": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, name="pair_abba"),
+}
+
+
+def build(folder, names=None):
+    written = []
+    for name in names or CELLS:
+        if name not in CELLS:
+            raise SystemExit(f"unknown cell {name}; the cells are {', '.join(CELLS)}")
+        written += CELLS[name]().write(folder)
+    return written
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/cells")
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args()
+    for path in build(Path(arguments.out), arguments.cells):
+        print(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,256 @@
+"""Thick-oxide MOS rows: fingers, contacts, gate heads and the metal that joins them."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import rules
+from .cell import Cell, Device
+from .rules import nm, rule_nm
+
+DEVICES = {
+    "n": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "implant": "nsdm", "tip": "hvntm"},
+}
+
+# contacted source or drain region, gate to gate
+REGION = 310
+STUB = 260            # met1 column, wide enough for via enclosure
+TRACK = 320           # met2 track
+TRACK_PITCH = 500
+HEAD_LICON = 250      # poly licon above the diffusion edge
+HEAD_TOP = 500        # poly head above the diffusion edge
+CHANNEL_GAP = 300     # head top to the first track's edge
+
+
+@dataclass
+class Track:
+    net: str
+    side: str          # "top" or "bottom"
+    y: int             # centre, dbu
+    xs: list = field(default_factory=list)   # via centres
+
+    def extent(self):
+        half = 75 + rules.rule_nm("m2.5")
+        return min(self.xs) - half, max(self.xs) + half
+
+
+@dataclass
+class Row:
+    """What draw_row leaves behind for the caller to finish: tracks and extents."""
+    tracks: dict
+    core: kdb.Box        # diffusion, poly, li and met1 of the row, without tracks
+    finger_boxes: list
+
+
+def check_kit(kit):
+    if kit != rules.KIT:
+        raise ValueError(f"kit {kit!r} is not supported; selmora draws for {rules.KIT} ({rules.PDK}) only")
+
+
+def check_size(kind, width, length, kit=rules.KIT):
+    check_kit(kit)
+    if kind not in DEVICES:
+        if kind == "p":
+            raise NotImplementedError("pfet_g5v0d10v5 needs its n-well and n-tap, which come with nwell_ring")
+        raise ValueError(f"device kind {kind!r} is not one of {sorted(DEVICES)}")
+    for name, value in (("width", width), ("length", length)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise TypeError(f"{name} must be a number in um, not {value!r}")
+    nm(width)
+    nm(length)
+    if length < rules.rule("hvpoly.13") - 1e-9:
+        raise ValueError(f"gate length {length} um is under {rules.rule('hvpoly.13')} um (hvpoly.13)")
+    if width < rules.rule("nhv_model.wmin") - 1e-9:
+        raise ValueError(
+            f"finger width {width} um is under {rules.rule('nhv_model.wmin')} um, "
+            "the least width binned in the g5v0d10v5 models (nhv_model.wmin)"
+        )
+
+
+def _licon_column(count_span, size, pitch, margin):
+    """Centres of contacts spread over a span, at least `pitch` apart."""
+    count = (count_span - 2 * margin - size) // pitch + 1
+    if count < 1:
+        raise ValueError("no room for a contact")
+    used = size + (count - 1) * pitch
+    start = (count_span - used) // 2
+    start -= start % 5
+    return [start + size // 2 + i * pitch for i in range(count)]
+
+
+def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0, y0=0):
+    """Draws one row of fingers.
+
+    gates: per finger, (device name, gate net); regions: per source/drain region, its net
+    (one more than the fingers); sides: net -> sides ("top", "bottom") whose tracks it
+    reaches, and for a gate net the side of its heads; track_order: per side, the nets
+    from the row outward.
+    """
+    check_size(kind, width, length)
+    if len(regions) != len(gates) + 1:
+        raise ValueError("a row needs exactly one more source/drain region than fingers")
+    spec = DEVICES[kind]
+    w, l = nm(width), nm(length)
+    pitch = l + REGION
+    fingers = len(gates)
+    right = x0 + fingers * pitch + REGION
+
+    # diffusion, implant, tip implant
+    cell.box("diff", x0, y0, right, y0 + w)
+    enclose = rule_nm("nsd.5a")
+    cell.box(spec["implant"], x0 - enclose, y0 - enclose, right + enclose, y0 + w + enclose)
+    tip = rule_nm("hvntm.3")
+    cell.box(spec["tip"], x0 - tip, y0 - tip, right + tip, y0 + w + tip)
+
+    # tracks
+    tracks = {}
+    for side in ("top", "bottom"):
+        for index, net in enumerate(track_order.get(side, [])):
+            offset = HEAD_TOP + CHANNEL_GAP + TRACK // 2 + index * TRACK_PITCH
+            y = y0 + w + offset if side == "top" else y0 - offset
+            tracks[(net, side)] = Track(net, side, y)
+
+    def stub(x, y_from, net, reach):
+        """met1 column from y_from to every track of `net` on the given sides, with vias."""
+        low, high = y_from
+        for side in reach:
+            track = tracks.get((net, side))
+            if track is None:
+                raise ValueError(f"net {net} has no {side} track")
+            track.xs.append(x)
+            if side == "top":
+                high = max(high, track.y + 75 + rule_nm("via.5a"))
+            else:
+                low = min(low, track.y - 75 - rule_nm("via.5a"))
+            cell.box("via", x - 75, track.y - 75, x + 75, track.y + 75)
+        cell.box("met1", x - STUB // 2, low, x + STUB // 2, high)
+
+    # source and drain regions
+    licon_ys = _licon_column(w, 170, 340, rule_nm("licon.5c"))
+    li_low = licon_ys[0] - 85 - 85
+    li_high = licon_ys[-1] + 85 + 85
+    mcon_ys = _licon_column(li_high - li_low, 170, 360, 0)
+    for index, net in enumerate(regions):
+        x = x0 + index * pitch + REGION // 2
+        for y in licon_ys:
+            cell.box("licon", x - 85, y0 + y - 85, x + 85, y0 + y + 85)
+        cell.box("li", x - 85, y0 + li_low, x + 85, y0 + li_high)
+        for y in mcon_ys:
+            cell.box("mcon", x - 85, y0 + li_low + y - 85, x + 85, y0 + li_low + y + 85)
+        reach = [side for side in ("top", "bottom") if (net, side) in tracks]
+        top = y0 + li_low + mcon_ys[-1] + 85 + rule_nm("m1.5")
+        bottom = y0 + li_low + mcon_ys[0] - 85 - rule_nm("m1.5")
+        stub(x, (bottom, top), net, reach)
+
+    # gates
+    finger_boxes = []
+    for index, (device, net) in enumerate(gates):
+        left = x0 + index * pitch + REGION
+        x = left + l // 2
+        side = sides[net][0]
+        if side == "top":
+            poly = (left, y0 - rule_nm("poly.8"), left + l, y0 + w + HEAD_TOP)
+            licon_y = y0 + w + HEAD_LICON + 85
+        else:
+            poly = (left, y0 - HEAD_TOP, left + l, y0 + w + rule_nm("poly.8"))
+            licon_y = y0 - HEAD_LICON - 85
+        cell.box("poly", *poly)
+        cell.box("licon", x - 85, licon_y - 85, x + 85, licon_y + 85)
+        npc = 85 + rule_nm("licon.15")
+        cell.box("npc", x - npc, licon_y - npc, x + npc, licon_y + npc)
+        cell.box("li", x - 85, licon_y - 170, x + 85, licon_y + 170)
+        cell.box("mcon", x - 85, licon_y - 85, x + 85, licon_y + 85)
+        reach = (side,)
+        stub(x, (licon_y - 85 - rule_nm("m1.5"), licon_y + 85 + rule_nm("m1.5")), net, reach)
+        finger_boxes.append((device, kdb.Box(left, y0, left + l, y0 + w)))
+
+    # track metal
+    for track in tracks.values():
+        if not track.xs:
+            raise ValueError(f"track {track.net} ({track.side}) has nothing on it")
+        start, end = track.extent()
+        cell.box("met2", start, track.y - TRACK // 2, end, track.y + TRACK // 2)
+
+    core = kdb.Box(x0, y0 - HEAD_TOP, right, y0 + w + HEAD_TOP)
+    return Row(tracks, core, finger_boxes)
+
+
+def add_devices(cell, kind, width, length, finger_boxes, regions, devices, body):
+    """Turns drawn fingers into netlist devices and checks that each finger agrees.
+
+    devices: name -> (drain net, gate net, source net); a dummy has drain equal to source.
+    """
+    model = DEVICES[kind]["model"]
+    found = {}
+    for index, (name, box) in enumerate(finger_boxes):
+        drain, gate, source = devices[name]
+        sides = {regions[index], regions[index + 1]}
+        if sides != {drain, source}:
+            raise ValueError(f"finger {index} of {name} sits between {sorted(sides)}, not {drain} and {source}")
+        found.setdefault(name, []).append(box)
+    for name, boxes in found.items():
+        drain, gate, source = devices[name]
+        cell.devices.append(Device(
+            name=name, model=model, drain=drain, gate=gate, source=source, body=body,
+            width=width, length=length, fingers=len(boxes), dummy=(drain == source),
+            gate_boxes=boxes,
+        ))
+
+
+def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body="VSS", kit=rules.KIT):
+    """One transistor of `fingers` fingers inside its own p-tap ring.
+
+    Ports D G S and the body; dummy fingers at each end have their gate on the body
+    and both sides on S.
+    """
+    from .ring import ptap_ring
+
+    check_size(kind, width, length, kit)
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
+        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
+    if name is None:
+        name = f"{kind}fet_w{_tag(width)}_l{_tag(length)}_nf{fingers}" + (f"_d{dummies}" if dummies else "")
+    cell = Cell(name)
+
+    gates = [("MD", body)] * dummies + [("M1", "G")] * fingers + [("MD", body)] * dummies
+    regions = ["S"] * dummies + [("S" if i % 2 == 0 else "D") for i in range(fingers + 1)] + ["S"] * dummies
+    sides = {"G": ("top",), "D": ("top",), "S": ("bottom",), body: ("top",)}
+    top = ["D", "G"] + ([body] if dummies else [])
+    row = draw_row(cell, kind, width, length, gates, regions, sides, {"top": top, "bottom": ["S"]})
+    devices = {"M1": ("D", "G", "S"), "MD": ("S", body, "S")}
+    add_devices(cell, kind, width, length, row.finger_boxes, regions, devices, body)
+
+    ring = ptap_ring(cell, net=body, guards=name)
+    finish_tracks(cell, row, ring, body)
+    for net in ("D", "G", "S"):
+        pin_track(cell, row, net)
+    cell.ports = ["D", "G", "S", body]
+    return cell
+
+
+def finish_tracks(cell, row, ring, body):
+    """Runs the body's tracks out to the ring and drops vias onto its met1."""
+    for (net, side), track in row.tracks.items():
+        if net != body:
+            continue
+        half = TRACK // 2
+        left_x = ring.inner.left - ring.width // 2
+        right_x = ring.inner.right + ring.width // 2
+        cell.box("met2", left_x - 75 - rule_nm("m2.5"), track.y - half, right_x + 75 + rule_nm("m2.5"), track.y + half)
+        for x in (left_x, right_x):
+            cell.box("via", x - 75, track.y - 75, x + 75, track.y + 75)
+
+
+def pin_track(cell, row, net):
+    track = next(t for (n, _), t in row.tracks.items() if n == net)
+    start, end = track.extent()
+    x = (start + end) // 2
+    x -= x % 5
+    cell.pin(net, "met2", kdb.Box(x - 80, track.y - 80, x + 80, track.y + 80))
+
+
+def _tag(value):
+    text = f"{value:g}".replace(".", "p")
+    return text

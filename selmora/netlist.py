@@ -1,0 +1,27 @@
+"""SPICE netlist of a cell, written from the same device list that drew it."""
+
+
+def _number(value):
+    return f"{value:.4g}"
+
+
+def device_line(device):
+    return (
+        f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
+        f"{device.model} L={_number(device.length)} W={_number(device.total_width)} "
+        f"nf={device.fingers} m=1"
+    )
+
+
+def write_spice(cell):
+    if not cell.ports:
+        raise ValueError(f"cell {cell.name} has no ports")
+    if not cell.devices:
+        raise ValueError(f"cell {cell.name} has no devices")
+    lines = [
+        f"* {cell.name}: written by selmora from the cell's device list",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+    ]
+    lines += [device_line(device) for device in cell.devices]
+    lines += [".ends", ""]
+    return "\n".join(lines)

@@ -1,0 +1,97 @@
+"""Guard rings of tap, contacted along their whole length."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .cell import RingLabel
+from .rules import rule_nm
+
+TAP_WIDTH = 410       # licon plus licon.7 on both sides
+CLEARANCE = 400       # from everything inside to the ring's tap
+
+
+@dataclass
+class Ring:
+    inner: kdb.Box
+    outer: kdb.Box
+    width: int
+    net: str
+
+
+def _spread(start, end, size, pitch):
+    """Contacts of `size` from start to end, evenly spread, at least `pitch` apart."""
+    span = end - start
+    count = (span - size) // pitch + 1
+    if count < 1:
+        return []
+    if count == 1:
+        return [start + span // 2]
+    step = (span - size) // (count - 1)
+    step -= step % 5
+    used = size + (count - 1) * step
+    first = start + (span - used) // 2 + size // 2
+    first -= first % 5
+    return [first + i * step for i in range(count)]
+
+
+def _sides(inner, width):
+    outer = inner.enlarged(width, width)
+    return outer, [
+        kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        kdb.Box(outer.left, inner.top, outer.right, outer.top),
+        kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+        kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def ptap_ring(cell, net="VSS", guards=None, inner=None):
+    """A closed p-tap ring around `inner` (default: everything drawn so far).
+
+    The ring carries tap, psdm, licon and mcon along its whole length, li1 and met1
+    over it, a port label for its net and a ring label naming the net and the group
+    it guards.
+    """
+    if not net:
+        raise ValueError("a guard ring needs a net")
+    if inner is None:
+        drawn = cell.bbox()
+        if drawn.empty():
+            raise ValueError("nothing to guard: the cell is empty and no region was given")
+        inner = drawn.enlarged(CLEARANCE, CLEARANCE)
+    inner = kdb.Box(*(value - value % 5 for value in (inner.left, inner.bottom, inner.right, inner.top)))
+    outer, sides = _sides(inner, TAP_WIDTH)
+    for side in sides:
+        for layer in ("tap", "li", "met1"):
+            cell.box(layer, side.left, side.bottom, side.right, side.top)
+
+    # implant
+    enclose = rule_nm("nsd.5a")
+    _, implant = _sides(inner.enlarged(-enclose, -enclose), TAP_WIDTH + 2 * enclose)
+    for side in implant:
+        cell.box("psdm", side.left, side.bottom, side.right, side.top)
+
+    # contacts: licon along the whole ring, mcon over them
+    middle = TAP_WIDTH // 2
+    for layer, size, pitch in (("licon", 170, 340), ("mcon", 170, 360)):
+        half = size // 2
+        xs = _spread(outer.left + 120, outer.right - 120, size, pitch)
+        for x in xs:
+            for y in (outer.bottom + middle, outer.top - middle):
+                cell.box(layer, x - half, y - half, x + half, y + half)
+        corner = 120 + size + pitch - size
+        ys = _spread(outer.bottom + corner, outer.top - corner, size, pitch)
+        for y in ys:
+            for x in (outer.left + middle, outer.right - middle):
+                cell.box(layer, x - half, y - half, x + half, y + half)
+
+    # thick-oxide marker over the ring and all it holds
+    hvi = rule_nm("hvdifftap.22")
+    cell.box("hvi", outer.left - hvi, outer.bottom - hvi, outer.right + hvi, outer.top + hvi)
+
+    # labels
+    pin = kdb.Box(outer.left, inner.bottom + (inner.height() // 2) - 200, inner.left, inner.bottom + inner.height() // 2 + 200)
+    pin = kdb.Box(pin.left, pin.bottom - pin.bottom % 5, pin.right, pin.top - pin.top % 5)
+    cell.pin(net, "met1", pin)
+    cell.add_ring_label(RingLabel("ptap", net, guards or cell.name, outer))
+    return Ring(inner, outer, TAP_WIDTH, net)

@@ -15,10 +15,11 @@ CELLS = {
 
 
 def build(folder, names=None):
+    unknown = [name for name in names or [] if name not in CELLS]
+    if unknown:
+        raise SystemExit(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
     written = []
     for name in names or CELLS:
-        if name not in CELLS:
-            raise SystemExit(f"unknown cell {name}; the cells are {', '.join(CELLS)}")
         written += CELLS[name]().write(folder)
     return written
 

@@ -214,12 +214,18 @@ def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body="
         name = f"{kind}fet_w{_tag(width)}_l{_tag(length)}_nf{fingers}" + (f"_d{dummies}" if dummies else "")
     cell = Cell(name)
 
-    gates = [("MD", body)] * dummies + [("M1", "G")] * fingers + [("MD", body)] * dummies
-    regions = ["S"] * dummies + [("S" if i % 2 == 0 else "D") for i in range(fingers + 1)] + ["S"] * dummies
+    if body in ("D", "G", "S"):
+        raise ValueError(f"body net {body} is also a signal net of the device")
+
+    # With an odd finger count the row ends on a drain, so the right-hand dummies sit on D.
+    end = "S" if fingers % 2 == 0 else "D"
+    right_dummy = "MD" if end == "S" else "MDD"
+    gates = [("MD", body)] * dummies + [("M1", "G")] * fingers + [(right_dummy, body)] * dummies
+    regions = ["S"] * dummies + [("S" if i % 2 == 0 else "D") for i in range(fingers + 1)] + [end] * dummies
     sides = {"G": ("top",), "D": ("top",), "S": ("bottom",), body: ("top",)}
     top = ["D", "G"] + ([body] if dummies else [])
     row = draw_row(cell, kind, width, length, gates, regions, sides, {"top": top, "bottom": ["S"]})
-    devices = {"M1": ("D", "G", "S"), "MD": ("S", body, "S")}
+    devices = {"M1": ("D", "G", "S"), "MD": ("S", body, "S"), "MDD": ("D", body, "D")}
     add_devices(cell, kind, width, length, row.finger_boxes, regions, devices, body)
 
     ring = ptap_ring(cell, net=body, guards=name)

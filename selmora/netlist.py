@@ -2,7 +2,8 @@
 
 
 def _number(value):
-    return f"{value:.4g}"
+    # Sizes sit on the 5 nm grid, so six decimals keep every one exactly.
+    return format(round(value, 6), ".12g")
 
 
 def device_line(device):

@@ -38,6 +38,8 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
         raise ValueError(f"fingers_per_unit must be an even whole number of at least 2, not {fingers_per_unit!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
         raise ValueError(f"a matched pair needs at least one dummy at each end, not {dummies!r}")
+    if body in PORTS:
+        raise ValueError(f"body net {body} is also a signal net of the pair")
     if name is None:
         name = f"pair_{kind}_w{_tag(width)}_l{_tag(length)}_{pattern.lower()}{fingers_per_unit}"
     cell = Cell(name)

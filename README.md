@@ -1,0 +1,59 @@
+# Selmora
+
+Selmora draws analog layout for the SKY130 thick-oxide devices (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5) run at 3.3 V, and builds a predistorting laser-driver output stage from it. The driver sinks the bias and modulation current of a directly modulated laser. A linear transconductor carries the signal, a square-law path and a cubic-law path (the square times the input) cancel the second- and third-order distortion of driver and laser, binary-weighted current DACs set the weight and sign of each correction, and a cascoded current summer keeps supply ripple out of the laser current.
+
+Every cell is drawn by our own Python code in klayout.db, because the kit's KLayout PCells do not load. Building a cell writes its GDS and, from the same device list, its SPICE netlist beside it in build/cells. A change of predistortion weights is meant to cost a trim run, not a day of layout.
+
+## What is built
+
+| Part | State |
+|---|---|
+| rules (selmora/rules.py) | SKY130 layers and the rule values the generators draw to, under the rule names of the kit's KLayout deck |
+| mos | nfet_g5v0d10v5 with any finger count, finger width from 0.42 um and length from 0.5 um, full-width contacts, gate heads and straps, dummies at each end |
+| ptap_ring | closed p-tap ring with licon along its whole length, li1 and met1, labelled with its net and the group it guards |
+| pair | common-centroid differential pair with dummies in one row (ABBA) in its own p-tap ring |
+| the block | not built yet; every unmet row stands in signoff/pending |
+
+The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
+
+| Cell | Contents | Area |
+|---|---|---|
+| nfet_w0p42_l0p5_nf1 | one finger at the least width and length | 17.8 um2 |
+| nfet_w2_l0p5_nf4 | four fingers of 2 um, one dummy at each end | 54.3 um2 |
+| pair_abba | pair of 8 fingers each, W = 6 um, L = 3 um, pattern ABBA, one dummy at each end | 791.7 um2 |
+
+The pair is sized for its offset row (at most 5 mV at 3 sigma over 30 mismatch samples at tt). The kit's models give the g5v0d10v5 nfet a threshold mismatch of 8.2 mV um, so each device of 48 um by 3 um should show 0.68 mV and the pair's offset 0.97 mV (1 sigma). `signoff sim signoff/primitives.toml offset` gave 0.956 mV on the extracted layout.
+
+## Tools
+
+The machine must have the kit (sky130A under $PDK_ROOT), ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`. `signoff` is our sign-off: it runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction and our testbenches on the extracted netlists over the corners, and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Set-up on a fresh machine
+
+Two commands do everything:
+
+```
+make          # build every layout and netlist from source and sign off both configurations
+make test     # the tests
+```
+
+Both install the package and its Python needs (klayout, pytest) with pip first. CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
+
+## Sign-off configurations
+
+| Configuration | Signs off |
+|---|---|
+| signoff/primitives.toml | every primitive cell through drc, lvs and pex, and the pair's offset row |
+| signoff/laser_driver.toml | the block against the specification table; SIGNOFF OPEN until it is built |
+
+The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| selmora/ | the library |
+| benches/ | ngspice testbenches |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | design notes, and the design review table in doc/design_review.rst |
+| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files taken from elsewhere, tests/faults for planted faults |

@@ -160,7 +160,7 @@ Selmora architecture that will bring its test.
 Later reviews
 =============
 
-A second review of the plan found the case below.
+A second review of the plan found the cases below. None of the parts they concern is built yet, so each rule is written into the pending row of its part.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +190,41 @@ A second review of the plan found the case below.
        sizing optimiser). The tests of its post-processing must include a
        stuck start (final current at leakage) and a final current just
        outside 5 %, and both must print no settle_us.
+   * - S2
+     - The guard-ring check takes its list of rings from the labels that the
+       ring primitive draws. If the block assembly leaves out the inner
+       p-tap ring around the output legs, its label goes with it, the check
+       finds only the outer ring, sees it closed around the legs and passes.
+       DRC, LVS and extraction see nothing wrong, because the legs still
+       have a substrate tap.
+     - High. The block can ship without the double ring.
+     - The rings that the block needs, each with the group it guards, are
+       kept in a list apart from the drawing code, and the check fails when
+       a listed ring is missing from the GDS.
+     - Not built yet. The rule is written into the pending row of the
+       guard-ring check (step 6), whose tests must include a layout with a
+       whole ring removed.
+   * - S3
+     - The op bench reads the quiescent current at the trimmed codes only. An
+       off DAC unit dumps its current, which counts as quiescent current, and
+       an on unit sends it through the laser, which is subtracted. At codes
+       of all zeros every unit dumps, so a block that reads 11.6 mA at a
+       trimmed code near 21 draws about 12.3 mA at zero weights.
+     - High. quiescent_current passes while the block exceeds 12 mA in a
+       documented state, and the optimiser sees the lower figure.
+     - The op bench runs with both weights at zero and at the trimmed codes
+       and prints the larger current as iq_ma.
+     - Not built yet. The rule is written into the pending row of
+       quiescent_current, and the op bench comes with step 4.
+   * - S4
+     - The plan's table of primitives gives binary_array a gate switched per
+       bit, which the weight DACs reject because the pole then moves with the
+       code. An array drawn and signed off that way in step 2 would not fit
+       the block.
+     - Medium. The array would have to be redrawn, or the block would
+       inherit the rejected structure.
+     - binary_array has one common gate line, every unit biased at every
+       code, and a drain port per bit steered to the output or to a dump.
+     - Not built yet. The rule is written into the pending row of
+       binary_array, which comes with step 2 together with its phase bench
+       (output phase at 220 MHz within 2 degrees over codes 1 to 63).

@@ -22,7 +22,7 @@ The signed-off primitive cells are listed in selmora/build.py and signoff/primit
 | nfet_w2_l0p5_nf4 | four fingers of 2 um, one dummy at each end | 54.3 um2 |
 | pair_abba | pair of 8 fingers each, W = 6 um, L = 3 um, pattern ABBA, one dummy at each end | 791.7 um2 |
 
-The pair is sized for its offset row (at most 5 mV at 3 sigma over 30 mismatch samples at tt). The kit's models give the g5v0d10v5 nfet a threshold mismatch of 8.2 mV um, so each device of 48 um by 3 um should show 0.68 mV and the pair's offset 0.97 mV (1 sigma). `signoff sim signoff/primitives.toml offset` gave 0.956 mV on the extracted layout.
+The pair is sized for its offset row (at most 5 mV at 3 sigma over 30 mismatch samples at tt). The kit's models give the g5v0d10v5 nfet a threshold mismatch of 8.2 mV um, so each device of 48 um by 3 um should show 0.68 mV and the pair's offset 0.97 mV (1 sigma). `signoff sim signoff/primitives.toml offset --corner tt` at commit e670c23 gave 0.956 mV on the extracted layout, and the 3 sigma band about the mean ran from -3.40 to 2.34 mV.
 
 ## Tools
 

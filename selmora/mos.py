@@ -9,7 +9,8 @@ from .cell import Cell, Device
 from .rules import nm, rule_nm
 
 DEVICES = {
-    "n": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "implant": "nsdm", "tip": "hvntm"},
+    "n": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "implant": "nsdm", "tip": "hvntm", "body": "VSS"},
+    "p": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "implant": "psdm", "tip": None, "body": "VDD"},
 }
 
 # contacted source or drain region, gate to gate
@@ -40,6 +41,20 @@ class Row:
     tracks: dict
     core: kdb.Box        # diffusion, poly, li and met1 of the row, without tracks
     finger_boxes: list
+    regions: list
+
+    def reach(self, side):
+        return channel_reach(sum(1 for (_, track_side) in self.tracks if track_side == side))
+
+
+def channel_reach(tracks):
+    """How far a channel of this many tracks extends past the diffusion edge, in dbu."""
+    return HEAD_TOP + CHANNEL_GAP + max(tracks, 1) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+
+
+STRAP = 330           # met3 strap joining tracks of one net
+STRAP_PITCH = 700
+STRAP_MARGIN = 600    # row core to the first strap
 
 
 def check_kit(kit):
@@ -50,8 +65,6 @@ def check_kit(kit):
 def check_size(kind, width, length, kit=rules.KIT):
     check_kit(kit)
     if kind not in DEVICES:
-        if kind == "p":
-            raise NotImplementedError("pfet_g5v0d10v5 needs its n-well and n-tap, which come with nwell_ring")
         raise ValueError(f"device kind {kind!r} is not one of {sorted(DEVICES)}")
     for name, value in (("width", width), ("length", length)):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -99,8 +112,9 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
     cell.box("diff", x0, y0, right, y0 + w)
     enclose = rule_nm("nsd.5a")
     cell.box(spec["implant"], x0 - enclose, y0 - enclose, right + enclose, y0 + w + enclose)
-    tip = rule_nm("hvntm.3")
-    cell.box(spec["tip"], x0 - tip, y0 - tip, right + tip, y0 + w + tip)
+    if spec["tip"]:
+        tip = rule_nm("hvntm.3")
+        cell.box(spec["tip"], x0 - tip, y0 - tip, right + tip, y0 + w + tip)
 
     # tracks
     tracks = {}
@@ -172,22 +186,23 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
         cell.box("met2", start, track.y - TRACK // 2, end, track.y + TRACK // 2)
 
     core = kdb.Box(x0, y0 - HEAD_TOP, right, y0 + w + HEAD_TOP)
-    return Row(tracks, core, finger_boxes)
+    return Row(tracks, core, finger_boxes, list(regions))
 
 
-def add_devices(cell, kind, width, length, finger_boxes, regions, devices, body):
+def add_devices(cell, kind, width, length, rows, devices, body):
     """Turns drawn fingers into netlist devices and checks that each finger agrees.
 
     devices: name -> (drain net, gate net, source net); a dummy has drain equal to source.
     """
     model = DEVICES[kind]["model"]
     found = {}
-    for index, (name, box) in enumerate(finger_boxes):
-        drain, gate, source = devices[name]
-        sides = {regions[index], regions[index + 1]}
-        if sides != {drain, source}:
-            raise ValueError(f"finger {index} of {name} sits between {sorted(sides)}, not {drain} and {source}")
-        found.setdefault(name, []).append(box)
+    for row in rows:
+        for index, (name, box) in enumerate(row.finger_boxes):
+            drain, gate, source = devices[name]
+            sides = {row.regions[index], row.regions[index + 1]}
+            if sides != {drain, source}:
+                raise ValueError(f"finger {index} of {name} sits between {sorted(sides)}, not {drain} and {source}")
+            found.setdefault(name, []).append(box)
     for name, boxes in found.items():
         drain, gate, source = devices[name]
         cell.devices.append(Device(
@@ -197,15 +212,39 @@ def add_devices(cell, kind, width, length, finger_boxes, regions, devices, body)
         ))
 
 
-def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body="VSS", kit=rules.KIT):
-    """One transistor of `fingers` fingers inside its own p-tap ring.
+def join_tracks(cell, rows, skip=()):
+    """Joins the tracks of each net that has more than one with met3 straps at both ends."""
+    tracks = {}
+    for row in rows:
+        for (net, _), track in row.tracks.items():
+            if net not in skip:
+                tracks.setdefault(net, []).append(track)
+    left = min(row.core.left for row in rows)
+    right = max(row.core.right for row in rows)
+    joined = [net for net, group in tracks.items() if len(group) > 1]
+    for index, net in enumerate(joined):
+        xs = (left - STRAP_MARGIN - index * STRAP_PITCH, right + STRAP_MARGIN + index * STRAP_PITCH)
+        ys = [track.y for track in tracks[net]]
+        via = 100
+        for x in xs:
+            cell.box("met3", x - STRAP // 2, min(ys) - via - rule_nm("m3.4"), x + STRAP // 2, max(ys) + via + rule_nm("m3.4"))
+            for y in ys:
+                cell.box("via2", x - via, y - via, x + via, y + via)
+        for y in ys:
+            reach = via + rule_nm("via2.4a")
+            cell.box("met2", xs[0] - reach, y - TRACK // 2, xs[1] + reach, y + TRACK // 2)
+    return joined
 
-    Ports D G S and the body; dummy fingers at each end have their gate on the body
-    and both sides on S.
+
+def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body=None, kit=rules.KIT):
+    """One transistor of `fingers` fingers inside its own guard ring.
+
+    An nfet sits in a p-tap ring and a pfet in an n-well with its n-tap ring. Ports
+    D G S and the body; dummy fingers at each end have their gate on the body and
+    both sides on S.
     """
-    from .ring import ptap_ring
-
     check_size(kind, width, length, kit)
+    body = body or DEVICES[kind]["body"]
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
@@ -226,31 +265,40 @@ def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body="
     top = ["D", "G"] + ([body] if dummies else [])
     row = draw_row(cell, kind, width, length, gates, regions, sides, {"top": top, "bottom": ["S"]})
     devices = {"M1": ("D", "G", "S"), "MD": ("S", body, "S"), "MDD": ("D", body, "D")}
-    add_devices(cell, kind, width, length, row.finger_boxes, regions, devices, body)
+    add_devices(cell, kind, width, length, [row], devices, body)
 
-    ring = ptap_ring(cell, net=body, guards=name)
-    finish_tracks(cell, row, ring, body)
+    ring = guard_ring(cell, kind, body, name)
+    finish_tracks(cell, [row], ring, body)
     for net in ("D", "G", "S"):
-        pin_track(cell, row, net)
+        pin_track(cell, [row], net)
     cell.ports = ["D", "G", "S", body]
     return cell
 
 
-def finish_tracks(cell, row, ring, body):
+def guard_ring(cell, kind, net, guards):
+    from .ring import nwell_ring, ptap_ring
+
+    if kind == "n":
+        return ptap_ring(cell, net=net, guards=guards)
+    return nwell_ring(cell, net=net, guards=guards, filled=True)
+
+
+def finish_tracks(cell, rows, ring, body):
     """Runs the body's tracks out to the ring and drops vias onto its met1."""
-    for (net, side), track in row.tracks.items():
-        if net != body:
-            continue
-        half = TRACK // 2
-        left_x = ring.inner.left - ring.width // 2
-        right_x = ring.inner.right + ring.width // 2
-        cell.box("met2", left_x - 75 - rule_nm("m2.5"), track.y - half, right_x + 75 + rule_nm("m2.5"), track.y + half)
-        for x in (left_x, right_x):
-            cell.box("via", x - 75, track.y - 75, x + 75, track.y + 75)
+    for row in rows:
+        for (net, side), track in row.tracks.items():
+            if net != body:
+                continue
+            half = TRACK // 2
+            left_x = ring.inner.left - ring.width // 2
+            right_x = ring.inner.right + ring.width // 2
+            cell.box("met2", left_x - 75 - rule_nm("m2.5"), track.y - half, right_x + 75 + rule_nm("m2.5"), track.y + half)
+            for x in (left_x, right_x):
+                cell.box("via", x - 75, track.y - 75, x + 75, track.y + 75)
 
 
-def pin_track(cell, row, net):
-    track = next(t for (n, _), t in row.tracks.items() if n == net)
+def pin_track(cell, rows, net):
+    track = next(t for row in rows for (n, _), t in row.tracks.items() if n == net)
     start, end = track.extent()
     x = (start + end) // 2
     x -= x % 5

@@ -1,11 +1,13 @@
 """Common-centroid differential pair with dummies, in its own p-tap ring."""
 
 from .cell import Cell
-from .mos import add_devices, check_size, draw_row, finish_tracks, pin_track, _tag
-from .ring import ptap_ring
+from . import rules
+from .mos import (DEVICES, HEAD_TOP, add_devices, channel_reach, check_size, draw_row, finish_tracks, guard_ring,
+                  join_tracks, pin_track, _tag)
 from .rules import KIT
 
 PORTS = ("DA", "DB", "GA", "GB", "S")
+ROW_GAP = 500         # between the facing tracks of two rows
 
 
 def centroid_pattern(pattern):
@@ -25,25 +27,55 @@ def centroid_pattern(pattern):
     return pattern
 
 
-def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, dummies=1, name=None, body="VSS", kit=KIT):
+def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, dummies=1, rows=1, name=None, body=None, kit=KIT):
     """Pair of devices MA (gate GA, drain DA) and MB (gate GB, drain DB) on a shared source S.
 
-    A gates and drains leave at the top, B gates and drains at the bottom, and the
-    source leaves on both sides, so each device sees the mirror image of the other's
-    wiring.
+    A gates and drains leave at the top of each row, B gates and drains at the
+    bottom, and the source leaves on both sides, so each device sees the mirror
+    image of the other's wiring. With two rows the second row holds the pattern with
+    A and B swapped (ABBA over BAAB), and met3 straps at both ends join each net's
+    tracks.
     """
     check_size(kind, width, length, kit)
+    body = body or DEVICES[kind]["body"]
     centroid_pattern(pattern)
     if not isinstance(fingers_per_unit, int) or isinstance(fingers_per_unit, bool) or fingers_per_unit < 2 or fingers_per_unit % 2:
         raise ValueError(f"fingers_per_unit must be an even whole number of at least 2, not {fingers_per_unit!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
         raise ValueError(f"a matched pair needs at least one dummy at each end, not {dummies!r}")
+    if rows not in (1, 2) or isinstance(rows, bool):
+        raise ValueError(f"rows must be 1 or 2, not {rows!r}")
     if body in PORTS:
         raise ValueError(f"body net {body} is also a signal net of the pair")
     if name is None:
-        name = f"pair_{kind}_w{_tag(width)}_l{_tag(length)}_{pattern.lower()}{fingers_per_unit}"
+        name = f"pair_{kind}_w{_tag(width)}_l{_tag(length)}_{pattern.lower()}{fingers_per_unit}" + ("_2row" if rows == 2 else "")
     cell = Cell(name)
 
+    sides = {"GA": ("top",), "DA": ("top",), "GB": ("bottom",), "DB": ("bottom",), "S": ("top", "bottom"), body: ("top",)}
+    order = {"top": ["S", "DA", "GA", body], "bottom": ["S", "DB", "GB"]}
+    swapped = pattern.translate(str.maketrans("AB", "BA"))
+    drawn = []
+    y0 = 0
+    for row_pattern in [pattern, swapped][:rows]:
+        gates, regions = _row_nets(row_pattern, fingers_per_unit, dummies, body)
+        if drawn:
+            facing = drawn[-1].core.bottom + HEAD_TOP - drawn[-1].reach("bottom") - ROW_GAP
+            y0 = facing - channel_reach(len(order["top"])) - rules.nm(width)
+        drawn.append(draw_row(cell, kind, width, length, gates, regions, sides, order, y0=y0))
+    devices = {"MA": ("DA", "GA", "S"), "MB": ("DB", "GB", "S"), "MD": ("S", body, "S")}
+    add_devices(cell, kind, width, length, drawn, devices, body)
+    if rows > 1:
+        join_tracks(cell, drawn, skip=(body,))
+
+    ring = guard_ring(cell, kind, body, name)
+    finish_tracks(cell, drawn, ring, body)
+    for net in PORTS:
+        pin_track(cell, drawn, net)
+    cell.ports = [*PORTS, body]
+    return cell
+
+
+def _row_nets(pattern, fingers_per_unit, dummies, body):
     gates = [("MD", body)] * dummies
     regions = ["S"] * dummies + ["S"]
     for unit in pattern:
@@ -52,16 +84,4 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
             regions.append(f"D{unit}" if finger % 2 == 0 else "S")
     gates += [("MD", body)] * dummies
     regions += ["S"] * dummies
-
-    sides = {"GA": ("top",), "DA": ("top",), "GB": ("bottom",), "DB": ("bottom",), "S": ("top", "bottom"), body: ("top",)}
-    order = {"top": ["S", "DA", "GA", body], "bottom": ["S", "DB", "GB"]}
-    row = draw_row(cell, kind, width, length, gates, regions, sides, order)
-    devices = {"MA": ("DA", "GA", "S"), "MB": ("DB", "GB", "S"), "MD": ("S", body, "S")}
-    add_devices(cell, kind, width, length, row.finger_boxes, regions, devices, body)
-
-    ring = ptap_ring(cell, net=body, guards=name)
-    finish_tracks(cell, row, ring, body)
-    for net in PORTS:
-        pin_track(cell, row, net)
-    cell.ports = [*PORTS, body]
-    return cell
+    return gates, regions

@@ -45,13 +45,21 @@ def _sides(inner, width):
     ]
 
 
-def ptap_ring(cell, net="VSS", guards=None, inner=None):
-    """A closed p-tap ring around `inner` (default: everything drawn so far).
+KINDS = {
+    "ptap": {"implant": "psdm"},
+    "ntap": {"implant": "nsdm"},
+}
 
-    The ring carries tap, psdm, licon and mcon along its whole length, li1 and met1
-    over it, a port label for its net and a ring label naming the net and the group
-    it guards.
+
+def tap_ring(cell, kind, net, guards=None, inner=None):
+    """A closed tap ring around `inner` (default: everything drawn so far).
+
+    The ring carries tap, its implant, licon and mcon along its whole length, li1
+    and met1 over it, a port label for its net and a ring label naming the net and
+    the group it guards.
     """
+    if kind not in KINDS:
+        raise ValueError(f"ring kind {kind!r} is not one of {sorted(KINDS)}")
     if not net:
         raise ValueError("a guard ring needs a net")
     if inner is None:
@@ -69,7 +77,7 @@ def ptap_ring(cell, net="VSS", guards=None, inner=None):
     enclose = rule_nm("nsd.5a")
     _, implant = _sides(inner.enlarged(-enclose, -enclose), TAP_WIDTH + 2 * enclose)
     for side in implant:
-        cell.box("psdm", side.left, side.bottom, side.right, side.top)
+        cell.box(KINDS[kind]["implant"], side.left, side.bottom, side.right, side.top)
 
     # contacts: licon along the whole ring, mcon over them
     middle = TAP_WIDTH // 2
@@ -85,13 +93,41 @@ def ptap_ring(cell, net="VSS", guards=None, inner=None):
             for x in (outer.left + middle, outer.right - middle):
                 cell.box(layer, x - half, y - half, x + half, y + half)
 
-    # thick-oxide marker over the ring and all it holds
-    hvi = rule_nm("hvdifftap.22")
-    cell.box("hvi", outer.left - hvi, outer.bottom - hvi, outer.right + hvi, outer.top + hvi)
-
     # labels
     pin = kdb.Box(outer.left, inner.bottom + (inner.height() // 2) - 200, inner.left, inner.bottom + inner.height() // 2 + 200)
     pin = kdb.Box(pin.left, pin.bottom - pin.bottom % 5, pin.right, pin.top - pin.top % 5)
     cell.pin(net, "met1", pin)
-    cell.add_ring_label(RingLabel("ptap", net, guards or cell.name, outer))
+    cell.add_ring_label(RingLabel(kind, net, guards or cell.name, outer))
     return Ring(inner, outer, TAP_WIDTH, net)
+
+
+def ptap_ring(cell, net="VSS", guards=None, inner=None):
+    """A p-tap ring in the substrate, with the thick-oxide marker over it and all it holds."""
+    ring = tap_ring(cell, "ptap", net, guards, inner)
+    hvi = rule_nm("hvdifftap.22")
+    cell.box("hvi", *_corners(ring.outer.enlarged(hvi, hvi)))
+    return ring
+
+
+def nwell_ring(cell, net="VDD", guards=None, inner=None, filled=True):
+    """An n-tap ring in n-well.
+
+    With filled set the n-well covers everything inside the ring, as a PMOS group
+    needs; otherwise the well lies under the ring only, as around a deep n-well.
+    The thick-oxide marker covers the well.
+    """
+    ring = tap_ring(cell, "ntap", net, guards, inner)
+    well = rule_nm("hvdifftap.19")
+    outer = ring.outer.enlarged(well, well)
+    if filled:
+        cell.box("nwell", *_corners(outer))
+    else:
+        inside = ring.inner.enlarged(-well, -well)
+        for side in _sides(inside, (outer.right - inside.right))[1]:
+            cell.box("nwell", *_corners(side))
+    cell.box("hvi", *_corners(outer))
+    return ring
+
+
+def _corners(box):
+    return box.left, box.bottom, box.right, box.top

@@ -59,12 +59,17 @@ RULES = {
     "hvdifftap.15a": 0.30,  # hv diff to hv diff
     "hvdifftap.15b": 0.37,  # n+ diff to p+ tap inside hvi
     "hvdifftap.22": 0.18,   # hvi enclosure of diff and tap
+    "hvdifftap.17": 0.33,   # n-well enclosure of hv p+ diff
+    "hvdifftap.19": 0.33,   # n-well enclosure of hv n+ tap
     "hvi.1": 0.60,
     "hvi.2a": 0.70,
     "hvntm.1": 0.70,
     "hvntm.2": 0.70,
     "hvntm.3": 0.185,       # hvntm enclosure of n+ diff inside hvi
     "hvntm.6a": 0.185,      # hvntm to p+ tap
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
+    "nwell.8": 2.00,        # hv n-well to n-well on another net
     # implants
     "nsdm.1": 0.38,
     "nsdm.2": 0.38,
@@ -109,6 +114,14 @@ RULES = {
     "m2.4": 0.055,          # met2 enclosure of via
     "m2.5": 0.085,          # met2 enclosure of via, one of two adjacent sides
     "m2.6": 0.0676,
+    # via2 and metal 3
+    "via2.1a": 0.20,
+    "via2.2": 0.20,
+    "via2.4": 0.04,         # met2 enclosure of via2
+    "via2.4a": 0.085,       # met2 enclosure of via2, one of two adjacent sides
+    "m3.1": 0.30,
+    "m3.2": 0.30,
+    "m3.4": 0.065,          # met3 enclosure of via2
     # latch-up
     "LU.2": 15.0,           # n diff to p tap
 }

@@ -71,7 +71,6 @@ def test_unknown_kit_named(generate):
 @pytest.mark.parametrize("arguments, error", [
     ({"width": "2"}, TypeError),
     ({"width": None}, TypeError),
-    ({"kind": "p"}, NotImplementedError),
     ({"kind": "x"}, ValueError),
 ])
 def test_garbled_size_or_kind(generate, arguments, error):

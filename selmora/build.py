@@ -15,8 +15,8 @@ CELLS = {
     "pfet_w2_l0p5_nf4": lambda: mos("p", width=2.0, length=0.5, fingers=4, dummies=1, name="pfet_w2_l0p5_nf4"),
     "pair_abba": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, name="pair_abba"),
     "pair_abba_baab": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=2, rows=2, name="pair_abba_baab"),
-    "mirror_n20": lambda: mirror("n", ratio=20, width=4.0, length=1.0, name="mirror_n20"),
-    "mirror_p1": lambda: mirror("p", ratio=1, width=4.0, length=1.0, name="mirror_p1"),
+    "mirror_n20": lambda: mirror("n", ratio=20, width=12.0, length=1.0, name="mirror_n20"),
+    "mirror_p1": lambda: mirror("p", ratio=1, width=12.0, length=1.0, name="mirror_p1"),
 }
 
 

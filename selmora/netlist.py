@@ -7,10 +7,13 @@ def _number(value):
 
 
 def device_line(device):
+    # One instance per finger width, multiplied by m: the kit's models are binned on
+    # the instance width, so W=total with nf would pick another bin than the fingers
+    # that extraction finds. mult gives the mismatch term its averaging over fingers.
     return (
         f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-        f"{device.model} L={_number(device.length)} W={_number(device.total_width)} "
-        f"nf={device.fingers} m=1"
+        f"{device.model} L={_number(device.length)} W={_number(device.width)} "
+        f"m={device.fingers} mult={device.fingers}"
     )
 
 

@@ -5,8 +5,7 @@ Design review
 The plan of the laser-driver output stage was reviewed before any design work
 by reviewers who had no part in it and were given only the requirements and
 the plan. Every finding below was fixed in the plan, and the table names the
-test or run that must cover it. So far the project holds only the foundation
-(the ``mos``, ``ptap_ring`` and one-row common-centroid pair primitives, signed
+test or run that must cover it. So far the project holds only primitives (signed
 off through ``signoff run signoff/primitives.toml``), so none of the block's
 testbenches exist yet and each row names the step of the order of work in the
 Selmora architecture that will bring its test.

@@ -9,20 +9,23 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | Part | State |
 |---|---|
 | rules (selmora/rules.py) | SKY130 layers and the rule values the generators draw to, under the rule names of the kit's KLayout deck |
-| mos | nfet_g5v0d10v5 with any finger count, finger width from 0.42 um and length from 0.5 um, full-width contacts, gate heads and straps, dummies at each end |
-| ptap_ring | closed p-tap ring with licon along its whole length, li1 and met1, labelled with its net and the group it guards |
-| pair | common-centroid differential pair with dummies in one row (ABBA) in its own p-tap ring |
+| mos | nfet and pfet g5v0d10v5 with any finger count, finger width from 0.42 um and length from 0.5 um, full-width contacts, gate heads and straps, dummies at each end |
+| ptap_ring, nwell_ring | closed tap rings with licon along their whole length, li1 and met1, labelled with their net and the group they guard |
+| pair | common-centroid differential pair with dummies, in one row (ABBA) or two (ABBA over BAAB) |
+| mirror | low-voltage cascode current mirror, NMOS or PMOS, any integer ratio, units interdigitated about a common centroid |
+| deep_nwell, binary_array | not built yet |
 | the block | not built yet; every unmet row stands in signoff/pending |
 
-The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
+doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
 
-| Cell | Contents | Area |
-|---|---|---|
-| nfet_w0p42_l0p5_nf1 | one finger at the least width and length | 17.8 um2 |
-| nfet_w2_l0p5_nf4 | four fingers of 2 um, one dummy at each end | 54.3 um2 |
-| pair_abba | pair of 8 fingers each, W = 6 um, L = 3 um, pattern ABBA, one dummy at each end | 791.7 um2 |
-
-The pair is sized for its offset row (at most 5 mV at 3 sigma over 30 mismatch samples at tt). The kit's models give the g5v0d10v5 nfet a threshold mismatch of 8.2 mV um, so each device of 48 um by 3 um should show 0.68 mV and the pair's offset 0.97 mV (1 sigma). `signoff sim signoff/primitives.toml offset --corner tt` at commit e670c23 gave 0.956 mV on the extracted layout, and the 3 sigma band about the mean ran from -3.40 to 2.34 mV.
+| Cell | Contents |
+|---|---|
+| nfet_w0p42_l0p5_nf1, pfet_w0p42_l0p5_nf1 | one finger at the least width and length |
+| nfet_w2_l0p5_nf4, pfet_w2_l0p5_nf4 | four fingers of 2 um, one dummy at each end |
+| pair_abba | pair of 8 fingers each, W = 6 um, L = 3 um, pattern ABBA |
+| pair_abba_baab | the same devices in two rows, ABBA over BAAB |
+| mirror_n20 | NMOS cascode mirror 1:20, fingers of 12 um by 1 um, the ratio of the block's output legs |
+| mirror_p1 | PMOS cascode mirror 1:1, fingers of 12 um by 1 um |
 
 ## Tools
 
@@ -43,7 +46,7 @@ Both install the package and its Python needs (klayout, pytest) with pip first. 
 
 | Configuration | Signs off |
 |---|---|
-| signoff/primitives.toml | every primitive cell through drc, lvs and pex, and the pair's offset row |
+| signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows and the mirrors' ratio and output-change rows |
 | signoff/laser_driver.toml | the block against the specification table; SIGNOFF OPEN until it is built |
 
 The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.

@@ -43,7 +43,7 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
         raise ValueError(f"fingers_per_unit must be an even whole number of at least 2, not {fingers_per_unit!r}")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
         raise ValueError(f"a matched pair needs at least one dummy at each end, not {dummies!r}")
-    if rows not in (1, 2) or isinstance(rows, bool):
+    if type(rows) is not int or rows not in (1, 2):
         raise ValueError(f"rows must be 1 or 2, not {rows!r}")
     if body in PORTS:
         raise ValueError(f"body net {body} is also a signal net of the pair")

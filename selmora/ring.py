@@ -51,7 +51,7 @@ KINDS = {
 }
 
 
-def tap_ring(cell, kind, net, guards=None, inner=None):
+def tap_ring(cell, kind, net, guards=None, inner=None, clearance=CLEARANCE):
     """A closed tap ring around `inner` (default: everything drawn so far).
 
     The ring carries tap, its implant, licon and mcon along its whole length, li1
@@ -66,7 +66,7 @@ def tap_ring(cell, kind, net, guards=None, inner=None):
         drawn = cell.bbox()
         if drawn.empty():
             raise ValueError("nothing to guard: the cell is empty and no region was given")
-        inner = drawn.enlarged(CLEARANCE, CLEARANCE)
+        inner = drawn.enlarged(clearance, clearance)
     inner = kdb.Box(*(value - value % 5 for value in (inner.left, inner.bottom, inner.right, inner.top)))
     outer, sides = _sides(inner, TAP_WIDTH)
     for side in sides:
@@ -116,8 +116,11 @@ def nwell_ring(cell, net="VDD", guards=None, inner=None, filled=True):
     needs; otherwise the well lies under the ring only, as around a deep n-well.
     The thick-oxide marker covers the well.
     """
-    ring = tap_ring(cell, "ntap", net, guards, inner)
     well = rule_nm("hvdifftap.19")
+    # An open well reaches inward past the ring, so what it guards must clear it by
+    # the n+ diff and p+ tap spacings to hv n-well.
+    clearance = CLEARANCE if filled else well + max(rule_nm("hvdifftap.18"), rule_nm("hvdifftap.20"))
+    ring = tap_ring(cell, "ntap", net, guards, inner, clearance)
     outer = ring.outer.enlarged(well, well)
     if filled:
         cell.box("nwell", *_corners(outer))

@@ -60,7 +60,9 @@ RULES = {
     "hvdifftap.15b": 0.37,  # n+ diff to p+ tap inside hvi
     "hvdifftap.22": 0.18,   # hvi enclosure of diff and tap
     "hvdifftap.17": 0.33,   # n-well enclosure of hv p+ diff
+    "hvdifftap.18": 0.43,   # n+ diff to hv n-well
     "hvdifftap.19": 0.33,   # n-well enclosure of hv n+ tap
+    "hvdifftap.20": 0.43,   # p+ tap to hv n-well
     "hvi.1": 0.60,
     "hvi.2a": 0.70,
     "hvntm.1": 0.70,

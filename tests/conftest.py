@@ -37,6 +37,18 @@ class Written:
     def covers(self, name, point):
         return any(polygon.inside(point) for polygon in self.region(name).each())
 
+    def recorded_gates(self):
+        """Gates per device as the generator recorded them, each a set of boxes."""
+        return {device.name: set(device.gate_boxes) for device in self.drawn.devices}
+
+    def centroid(self, device):
+        """Area-weighted centre of a device's recorded gates, in dbu."""
+        boxes = self.recorded_gates()[device]
+        area = sum(box.area() for box in boxes)
+        x = sum((box.left + box.right) / 2 * box.area() for box in boxes) / area
+        y = sum((box.bottom + box.top) / 2 * box.area() for box in boxes) / area
+        return x, y
+
 
 def read_spice(text):
     """Returns the .subckt port list and, per X line, its nodes, model and parameters."""

@@ -1,6 +1,7 @@
 import pytest
 
 from selmora import mos, pair
+from selmora.mos import Track
 from selmora.rules import DBU
 
 generators = pytest.mark.parametrize("generate", [mos, pair], ids=["mos", "pair"])
@@ -13,7 +14,8 @@ def test_mos_netlist(written):
     assert cell.ports == ["D", "G", "S", "VSS"]
     device = cell.devices["M1"]
     assert device["nodes"] == ["D", "G", "S", "VSS"]
-    assert (float(device["W"]), int(device["nf"]), float(device["L"])) == (8, 4, 0.5)
+    assert (float(device["W"]), int(device["m"]), float(device["L"])) == (2, 4, 0.5)
+    assert device["mult"] == device["m"]
     assert cell.devices["MD"]["nodes"][0] == cell.devices["MD"]["nodes"][2]
 
 
@@ -25,10 +27,10 @@ def test_drawn_gates_match_netlist(written, generate):
     assert set().union(*recorded.values()) == cell.gate_boxes()
     for name, device in cell.devices.items():
         boxes = recorded[name]
-        assert len(boxes) == int(device["nf"])
+        assert len(boxes) == int(device["m"])
         for box in boxes:
             assert box.width() * DBU == pytest.approx(float(device["L"]))
-            assert box.height() * DBU * len(boxes) == pytest.approx(float(device["W"]))
+            assert box.height() * DBU == pytest.approx(float(device["W"]))
 
 
 # size limits
@@ -36,7 +38,7 @@ def test_drawn_gates_match_netlist(written, generate):
 def test_least_width_builds(written, generate):
     cell = written(generate(width=0.42))
     for device in cell.devices.values():
-        assert float(device["W"]) / int(device["nf"]) == pytest.approx(0.42)
+        assert float(device["W"]) == pytest.approx(0.42)
 
 
 def test_least_width_single_finger_netlist(written):
@@ -89,7 +91,7 @@ def test_garbled_mos_count(arguments):
 @pytest.mark.parametrize("fingers", [1, 3])
 def test_odd_fingers_with_dummies(written, fingers):
     cell = written(mos(fingers=fingers, dummies=1))
-    assert int(cell.devices["M1"]["nf"]) == fingers
+    assert int(cell.devices["M1"]["m"]) == fingers
     drain, gate, source, body = cell.devices["MDD"]["nodes"]
     assert drain == source == "D" and gate == body == "VSS"
 
@@ -110,3 +112,12 @@ def test_netlist_keeps_grid_sizes(written, arguments, parameter):
 def test_body_on_signal_net_refused(generate, body):
     with pytest.raises(ValueError, match=body):
         generate(body=body)
+
+
+# track extent
+def test_track_extent_either_order():
+    forward = Track("D", "top", 0, [100, 900]).extent()
+    backward = Track("D", "top", 0, [900, 100]).extent()
+
+    assert forward == backward
+    assert forward[0] < 100 and forward[1] > 900

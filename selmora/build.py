@@ -3,6 +3,7 @@
 import argparse
 from pathlib import Path
 
+from .isolation import isolated_pair
 from .mirror import mirror
 from .mos import mos
 from .pair import pair
@@ -15,6 +16,7 @@ CELLS = {
     "pfet_w2_l0p5_nf4": lambda: mos("p", width=2.0, length=0.5, fingers=4, dummies=1, name="pfet_w2_l0p5_nf4"),
     "pair_abba": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, name="pair_abba"),
     "pair_abba_baab": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=2, rows=2, name="pair_abba_baab"),
+    "dnw_pair": lambda: isolated_pair("dnw_pair"),
     "mirror_n20": lambda: mirror("n", ratio=20, width=12.0, length=1.0, name="mirror_n20"),
     "mirror_p1": lambda: mirror("p", ratio=1, width=12.0, length=1.0, name="mirror_p1"),
 }

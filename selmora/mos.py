@@ -245,34 +245,47 @@ def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body=N
     """
     check_size(kind, width, length, kit)
     body = body or DEVICES[kind]["body"]
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
     if name is None:
         name = f"{kind}fet_w{_tag(width)}_l{_tag(length)}_nf{fingers}" + (f"_d{dummies}" if dummies else "")
-    cell = Cell(name)
-
     if body in ("D", "G", "S"):
         raise ValueError(f"body net {body} is also a signal net of the device")
-
-    # With an odd finger count the row ends on a drain, so the right-hand dummies sit on D.
-    end = "S" if fingers % 2 == 0 else "D"
-    right_dummy = "MD" if end == "S" else "MDD"
-    gates = [("MD", body)] * dummies + [("M1", "G")] * fingers + [(right_dummy, body)] * dummies
-    regions = ["S"] * dummies + [("S" if i % 2 == 0 else "D") for i in range(fingers + 1)] + [end] * dummies
-    sides = {"G": ("top",), "D": ("top",), "S": ("bottom",), body: ("top",)}
-    top = ["D", "G"] + ([body] if dummies else [])
-    row = draw_row(cell, kind, width, length, gates, regions, sides, {"top": top, "bottom": ["S"]})
-    devices = {"M1": ("D", "G", "S"), "MD": ("S", body, "S"), "MDD": ("D", body, "D")}
-    add_devices(cell, kind, width, length, [row], devices, body)
-
+    cell = Cell(name)
+    row = draw_mos(cell, kind, width, length, fingers, dummies, body)
     ring = guard_ring(cell, kind, body, name)
     finish_tracks(cell, [row], ring, body)
     for net in ("D", "G", "S"):
         pin_track(cell, [row], net)
     cell.ports = ["D", "G", "S", body]
     return cell
+
+
+def draw_mos(cell, kind, width, length, fingers, dummies, body, nets=("D", "G", "S"), device="M1", x0=0, y0=0):
+    """One device as a row with its tracks and netlist entries, but no ring.
+
+    The source may be the body net, as for a device whose source sits on its
+    guard ring's rail.
+    """
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
+        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
+    drain, gate, source = nets
+    if body in (drain, gate):
+        raise ValueError(f"body net {body} is also a signal net of the device")
+
+    # With an odd finger count the row ends on a drain, so the right-hand dummies sit on it.
+    end = source if fingers % 2 == 0 else drain
+    dummy = "MD" if device == "M1" else f"{device}D"
+    left_dummy, right_dummy = dummy, dummy if end == source else f"{dummy}D"
+    gates = [(left_dummy, body)] * dummies + [(device, gate)] * fingers + [(right_dummy, body)] * dummies
+    regions = [source] * dummies + [(source if i % 2 == 0 else drain) for i in range(fingers + 1)] + [end] * dummies
+    sides = {gate: ("top",), drain: ("top",), source: ("bottom",)}
+    sides.setdefault(body, ("top",))
+    top = [drain, gate] + ([body] if dummies and body != source else [])
+    row = draw_row(cell, kind, width, length, gates, regions, sides, {"top": top, "bottom": [source]}, x0, y0)
+    devices = {device: (drain, gate, source), left_dummy: (source, body, source), right_dummy: (end, body, end)}
+    add_devices(cell, kind, width, length, [row], devices, body)
+    return row
 
 
 def guard_ring(cell, kind, net, guards):

@@ -51,21 +51,7 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
         name = f"pair_{kind}_w{_tag(width)}_l{_tag(length)}_{pattern.lower()}{fingers_per_unit}" + ("_2row" if rows == 2 else "")
     cell = Cell(name)
 
-    sides = {"GA": ("top",), "DA": ("top",), "GB": ("bottom",), "DB": ("bottom",), "S": ("top", "bottom"), body: ("top",)}
-    order = {"top": ["S", "DA", "GA", body], "bottom": ["S", "DB", "GB"]}
-    swapped = pattern.translate(str.maketrans("AB", "BA"))
-    drawn = []
-    y0 = 0
-    for row_pattern in [pattern, swapped][:rows]:
-        gates, regions = _row_nets(row_pattern, fingers_per_unit, dummies, body)
-        if drawn:
-            facing = drawn[-1].core.bottom + HEAD_TOP - drawn[-1].reach("bottom") - ROW_GAP
-            y0 = facing - channel_reach(len(order["top"])) - rules.nm(width)
-        drawn.append(draw_row(cell, kind, width, length, gates, regions, sides, order, y0=y0))
-    devices = {"MA": ("DA", "GA", "S"), "MB": ("DB", "GB", "S"), "MD": ("S", body, "S")}
-    add_devices(cell, kind, width, length, drawn, devices, body)
-    if rows > 1:
-        join_tracks(cell, drawn, skip=(body,))
+    drawn = draw_pair(cell, kind, width, length, pattern, fingers_per_unit, dummies, rows, body)
 
     ring = guard_ring(cell, kind, body, name)
     finish_tracks(cell, drawn, ring, body)
@@ -73,6 +59,25 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
         pin_track(cell, drawn, net)
     cell.ports = [*PORTS, body]
     return cell
+
+
+def draw_pair(cell, kind, width, length, pattern, fingers_per_unit, dummies, rows, body, x0=0, y0=0):
+    """The pair's rows, devices and straps, with no ring; returns the rows."""
+    sides = {"GA": ("top",), "DA": ("top",), "GB": ("bottom",), "DB": ("bottom",), "S": ("top", "bottom"), body: ("top",)}
+    order = {"top": ["S", "DA", "GA", body], "bottom": ["S", "DB", "GB"]}
+    swapped = pattern.translate(str.maketrans("AB", "BA"))
+    drawn = []
+    for row_pattern in [pattern, swapped][:rows]:
+        gates, regions = _row_nets(row_pattern, fingers_per_unit, dummies, body)
+        if drawn:
+            facing = drawn[-1].core.bottom + HEAD_TOP - drawn[-1].reach("bottom") - ROW_GAP
+            y0 = facing - channel_reach(len(order["top"])) - rules.nm(width)
+        drawn.append(draw_row(cell, kind, width, length, gates, regions, sides, order, x0=x0, y0=y0))
+    devices = {"MA": ("DA", "GA", "S"), "MB": ("DB", "GB", "S"), "MD": ("S", body, "S")}
+    add_devices(cell, kind, width, length, drawn, devices, body)
+    if rows > 1:
+        join_tracks(cell, drawn, skip=(body,))
+    return drawn
 
 
 def _row_nets(pattern, fingers_per_unit, dummies, body):

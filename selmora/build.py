@@ -3,6 +3,7 @@
 import argparse
 from pathlib import Path
 
+from .dac import binary_array
 from .isolation import isolated_pair
 from .mirror import mirror
 from .mos import mos
@@ -17,6 +18,7 @@ CELLS = {
     "pair_abba": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, name="pair_abba"),
     "pair_abba_baab": lambda: pair("n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=2, rows=2, name="pair_abba_baab"),
     "dnw_pair": lambda: isolated_pair("dnw_pair"),
+    "binary_array_6b": lambda: binary_array(bits=6, width=2.0, length=2.0, rows=4, name="binary_array_6b"),
     "mirror_n20": lambda: mirror("n", ratio=20, width=12.0, length=1.0, name="mirror_n20"),
     "mirror_p1": lambda: mirror("p", ratio=1, width=12.0, length=1.0, name="mirror_p1"),
 }

@@ -91,13 +91,15 @@ def _licon_column(count_span, size, pitch, margin):
     return [start + size // 2 + i * pitch for i in range(count)]
 
 
-def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0, y0=0):
+def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0, y0=0, shielded=()):
     """Draws one row of fingers.
 
-    gates: per finger, (device name, gate net); regions: per source/drain region, its net
-    (one more than the fingers); sides: net -> sides ("top", "bottom") whose tracks it
-    reaches, and for a gate net the side of its heads; track_order: per side, the nets
-    from the row outward.
+    gates: per finger, (device name, gate net), or None for a break in the diffusion;
+    regions: per source/drain region, its net (one more than the fingers); sides:
+    net -> sides ("top", "bottom") whose tracks it reaches, and for a gate net the side
+    of its heads; track_order: per side, the nets from the row outward; shielded: gate
+    nets whose li1 and met1 run on over the whole finger, to screen each source/drain
+    region from the next.
     """
     check_size(kind, width, length)
     if len(regions) != len(gates) + 1:
@@ -108,8 +110,16 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
     fingers = len(gates)
     right = x0 + fingers * pitch + REGION
 
-    # diffusion, implant, tip implant
-    cell.box("diff", x0, y0, right, y0 + w)
+    # diffusion, split at breaks, implant, tip implant
+    start = x0
+    for index, gate in enumerate(gates):
+        if gate is None:
+            if index == 0 or index == fingers - 1 or gates[index - 1] is None:
+                raise ValueError("a break must sit between two fingers, and breaks must not touch")
+            end = x0 + index * pitch + REGION
+            cell.box("diff", start, y0, end, y0 + w)
+            start = end + l
+    cell.box("diff", start, y0, right, y0 + w)
     enclose = rule_nm("nsd.5a")
     cell.box(spec["implant"], x0 - enclose, y0 - enclose, right + enclose, y0 + w + enclose)
     if spec["tip"]:
@@ -158,7 +168,10 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
 
     # gates
     finger_boxes = []
-    for index, (device, net) in enumerate(gates):
+    for index, gate in enumerate(gates):
+        if gate is None:
+            continue
+        device, net = gate
         left = x0 + index * pitch + REGION
         x = left + l // 2
         side = sides[net][0]
@@ -172,11 +185,14 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
         cell.box("licon", x - 85, licon_y - 85, x + 85, licon_y + 85)
         npc = 85 + rule_nm("licon.15")
         cell.box("npc", x - npc, licon_y - npc, x + npc, licon_y + npc)
+        low, high = licon_y - 85 - rule_nm("m1.5"), licon_y + 85 + rule_nm("m1.5")
+        if net in shielded:
+            low, high = (y0, high) if side == "top" else (low, y0 + w)
+            cell.box("li", x - 85, low, x + 85, high)
         cell.box("li", x - 85, licon_y - 170, x + 85, licon_y + 170)
         cell.box("mcon", x - 85, licon_y - 85, x + 85, licon_y + 85)
-        reach = (side,)
-        stub(x, (licon_y - 85 - rule_nm("m1.5"), licon_y + 85 + rule_nm("m1.5")), net, reach)
-        finger_boxes.append((device, kdb.Box(left, y0, left + l, y0 + w)))
+        stub(x, (low, high), net, (side,))
+        finger_boxes.append((device, kdb.Box(left, y0, left + l, y0 + w), index))
 
     # track metal
     for track in tracks.values():
@@ -197,7 +213,7 @@ def add_devices(cell, kind, width, length, rows, devices, body):
     model = DEVICES[kind]["model"]
     found = {}
     for row in rows:
-        for index, (name, box) in enumerate(row.finger_boxes):
+        for name, box, index in row.finger_boxes:
             drain, gate, source = devices[name]
             sides = {row.regions[index], row.regions[index + 1]}
             if sides != {drain, source}:

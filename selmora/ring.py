@@ -134,3 +134,21 @@ def nwell_ring(cell, net="VDD", guards=None, inner=None, filled=True):
 
 def _corners(box):
     return box.left, box.bottom, box.right, box.top
+
+
+def tap_strips(cell, ring, ys, kind="ptap"):
+    """Tap strips across the inside of a ring at the given heights, joined to it.
+
+    A wide group needs them to keep every n diffusion within LU.2 of a p-tap.
+    """
+    half = TAP_WIDTH // 2
+    enclose = rule_nm("nsd.5a")
+    left, right = ring.inner.left, ring.inner.right
+    for y in ys:
+        y -= y % 5
+        for layer in ("tap", "li", "met1"):
+            cell.box(layer, left, y - half, right, y + half)
+        cell.box(KINDS[kind]["implant"], left - enclose, y - half - enclose, right + enclose, y + half + enclose)
+        for layer, size, pitch in (("licon", 170, 340), ("mcon", 170, 360)):
+            for x in _spread(left + size + 120, right - size - 120, size, pitch):
+                cell.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)

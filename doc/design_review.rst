@@ -159,7 +159,7 @@ Selmora architecture that will bring its test.
 Later reviews
 =============
 
-A second review of the plan found the cases below. None of the parts they concern is built yet, so each rule is written into the pending row of its part.
+A second review of the plan found the cases below. Where the part is not built yet, the rule is written into the pending row of that part.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,8 @@ A second review of the plan found the cases below. None of the parts they concer
        inherit the rejected structure.
      - binary_array has one common gate line, every unit biased at every
        code, and a drain port per bit steered to the output or to a dump.
-     - Not built yet. The rule is written into the pending row of
-       binary_array, which comes with step 2 together with its phase bench
-       (output phase at 220 MHz within 2 degrees over codes 1 to 63).
+     - Fixed. binary_array_6b is drawn this way, and each element has its
+       own switches under it. The dac bench of signoff/primitives.toml holds
+       the output phase at 220 MHz within 2 degrees over codes 1 to 63 at
+       ss_hot (0.028 degrees at commit 5355e09), and tests/test_dac.py checks
+       that every element has its own X node.

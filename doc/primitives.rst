@@ -88,12 +88,59 @@ signoff/primitives.toml mirror`` at commit c372114 gave an output current change
 of 1.4 % at tt and 2.5 % at ss_hot for the 1:20 mirror, because the mirror devices
 sat near triode.
 
+Deep n-well
+===========
+
+``deep_nwell`` isolates everything drawn so far. It draws a p-tap ring on the
+isolated p-well's net (VSSA in the example cell), puts the deep n-well 1.46 um
+past that ring, and lays an n-well band over the deep n-well's edge, from 1.03 um
+inside to 0.4 um outside, as Magic's rules ask. The n-tap ring on VDD sits in the
+middle of that band. The band's inner edge stays 0.43 um from the p-tap
+(hvdifftap.20).
+
+The cell dnw_pair shows it with an NMOS pair whose bodies are on VSSA, beside a
+substrate nfet in its own p-tap ring on VSS. Extraction keeps VSS and VSSA
+apart, and LVS matches them as separate ports.
+
+Binary array
+============
+
+``binary_array`` is the magnitude array of a weight DAC. It holds 2**bits - 1
+units plus a spare unit that always drains to DUMP. Every unit is two elements,
+and an element is two fingers on one drain X, with their gates on the common line
+VG. Every element stays biased at every code, so VG carries the same load
+whatever the code.
+
+Right under each element, in a switch row of the same pitch, sit its own two
+switches with their X region in the middle: MON (gate B<b>) to OUT and MOFF (gate
+NB<b>) to DUMP. A short met1 jumper joins the two X regions. Every element then
+has the same small X node, whatever its bit, so the pole at X does not move with
+the code. The switch gates carry li1 and met1 over the whole finger, which
+screens X from OUT. On a working version without the screen (1 um fingers, never
+committed), ``signoff sim signoff/primitives.toml dac --corner ss_hot`` found each
+X node coupled by 0.12 fF to OUT in the extracted netlist. The elements steered to
+DUMP then leaked into OUT, and the output phase at 220 MHz moved by 4.7 degrees
+between codes 1 and 63. The same run with the screen found 0.008 fF and 0.17
+degrees.
+
+Elements are placed in pairs that are point-symmetric about the middle of the
+array, so the centroid of every bit lies on the middle. Splitting units into two
+elements is what lets the LSB and the spare have a pair too. The pairs are handed
+out along the ruler sequence, so the MSB takes every other pair, bit 4 every
+fourth, and so on, which spreads every bit over the array. P-tap strips between
+the row pairs keep every n diffusion within 15 um of a tap (LU.2).
+
+The signed-off array has fingers of 2 um by 2 um in four row pairs. With 1 um
+lengths (the same working version), ``signoff run signoff/primitives.toml`` found
+two of the 30 mismatch samples above the DNL row, the worst at 0.548 LSB. Doubling the length halves the current mismatch of a unit (four times the
+area, and a larger overdrive), and the worst sample then reads 0.26 LSB.
+
 Results
 =======
 
-``signoff run signoff/primitives.toml`` at commit f2d2881 gave SIGNOFF PASS with
+``signoff run signoff/primitives.toml`` at commit 5355e09 gave SIGNOFF PASS with
 every cell clean in drc, lvs and pex, and these rows. Corners are tt, ss_hot
-(2.97 V, 85 C) and ff_cold (3.63 V, -40 C); the offset rows use 30 fixed-seed
+(2.97 V, 85 C) and ff_cold (3.63 V, -40 C). Rows with samples use 30 fixed-seed
 mismatch samples at tt.
 
 .. list-table::
@@ -127,3 +174,24 @@ mismatch samples at tt.
      - within 0.5 %
      - 0.343 %
      - ss_hot
+   * - dac_dnl, dac_dnl_mc
+     - at most 0.5 LSB
+     - 0.263 LSB
+     - tt, sample 25 (corners without mismatch: 0.0001 LSB)
+   * - dac_inl, dac_inl_mc
+     - at most 1 LSB
+     - 0.160 LSB
+     - tt, sample 25
+   * - dac_monotonic, dac_monotonic_mc
+     - every step rises
+     - met in every run
+     - every corner and sample
+   * - dac_phase
+     - at most 2 degrees over codes 1 to 63
+     - 0.028 degrees
+     - ss_hot
+
+The DNL and INL are computed by benches/dac_post.py from the currents that the
+bench prints. tests/test_dac_post.py checks them once against a hand calculation
+from the unit currents of sample 25: by superposition the step at code 48 is bit
+4 less bits 0 to 3, which gives a DNL of 0.2629 LSB against the script's 0.2630.

@@ -13,7 +13,8 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | ptap_ring, nwell_ring | closed tap rings with licon along their whole length, li1 and met1, labelled with their net and the group they guard |
 | pair | common-centroid differential pair with dummies, in one row (ABBA) or two (ABBA over BAAB) |
 | mirror | low-voltage cascode current mirror, NMOS or PMOS, any integer ratio, units interdigitated about a common centroid |
-| deep_nwell, binary_array | not built yet |
+| deep_nwell | isolated p-well with its p-tap ring, deep n-well, and an n-well ring with its n-tap over the deep n-well's edge |
+| binary_array | 6-bit binary-weighted current array, units interdigitated about a common centroid, every element with its own steering switches to OUT or DUMP |
 | the block | not built yet; every unmet row stands in signoff/pending |
 
 doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
@@ -26,6 +27,8 @@ doc/primitives.rst explains how the cells are drawn and gives their signed-off f
 | pair_abba_baab | the same devices in two rows, ABBA over BAAB |
 | mirror_n20 | NMOS cascode mirror 1:20, fingers of 12 um by 1 um, the ratio of the block's output legs |
 | mirror_p1 | PMOS cascode mirror 1:1, fingers of 12 um by 1 um |
+| dnw_pair | the one-row pair on an isolated p-well (VSSA) in deep n-well, beside a substrate nfet on VSS |
+| binary_array_6b | 6-bit array, units of 4 fingers of 2 um by 2 um, in four row pairs |
 
 ## Tools
 
@@ -46,7 +49,7 @@ Both install the package and its Python needs (klayout, pytest) with pip first. 
 
 | Configuration | Signs off |
 |---|---|
-| signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows and the mirrors' ratio and output-change rows |
+| signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows, the mirrors' ratio and output-change rows, and the array's DNL, INL, monotonicity and phase rows |
 | signoff/laser_driver.toml | the block against the specification table; SIGNOFF OPEN until it is built |
 
 The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.

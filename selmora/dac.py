@@ -138,7 +138,10 @@ def binary_array(bits=6, width=2.0, length=1.0, rows=4, dummies=1, name=None, ki
             if net == body:
                 continue
             x = position * (nm(length) + REGION) + REGION // 2
-            cell.box("met1", x - STUB // 2, switch_row.core.top - HEAD_TOP, x + STUB // 2, unit_row.core.bottom + HEAD_TOP)
+            # from the middle of one diffusion to the middle of the other, so that the
+            # jumper lands on both contact columns whatever the width
+            cell.box("met1", x - STUB // 2, switch_row.core.top - HEAD_TOP - w // 2,
+                     x + STUB // 2, unit_row.core.bottom + HEAD_TOP + w // 2)
 
     add_devices(cell, "n", width, length, [*units, *switches], devices, body)
     rows_drawn = [row for pair in zip(units, switches) for row in pair]

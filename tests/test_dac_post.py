@@ -249,3 +249,55 @@ def test_command_line(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "no dac_phase line" in done.stderr
+
+
+# recorded sample 25 at tt
+SAMPLE = Path(__file__).parent / "cases" / "dac_tt_sample25.log"
+
+
+def test_sample_linearity_by_hand():
+    currents = dac_post.read_points(SAMPLE.read_text(), "dac_code", dac_post.CODES)
+    result = dac_post.linearity(currents)
+
+    # amperes as logged
+    logged = {0: 1.72901e-10, 1: 9.93589e-06, 2: 1.97933e-05, 4: 4.01547e-05, 8: 7.98642e-05,
+              16: 1.62443e-04, 47: 4.70857e-04, 63: 6.333e-04}
+    assert {code: currents[code] for code in logged} == logged
+
+    zero = logged[0]
+    bits = [logged[2 ** bit] - zero for bit in range(5)]
+    lsb = (logged[63] - zero) / 63                    # 633.2998 uA / 63 = 10.05238 uA
+    # Code 48 turns bit 4 on and bits 0 to 3 off, so by superposition its step is
+    # 162.4428 - (9.9357 + 19.7931 + 40.1545 + 79.8640) = 12.6954 uA.
+    dnl = (bits[4] - sum(bits[:4])) / lsb - 1         # 12.6954 / 10.05238 - 1 = 0.26293
+    inl = (logged[47] - zero) / lsb - 47              # 470.8568 / 10.05238 - 47 = -0.15966
+
+    assert dnl == pytest.approx(0.2629, abs=1e-4)
+    assert result["dnl_code"] == 48
+    assert result["dnl_lsb"] == pytest.approx(dnl, abs=1e-3)
+    assert result["lsb_ua"] == pytest.approx(lsb * 1e6, rel=1e-3)
+    assert result["inl_code"] == 47
+    assert result["inl_lsb"] == pytest.approx(abs(inl), abs=1e-3)
+    assert result["monotonic"] == 1
+
+
+def test_sample_phase_by_hand():
+    phases = dac_post.read_points(SAMPLE.read_text(), "dac_phase", dac_post.PHASE_CODES)
+    result = dac_post.phase_spread(phases)
+
+    highest, lowest = -109.557, -109.911              # codes 16 and 1
+    assert (max(phases), min(phases)) == (highest, lowest)
+    assert result["phase_spread_deg"] == pytest.approx(highest - lowest, abs=1e-9)
+    assert lowest < result["phase_mean_deg"] < highest
+
+
+def test_sample_command_line():
+    command = [sys.executable, "benches/dac_post.py", "linearity", "--log", "tests/cases/dac_tt_sample25.log"]
+    done = subprocess.run(command, cwd=SCRIPT.parents[1], capture_output=True, text=True)
+
+    assert done.returncode == 0
+    assert done.stderr == ""
+    first = done.stdout.splitlines()[0]
+    assert first.startswith("dnl_lsb = ")
+    assert figures(done.stdout)["dnl_lsb"] == pytest.approx(0.2629, abs=1e-3)
+    assert figures(done.stdout)["dnl_code"] == 48

@@ -252,7 +252,7 @@ def test_command_line(tmp_path):
 
 
 # recorded sample 25 at tt
-SAMPLE = Path(__file__).parent / "cases" / "dac_tt_sample25.log"
+SAMPLE = Path(__file__).parent / "cases" / "dac_tt_sample25.txt"
 
 
 def test_sample_linearity_by_hand():
@@ -292,7 +292,7 @@ def test_sample_phase_by_hand():
 
 
 def test_sample_command_line():
-    command = [sys.executable, "benches/dac_post.py", "linearity", "--log", "tests/cases/dac_tt_sample25.log"]
+    command = [sys.executable, "benches/dac_post.py", "linearity", "--log", "tests/cases/dac_tt_sample25.txt"]
     done = subprocess.run(command, cwd=SCRIPT.parents[1], capture_output=True, text=True)
 
     assert done.returncode == 0

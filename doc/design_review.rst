@@ -81,8 +81,9 @@ Selmora architecture that will bring its test.
      - The distortion-budget study, which feeds an ideal linear current into
        the real leg mirror and laser at ss_hot and prints the magnitude and
        phase of each IM3 product, next to the pair driving an ideal mirror.
-       Not written yet. It comes with step 3 (laser model, coherent FFT and
-       distortion-budget study).
+       The laser-alone part of the study exists
+       (doc/study/distortion_budget.md). The leg-mirror part needs the block's
+       leg and comes with step 4.
    * - R5
      - The fault as first planned halved the tail fed with the DC copy. That
        can raise the cube term instead of removing it, and with some sizings
@@ -152,8 +153,9 @@ Selmora architecture that will bring its test.
        at the real levels of the bench.
      - A known cubic at -60 dBc through the laser model compared with
        3/4 a3 A^3, and twotone on one fixed netlist at default and at tight
-       tolerances. Not written yet. The hand check comes with step 3
-       (coherent FFT with hand check) and the tolerance comparison with
+       tolerances. The hand check exists (tests/test_fft_check.py, within
+       0.5 dB at the bench tolerances and at the defaults, figures in
+       doc/study/distortion_budget.md). The twotone comparison comes with
        step 4 (block schematic).
 
 Later reviews

@@ -15,6 +15,9 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | mirror | low-voltage cascode current mirror, NMOS or PMOS, any integer ratio, units interdigitated about a common centroid |
 | deep_nwell | isolated p-well with its p-tap ring, deep n-well, and an n-well ring with its n-tap over the deep n-well's edge |
 | binary_array | 6-bit binary-weighted current array, units interdigitated about a common centroid, every element with its own steering switches to OUT or DUMP |
+| laser model | models/laser.spice, the circuit form of the rate equations with gain compression and a Shockley junction, optical output in V per mW; its bench holds threshold, slope and relaxation frequency to the thesis's hand results |
+| coherent FFT | selmora/fft.py, tones, IM2, IM3 and spurs of a two-tone record, checked against a known cubic through the laser model |
+| distortion budget | doc/study/distortion_budget.md, the laser alone so far |
 | the block | not built yet; every unmet row stands in signoff/pending |
 
 doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
@@ -59,7 +62,8 @@ The limits files signoff/*.limits.toml are the locked specification and are neve
 | Folder | Holds |
 |---|---|
 | selmora/ | the library |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches and their post-processing |
+| models/ | the behavioural laser, a testbench element only |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design notes, and the design review table in doc/design_review.rst |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files taken from elsewhere, tests/faults for planted faults |

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules
-from .rules import LAYERS, nm
+from .rules import LAYERS
 
 
 @dataclass
@@ -22,11 +22,6 @@ class Device:
     fingers: int = 1
     dummy: bool = False
     gate_boxes: list = field(default_factory=list)  # one kdb.Box per finger, in dbu
-
-    @property
-    def total_width(self):
-        return self.width * self.fingers
-
 
 @dataclass
 class RingLabel:
@@ -103,7 +98,3 @@ class Cell:
         spice = folder / f"{self.name}.spice"
         spice.write_text(write_spice(self))
         return gds, spice
-
-
-def um(value):
-    return nm(value)

@@ -6,19 +6,22 @@ import klayout.db as kdb
 
 from . import rules
 from .cell import Cell, Device
-from .rules import nm, rule_nm
+from .rules import CONTACT, CONTACT_PITCH, LI_END, MCON, MCON_PITCH, VIA, VIA2, nm, rule_nm
 
 DEVICES = {
     "n": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "implant": "nsdm", "tip": "hvntm", "body": "VSS"},
     "p": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "implant": "psdm", "tip": None, "body": "VDD"},
 }
 
-# contacted source or drain region, gate to gate
+# contacted source or drain region, gate to gate: licon and licon.11 on both sides
+# (0.28 um) with 30 nm to spare
 REGION = 310
-STUB = 260            # met1 column, wide enough for via enclosure
-TRACK = 320           # met2 track
+STUB = VIA + 2 * rule_nm("via.4a")      # met1 column
+TRACK = VIA + 2 * rule_nm("m2.5")       # met2 track
 TRACK_PITCH = 500
-HEAD_LICON = 250      # poly licon above the diffusion edge
+# poly licon above the diffusion edge: licon.14 asks 0.19 um, and Magic asks 0.235 um
+# to p diffusion, so one value serves both devices
+HEAD_LICON = 250
 HEAD_TOP = 500        # poly head above the diffusion edge
 CHANNEL_GAP = 300     # head top to the first track's edge
 
@@ -31,7 +34,7 @@ class Track:
     xs: list = field(default_factory=list)   # via centres
 
     def extent(self):
-        half = 75 + rules.rule_nm("m2.5")
+        half = VIA // 2 + rules.rule_nm("m2.5")
         return min(self.xs) - half, max(self.xs) + half
 
 
@@ -143,27 +146,28 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
                 raise ValueError(f"net {net} has no {side} track")
             track.xs.append(x)
             if side == "top":
-                high = max(high, track.y + 75 + rule_nm("via.5a"))
+                high = max(high, track.y + VIA // 2 + rule_nm("via.5a"))
             else:
-                low = min(low, track.y - 75 - rule_nm("via.5a"))
-            cell.box("via", x - 75, track.y - 75, x + 75, track.y + 75)
+                low = min(low, track.y - VIA // 2 - rule_nm("via.5a"))
+            cell.box("via", x - VIA // 2, track.y - VIA // 2, x + VIA // 2, track.y + VIA // 2)
         cell.box("met1", x - STUB // 2, low, x + STUB // 2, high)
 
     # source and drain regions
-    licon_ys = _licon_column(w, 170, 340, rule_nm("licon.5c"))
-    li_low = licon_ys[0] - 85 - 85
-    li_high = licon_ys[-1] + 85 + 85
-    mcon_ys = _licon_column(li_high - li_low, 170, 360, 0)
+    half = CONTACT // 2
+    licon_ys = _licon_column(w, CONTACT, CONTACT_PITCH, rule_nm("licon.5c"))
+    li_low = licon_ys[0] - half - LI_END
+    li_high = licon_ys[-1] + half + LI_END
+    mcon_ys = _licon_column(li_high - li_low, MCON, MCON_PITCH, 0)
     for index, net in enumerate(regions):
         x = x0 + index * pitch + REGION // 2
         for y in licon_ys:
-            cell.box("licon", x - 85, y0 + y - 85, x + 85, y0 + y + 85)
-        cell.box("li", x - 85, y0 + li_low, x + 85, y0 + li_high)
+            cell.box("licon", x - half, y0 + y - half, x + half, y0 + y + half)
+        cell.box("li", x - half, y0 + li_low, x + half, y0 + li_high)
         for y in mcon_ys:
-            cell.box("mcon", x - 85, y0 + li_low + y - 85, x + 85, y0 + li_low + y + 85)
+            cell.box("mcon", x - MCON // 2, y0 + li_low + y - MCON // 2, x + MCON // 2, y0 + li_low + y + MCON // 2)
         reach = [side for side in ("top", "bottom") if (net, side) in tracks]
-        top = y0 + li_low + mcon_ys[-1] + 85 + rule_nm("m1.5")
-        bottom = y0 + li_low + mcon_ys[0] - 85 - rule_nm("m1.5")
+        top = y0 + li_low + mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
+        bottom = y0 + li_low + mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
         stub(x, (bottom, top), net, reach)
 
     # gates
@@ -177,20 +181,20 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
         side = sides[net][0]
         if side == "top":
             poly = (left, y0 - rule_nm("poly.8"), left + l, y0 + w + HEAD_TOP)
-            licon_y = y0 + w + HEAD_LICON + 85
+            licon_y = y0 + w + HEAD_LICON + half
         else:
             poly = (left, y0 - HEAD_TOP, left + l, y0 + w + rule_nm("poly.8"))
-            licon_y = y0 - HEAD_LICON - 85
+            licon_y = y0 - HEAD_LICON - half
         cell.box("poly", *poly)
-        cell.box("licon", x - 85, licon_y - 85, x + 85, licon_y + 85)
-        npc = 85 + rule_nm("licon.15")
+        cell.box("licon", x - half, licon_y - half, x + half, licon_y + half)
+        npc = half + rule_nm("licon.15")
         cell.box("npc", x - npc, licon_y - npc, x + npc, licon_y + npc)
-        low, high = licon_y - 85 - rule_nm("m1.5"), licon_y + 85 + rule_nm("m1.5")
+        low, high = licon_y - MCON // 2 - rule_nm("m1.5"), licon_y + MCON // 2 + rule_nm("m1.5")
         if net in shielded:
             low, high = (y0, high) if side == "top" else (low, y0 + w)
-            cell.box("li", x - 85, low, x + 85, high)
-        cell.box("li", x - 85, licon_y - 170, x + 85, licon_y + 170)
-        cell.box("mcon", x - 85, licon_y - 85, x + 85, licon_y + 85)
+            cell.box("li", x - half, low, x + half, high)
+        cell.box("li", x - half, licon_y - half - LI_END, x + half, licon_y + half + LI_END)
+        cell.box("mcon", x - MCON // 2, licon_y - MCON // 2, x + MCON // 2, licon_y + MCON // 2)
         stub(x, (low, high), net, (side,))
         finger_boxes.append((device, kdb.Box(left, y0, left + l, y0 + w), index))
 
@@ -241,7 +245,7 @@ def join_tracks(cell, rows, skip=()):
     for index, net in enumerate(joined):
         xs = (left - STRAP_MARGIN - index * STRAP_PITCH, right + STRAP_MARGIN + index * STRAP_PITCH)
         ys = [track.y for track in tracks[net]]
-        via = 100
+        via = VIA2 // 2
         for x in xs:
             cell.box("met3", x - STRAP // 2, min(ys) - via - rule_nm("m3.4"), x + STRAP // 2, max(ys) + via + rule_nm("m3.4"))
             for y in ys:
@@ -321,9 +325,10 @@ def finish_tracks(cell, rows, ring, body):
             half = TRACK // 2
             left_x = ring.inner.left - ring.width // 2
             right_x = ring.inner.right + ring.width // 2
-            cell.box("met2", left_x - 75 - rule_nm("m2.5"), track.y - half, right_x + 75 + rule_nm("m2.5"), track.y + half)
+            reach = VIA // 2 + rule_nm("m2.5")
+            cell.box("met2", left_x - reach, track.y - half, right_x + reach, track.y + half)
             for x in (left_x, right_x):
-                cell.box("via", x - 75, track.y - 75, x + 75, track.y + 75)
+                cell.box("via", x - VIA // 2, track.y - VIA // 2, x + VIA // 2, track.y + VIA // 2)
 
 
 def pin_track(cell, rows, net):

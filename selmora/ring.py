@@ -5,9 +5,9 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from .cell import RingLabel
-from .rules import rule_nm
+from .rules import CONTACT, CONTACT_PITCH, MCON, MCON_PITCH, TAP_ENCLOSURE, rule_nm
 
-TAP_WIDTH = 410       # licon plus licon.7 on both sides
+TAP_WIDTH = CONTACT + 2 * TAP_ENCLOSURE
 CLEARANCE = 400       # from everything inside to the ring's tap
 
 
@@ -81,13 +81,13 @@ def tap_ring(cell, kind, net, guards=None, inner=None, clearance=CLEARANCE):
 
     # contacts: licon along the whole ring, mcon over them
     middle = TAP_WIDTH // 2
-    for layer, size, pitch in (("licon", 170, 340), ("mcon", 170, 360)):
+    for layer, size, pitch in (("licon", CONTACT, CONTACT_PITCH), ("mcon", MCON, MCON_PITCH)):
         half = size // 2
-        xs = _spread(outer.left + 120, outer.right - 120, size, pitch)
+        xs = _spread(outer.left + TAP_ENCLOSURE, outer.right - TAP_ENCLOSURE, size, pitch)
         for x in xs:
             for y in (outer.bottom + middle, outer.top - middle):
                 cell.box(layer, x - half, y - half, x + half, y + half)
-        corner = 120 + size + pitch - size
+        corner = TAP_ENCLOSURE + pitch
         ys = _spread(outer.bottom + corner, outer.top - corner, size, pitch)
         for y in ys:
             for x in (outer.left + middle, outer.right - middle):
@@ -149,6 +149,6 @@ def tap_strips(cell, ring, ys, kind="ptap"):
         for layer in ("tap", "li", "met1"):
             cell.box(layer, left, y - half, right, y + half)
         cell.box(KINDS[kind]["implant"], left - enclose, y - half - enclose, right + enclose, y + half + enclose)
-        for layer, size, pitch in (("licon", 170, 340), ("mcon", 170, 360)):
-            for x in _spread(left + size + 120, right - size - 120, size, pitch):
+        for layer, size, pitch in (("licon", CONTACT, CONTACT_PITCH), ("mcon", MCON, MCON_PITCH)):
+            for x in _spread(left + size + TAP_ENCLOSURE, right - size - TAP_ENCLOSURE, size, pitch):
                 cell.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)

@@ -143,3 +143,16 @@ def rule(name):
 
 def rule_nm(name):
     return nm(RULES[name])
+
+
+# sizes the generators build from, in dbu
+CONTACT = rule_nm("licon.1")
+CONTACT_PITCH = CONTACT + rule_nm("licon.2")
+MCON = rule_nm("ct.1")
+MCON_PITCH = MCON + rule_nm("ct.2")
+VIA = rule_nm("via.1a")
+VIA2 = rule_nm("via2.1a")
+TAP_ENCLOSURE = rule_nm("licon.7")
+# li.5 plus 5 nm, so that li1 over a single contact also meets the area rule li.6
+LI_END = rule_nm("li.5") + 5
+

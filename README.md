@@ -46,7 +46,7 @@ make          # build every layout and netlist from source and sign off both con
 make test     # the tests
 ```
 
-Both install the package and its Python needs (klayout, pytest) with pip first. CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
+Both install the package and its Python needs (klayout, numpy, pytest) with pip first. CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
 
 ## Sign-off configurations
 

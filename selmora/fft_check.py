@@ -1,11 +1,10 @@
 """Hand check of the coherent FFT through ngspice: a known cubic driving the laser model."""
 
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 from .fft import read_wrdata, two_tone
+from .spice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "models" / "laser.spice"
@@ -35,19 +34,10 @@ def expected_im3_dbc(amplitude=AMPLITUDE, cubic=CUBIC):
 
 def run(folder, options=BENCH_OPTIONS, cubic=CUBIC, bias=BIAS, amplitude=AMPLITUDE, transient=TRANSIENT):
     """Runs the deck in `folder` and returns the two-tone figures of the optical output."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    deck = folder / "fft_check.sp"
     text = DECK.read_text().replace(".include MODEL", f".include {MODEL}")
     text = text.replace("\nOPTIONS\n", f"\n{options}\n").replace("\nTRANSIENT\n", f"\n{transient}\n")
     text = text.replace("= BIAS", f"= {bias!r}").replace("= AMPLITUDE", f"= {amplitude!r}").replace("= A3", f"= {cubic!r}")
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "fft_check.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
-        raise RuntimeError(f"ngspice failed on the FFT check; see {folder / 'fft_check.out'}")
+    folder = run_deck(folder, "fft_check.sp", text)
     times, values = read_wrdata(folder / "fft_check.txt")
     return two_tone(times, values, F1, F2, START, LENGTH, POINTS)
 

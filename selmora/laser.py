@@ -1,10 +1,10 @@
 """Runs the laser model's bench and holds its figures against the thesis's hand results."""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from .spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "models" / "laser.spice"
@@ -85,16 +85,10 @@ def read_columns(path):
 
 def run_bench(folder):
     """Runs benches/laser.sp in `folder` and returns its figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise LaserError("ngspice is not on PATH")
-    deck = folder / "laser.sp"
-    deck.write_text(BENCH.read_text().replace(".include MODEL", f".include {MODEL}"))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "laser.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr:
-        raise LaserError(f"ngspice failed on the laser bench; see {folder / 'laser.out'}")
+    try:
+        folder = run_deck(folder, "laser.sp", BENCH.read_text().replace(".include MODEL", f".include {MODEL}"))
+    except SpiceError as error:
+        raise LaserError(str(error)) from None
 
     currents, optical = read_columns(folder / "laser_dc.txt")
     threshold, slope = threshold_and_slope(currents, optical * 1e-3)

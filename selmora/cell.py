@@ -20,7 +20,6 @@ class Device:
     width: float        # um, per finger
     length: float       # um
     fingers: int = 1
-    dummy: bool = False
     gate_boxes: list = field(default_factory=list)  # one kdb.Box per finger, in dbu
 
 @dataclass
@@ -61,6 +60,11 @@ class Cell:
         shape = kdb.Box(left, bottom, right, top)
         self.top.shapes(self.layer(layer)).insert(shape)
         return shape
+
+    def square(self, layer, x, y, size):
+        """A contact or via of `size` centred on (x, y)."""
+        half = size // 2
+        return self.box(layer, x - half, y - half, x + half, y + half)
 
     def region(self, layer):
         return kdb.Region(self.top.begin_shapes_rec(self.layer(layer))).merged()

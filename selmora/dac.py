@@ -1,8 +1,8 @@
 """Binary-weighted current array with steered drains, in its own p-tap ring."""
 
 from .cell import Cell
-from .mos import (HEAD_TOP, REGION, STUB, add_devices, channel_reach, check_size, draw_row, finish_tracks,
-                  guard_ring, join_tracks, pin_track, _tag)
+from .mos import (HEAD_TOP, REGION, STUB, add_devices, channel_reach, check_size, draw_row, finish_cell,
+                  join_tracks, whole_number, _tag)
 from .ring import tap_strips
 from .rules import KIT, nm
 
@@ -13,8 +13,7 @@ SPARE = "spare"
 
 def bit_counts(bits):
     """Units per weight: one spare unit, always dumped, and 2**b units for bit b."""
-    if type(bits) is not int or not 1 <= bits <= 8:
-        raise ValueError(f"bits must be a whole number from 1 to 8, not {bits!r}")
+    whole_number("bits", bits, 1, 8)
     return {SPARE: 1, **{bit: 2 ** bit for bit in range(bits)}}
 
 
@@ -30,7 +29,7 @@ def placement(bits, rows):
     """
     counts = bit_counts(bits)
     elements = 2 * sum(counts.values())
-    if type(rows) is not int or rows < 1 or elements % rows:
+    if whole_number("rows", rows, 1) and elements % rows:
         raise ValueError(f"rows must be a whole number that divides {elements} elements, not {rows!r}")
     columns = elements // rows
     if rows % 2 and columns % 2:
@@ -64,8 +63,7 @@ def binary_array(bits=6, width=2.0, length=1.0, rows=4, dummies=1, name=None, ki
     device to OUT, so it loads the rails as the others do.
     """
     check_size("n", width, length, kit)
-    if type(dummies) is not int or dummies < 1:
-        raise ValueError(f"the array needs at least one dummy at each end of a row, not {dummies!r}")
+    whole_number("dummies", dummies, 1)
     grid = placement(bits, rows)
     if name is None:
         name = f"binary_array_b{bits}_w{_tag(width)}_l{_tag(length)}"
@@ -147,14 +145,9 @@ def binary_array(bits=6, width=2.0, length=1.0, rows=4, dummies=1, name=None, ki
     rows_drawn = [row for pair in zip(units, switches) for row in pair]
     join_tracks(cell, rows_drawn, skip=(body,))
 
-    ring = guard_ring(cell, "n", body, name)
-    finish_tracks(cell, rows_drawn, ring, body)
+    ports = ["OUT", "DUMP", "VG", *[f"B{bit}" for bit in range(bits)], *[f"NB{bit}" for bit in range(bits)]]
+    ring = finish_cell(cell, "n", rows_drawn, body, ports)
     gaps = [(upper.core.bottom + HEAD_TOP - upper.reach("bottom") + lower.core.top - HEAD_TOP + lower.reach("top")) // 2
             for upper, lower in zip(switches, units[1:])]
     tap_strips(cell, ring, gaps)
-
-    ports = ["OUT", "DUMP", "VG", *[f"B{bit}" for bit in range(bits)], *[f"NB{bit}" for bit in range(bits)]]
-    for net in ports:
-        pin_track(cell, rows_drawn, net)
-    cell.ports = [*ports, body]
     return cell

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from .cell import Cell
-from .mos import REGION, draw_mos, finish_tracks, pin_track
+from .mos import REGION, TRACK, draw_mos, finish_tracks, pin_track
 from .pair import PORTS as PAIR_PORTS, draw_pair
 from .ring import CLEARANCE, TAP_WIDTH, _corners, _sides, ptap_ring, tap_ring
 from .rules import KIT, nm, rule_nm
@@ -90,5 +90,5 @@ def _row_box(row):
     box = row.core.enlarged(tip, tip)
     for track in row.tracks.values():
         start, end = track.extent()
-        box += kdb.Box(start, track.y - 160, end, track.y + 160)
+        box += kdb.Box(start, track.y - TRACK // 2, end, track.y + TRACK // 2)
     return box

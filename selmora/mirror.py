@@ -1,7 +1,7 @@
 """Cascode current mirror with interdigitated units, in its own guard ring."""
 
 from .cell import Cell
-from .mos import DEVICES, add_devices, check_size, draw_row, finish_tracks, guard_ring, pin_track, _tag
+from .mos import DEVICES, add_devices, check_size, draw_row, finish_cell, whole_number, _tag
 from .rules import KIT
 
 PORTS = ("IN", "OUT", "VB")
@@ -9,10 +9,7 @@ PORTS = ("IN", "OUT", "VB")
 
 def unit_counts(ratio):
     """Input and output unit counts for a ratio; an odd ratio doubles both to keep a common centroid."""
-    if not isinstance(ratio, int) or isinstance(ratio, bool):
-        raise ValueError(f"mirror ratio must be a whole number, not {ratio!r}")
-    if ratio < 1:
-        raise ValueError(f"mirror ratio must be at least 1, not {ratio}")
+    whole_number("mirror ratio", ratio, 1)
     inputs = 1 if ratio % 2 == 0 else 2
     return inputs, inputs * ratio
 
@@ -37,8 +34,7 @@ def mirror(kind="n", ratio=20, width=4.0, length=1.0, dummies=1, name=None, body
     body = body or DEVICES[kind]["body"]
     if body in PORTS or body in ("XI", "XO"):
         raise ValueError(f"body net {body} is also a signal net of the mirror")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
-        raise ValueError(f"a mirror needs at least one dummy at each end, not {dummies!r}")
+    whole_number("dummies", dummies, 1)
     order = unit_order(ratio)
     if name is None:
         name = f"mirror_{kind}_r{ratio}_w{_tag(width)}_l{_tag(length)}"
@@ -64,9 +60,5 @@ def mirror(kind="n", ratio=20, width=4.0, length=1.0, dummies=1, name=None, body
     }
     add_devices(cell, kind, width, length, [row], devices, body)
 
-    ring = guard_ring(cell, kind, body, name)
-    finish_tracks(cell, [row], ring, body)
-    for net in PORTS:
-        pin_track(cell, [row], net)
-    cell.ports = [*PORTS, body]
+    finish_cell(cell, kind, [row], body, PORTS)
     return cell

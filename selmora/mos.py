@@ -34,7 +34,7 @@ class Track:
     xs: list = field(default_factory=list)   # via centres
 
     def extent(self):
-        half = VIA // 2 + rules.rule_nm("m2.5")
+        half = VIA // 2 + rule_nm("m2.5")
         return min(self.xs) - half, max(self.xs) + half
 
 
@@ -63,6 +63,14 @@ STRAP_MARGIN = 600    # row core to the first strap
 def check_kit(kit):
     if kit != rules.KIT:
         raise ValueError(f"kit {kit!r} is not supported; selmora draws for {rules.KIT} ({rules.PDK}) only")
+
+
+def whole_number(name, value, least, most=None):
+    """Refuses anything but an int (a bool is not one) from least to most."""
+    if type(value) is not int or value < least or (most is not None and value > most):
+        span = f"of at least {least}" if most is None else f"from {least} to {most}"
+        raise ValueError(f"{name} must be a whole number {span}, not {value!r}")
+    return value
 
 
 def check_size(kind, width, length, kit=rules.KIT):
@@ -149,7 +157,7 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
                 high = max(high, track.y + VIA // 2 + rule_nm("via.5a"))
             else:
                 low = min(low, track.y - VIA // 2 - rule_nm("via.5a"))
-            cell.box("via", x - VIA // 2, track.y - VIA // 2, x + VIA // 2, track.y + VIA // 2)
+            cell.square("via", x, track.y, VIA)
         cell.box("met1", x - STUB // 2, low, x + STUB // 2, high)
 
     # source and drain regions
@@ -161,10 +169,10 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
     for index, net in enumerate(regions):
         x = x0 + index * pitch + REGION // 2
         for y in licon_ys:
-            cell.box("licon", x - half, y0 + y - half, x + half, y0 + y + half)
+            cell.square("licon", x, y0 + y, CONTACT)
         cell.box("li", x - half, y0 + li_low, x + half, y0 + li_high)
         for y in mcon_ys:
-            cell.box("mcon", x - MCON // 2, y0 + li_low + y - MCON // 2, x + MCON // 2, y0 + li_low + y + MCON // 2)
+            cell.square("mcon", x, y0 + li_low + y, MCON)
         reach = [side for side in ("top", "bottom") if (net, side) in tracks]
         top = y0 + li_low + mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
         bottom = y0 + li_low + mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
@@ -186,15 +194,14 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
             poly = (left, y0 - HEAD_TOP, left + l, y0 + w + rule_nm("poly.8"))
             licon_y = y0 - HEAD_LICON - half
         cell.box("poly", *poly)
-        cell.box("licon", x - half, licon_y - half, x + half, licon_y + half)
-        npc = half + rule_nm("licon.15")
-        cell.box("npc", x - npc, licon_y - npc, x + npc, licon_y + npc)
+        cell.square("licon", x, licon_y, CONTACT)
+        cell.square("npc", x, licon_y, CONTACT + 2 * rule_nm("licon.15"))
         low, high = licon_y - MCON // 2 - rule_nm("m1.5"), licon_y + MCON // 2 + rule_nm("m1.5")
         if net in shielded:
             low, high = (y0, high) if side == "top" else (low, y0 + w)
             cell.box("li", x - half, low, x + half, high)
         cell.box("li", x - half, licon_y - half - LI_END, x + half, licon_y + half + LI_END)
-        cell.box("mcon", x - MCON // 2, licon_y - MCON // 2, x + MCON // 2, licon_y + MCON // 2)
+        cell.square("mcon", x, licon_y, MCON)
         stub(x, (low, high), net, (side,))
         finger_boxes.append((device, kdb.Box(left, y0, left + l, y0 + w), index))
 
@@ -227,8 +234,7 @@ def add_devices(cell, kind, width, length, rows, devices, body):
         drain, gate, source = devices[name]
         cell.devices.append(Device(
             name=name, model=model, drain=drain, gate=gate, source=source, body=body,
-            width=width, length=length, fingers=len(boxes), dummy=(drain == source),
-            gate_boxes=boxes,
+            width=width, length=length, fingers=len(boxes), gate_boxes=boxes,
         ))
 
 
@@ -249,7 +255,7 @@ def join_tracks(cell, rows, skip=()):
         for x in xs:
             cell.box("met3", x - STRAP // 2, min(ys) - via - rule_nm("m3.4"), x + STRAP // 2, max(ys) + via + rule_nm("m3.4"))
             for y in ys:
-                cell.box("via2", x - via, y - via, x + via, y + via)
+                cell.square("via2", x, y, VIA2)
         for y in ys:
             reach = via + rule_nm("via2.4a")
             cell.box("met2", xs[0] - reach, y - TRACK // 2, xs[1] + reach, y + TRACK // 2)
@@ -271,11 +277,7 @@ def mos(kind="n", width=2.0, length=0.5, fingers=2, dummies=0, name=None, body=N
         raise ValueError(f"body net {body} is also a signal net of the device")
     cell = Cell(name)
     row = draw_mos(cell, kind, width, length, fingers, dummies, body)
-    ring = guard_ring(cell, kind, body, name)
-    finish_tracks(cell, [row], ring, body)
-    for net in ("D", "G", "S"):
-        pin_track(cell, [row], net)
-    cell.ports = ["D", "G", "S", body]
+    finish_cell(cell, kind, [row], body, ("D", "G", "S"))
     return cell
 
 
@@ -285,10 +287,8 @@ def draw_mos(cell, kind, width, length, fingers, dummies, body, nets=("D", "G", 
     The source may be the body net, as for a device whose source sits on its
     guard ring's rail.
     """
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
+    whole_number("fingers", fingers, 1)
+    whole_number("dummies", dummies, 0)
     drain, gate, source = nets
     if body in (drain, gate):
         raise ValueError(f"body net {body} is also a signal net of the device")
@@ -316,6 +316,16 @@ def guard_ring(cell, kind, net, guards):
     return nwell_ring(cell, net=net, guards=guards, filled=True)
 
 
+def finish_cell(cell, kind, rows, body, ports):
+    """Guard ring, the body's tracks run out to it, a pin for every port; returns the ring."""
+    ring = guard_ring(cell, kind, body, cell.name)
+    finish_tracks(cell, rows, ring, body)
+    for net in ports:
+        pin_track(cell, rows, net)
+    cell.ports = [*ports, body]
+    return ring
+
+
 def finish_tracks(cell, rows, ring, body):
     """Runs the body's tracks out to the ring and drops vias onto its met1."""
     for row in rows:
@@ -328,7 +338,7 @@ def finish_tracks(cell, rows, ring, body):
             reach = VIA // 2 + rule_nm("m2.5")
             cell.box("met2", left_x - reach, track.y - half, right_x + reach, track.y + half)
             for x in (left_x, right_x):
-                cell.box("via", x - VIA // 2, track.y - VIA // 2, x + VIA // 2, track.y + VIA // 2)
+                cell.square("via", x, track.y, VIA)
 
 
 def pin_track(cell, rows, net):
@@ -340,5 +350,4 @@ def pin_track(cell, rows, net):
 
 
 def _tag(value):
-    text = f"{value:g}".replace(".", "p")
-    return text
+    return f"{value:g}".replace(".", "p")

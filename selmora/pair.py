@@ -2,8 +2,8 @@
 
 from .cell import Cell
 from . import rules
-from .mos import (DEVICES, HEAD_TOP, add_devices, channel_reach, check_size, draw_row, finish_tracks, guard_ring,
-                  join_tracks, pin_track, _tag)
+from .mos import (DEVICES, HEAD_TOP, add_devices, channel_reach, check_size, draw_row, finish_cell, join_tracks,
+                  whole_number, _tag)
 from .rules import KIT
 
 PORTS = ("DA", "DB", "GA", "GB", "S")
@@ -39,12 +39,10 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
     check_size(kind, width, length, kit)
     body = body or DEVICES[kind]["body"]
     centroid_pattern(pattern)
-    if not isinstance(fingers_per_unit, int) or isinstance(fingers_per_unit, bool) or fingers_per_unit < 2 or fingers_per_unit % 2:
-        raise ValueError(f"fingers_per_unit must be an even whole number of at least 2, not {fingers_per_unit!r}")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
-        raise ValueError(f"a matched pair needs at least one dummy at each end, not {dummies!r}")
-    if type(rows) is not int or rows not in (1, 2):
-        raise ValueError(f"rows must be 1 or 2, not {rows!r}")
+    if whole_number("fingers_per_unit", fingers_per_unit, 2) % 2:
+        raise ValueError(f"fingers_per_unit must be even, not {fingers_per_unit}")
+    whole_number("dummies", dummies, 1)
+    whole_number("rows", rows, 1, 2)
     if body in PORTS:
         raise ValueError(f"body net {body} is also a signal net of the pair")
     if name is None:
@@ -53,11 +51,7 @@ def pair(kind="n", width=6.0, length=3.0, pattern="ABBA", fingers_per_unit=4, du
 
     drawn = draw_pair(cell, kind, width, length, pattern, fingers_per_unit, dummies, rows, body)
 
-    ring = guard_ring(cell, kind, body, name)
-    finish_tracks(cell, drawn, ring, body)
-    for net in PORTS:
-        pin_track(cell, drawn, net)
-    cell.ports = [*PORTS, body]
+    finish_cell(cell, kind, drawn, body, PORTS)
     return cell
 
 

@@ -82,16 +82,15 @@ def tap_ring(cell, kind, net, guards=None, inner=None, clearance=CLEARANCE):
     # contacts: licon along the whole ring, mcon over them
     middle = TAP_WIDTH // 2
     for layer, size, pitch in (("licon", CONTACT, CONTACT_PITCH), ("mcon", MCON, MCON_PITCH)):
-        half = size // 2
         xs = _spread(outer.left + TAP_ENCLOSURE, outer.right - TAP_ENCLOSURE, size, pitch)
         for x in xs:
             for y in (outer.bottom + middle, outer.top - middle):
-                cell.box(layer, x - half, y - half, x + half, y + half)
+                cell.square(layer, x, y, size)
         corner = TAP_ENCLOSURE + pitch
         ys = _spread(outer.bottom + corner, outer.top - corner, size, pitch)
         for y in ys:
             for x in (outer.left + middle, outer.right - middle):
-                cell.box(layer, x - half, y - half, x + half, y + half)
+                cell.square(layer, x, y, size)
 
     # labels
     pin = kdb.Box(outer.left, inner.bottom + (inner.height() // 2) - 200, inner.left, inner.bottom + inner.height() // 2 + 200)
@@ -151,4 +150,4 @@ def tap_strips(cell, ring, ys, kind="ptap"):
         cell.box(KINDS[kind]["implant"], left - enclose, y - half - enclose, right + enclose, y + half + enclose)
         for layer, size, pitch in (("licon", CONTACT, CONTACT_PITCH), ("mcon", MCON, MCON_PITCH)):
             for x in _spread(left + size + TAP_ENCLOSURE, right - size - TAP_ENCLOSURE, size, pitch):
-                cell.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+                cell.square(layer, x, y, size)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .fft import FftError, read_wrdata
 from .spice import SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,16 +74,6 @@ def compare(figures):
     return misses
 
 
-def read_columns(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise LaserError(f"cannot read {path}: {error}") from None
-    if data.shape[1] < 2:
-        raise LaserError(f"{path} has fewer than two columns")
-    return data[:, 0], data[:, 1]
-
-
 def run_bench(folder):
     """Runs benches/laser.sp in `folder` and returns its figures."""
     try:
@@ -90,9 +81,12 @@ def run_bench(folder):
     except SpiceError as error:
         raise LaserError(str(error)) from None
 
-    currents, optical = read_columns(folder / "laser_dc.txt")
+    try:
+        currents, optical = read_wrdata(folder / "laser_dc.txt")
+        frequencies, gains = read_wrdata(folder / "laser_ac.txt")
+    except FftError as error:
+        raise LaserError(str(error)) from None
     threshold, slope = threshold_and_slope(currents, optical * 1e-3)
-    frequencies, gains = read_columns(folder / "laser_ac.txt")
     return {
         "threshold_ma": threshold * 1e3,
         "slope_w_per_a": slope,

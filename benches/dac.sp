@@ -4,6 +4,8 @@
 * The small-signal current into VG gives the phase of the output current at 220 MHz.
 * Each code prints "dac_code K AMPS" and, from code 1 on, "dac_phase K DEGREES";
 * benches/dac_post.py turns these into DNL, INL, monotonicity and the phase spread.
+* Every plot is destroyed once its code is printed: ngspice keeps them all
+* otherwise, and 128 analyses of the array take 2.1 GB.
 
 .param iref = 10u
 
@@ -57,6 +59,7 @@ foreach bit5 0 1
        let degrees = 180 / pi * ph(-i(vout))
        echo "dac_phase $code $&degrees"
       end
+      destroy all
      end
     end
    end

@@ -135,6 +135,56 @@ lengths (the same working version), ``signoff run signoff/primitives.toml`` foun
 two of the 30 mismatch samples above the DNL row, the worst at 0.548 LSB. Doubling the length halves the current mismatch of a unit (four times the
 area, and a larger overdrive), and the worst sample then reads 0.26 LSB.
 
+Bench memory
+============
+
+signoff runs one bench on every core at once, so a bench must not hold more than
+it needs. ngspice keeps every plot of a run with all its vectors, and the DAC
+bench, with an op and an ac analysis for each of 64 codes, peaked at 2.1 GB
+before it destroyed each code's plots once they were printed. Parallel runs were
+then lost to the kernel's out-of-memory killer. The table gives the peak resident
+size of one run of each bench at commit 5f3a208, measured with ``/usr/bin/time -f
+"%M kB %e s" ngspice -b run.sp`` in the run folder that ``signoff sim`` leaves
+(``selmora.laser.run_bench`` and ``selmora.fft_check.run`` leave theirs for the
+laser and FFT decks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Peak memory
+     - Time
+   * - dac (before the fix)
+     - tt, and tt sample 1
+     - 2.09 GB
+     - 33 s
+   * - dac
+     - tt, and tt sample 1
+     - 0.38 GB
+     - 18 s
+   * - offset
+     - tt
+     - 43 MB
+     - 0.7 s
+   * - mirror
+     - tt
+     - 94 MB
+     - 1.1 s
+   * - laser
+     - tt
+     - 12 MB
+     - under 0.1 s
+   * - fft_check
+     - 27 C
+     - 17 MB
+     - 1.3 s
+
+The dac_code and dac_phase lines of both runs were equal before and after the
+fix. With the fix, ``signoff run signoff/primitives.toml`` ended SIGNOFF PASS while
+``signoff sim signoff/primitives.toml dac --samples 60`` ran beside it on the
+same eight cores, and neither lost a run.
+
 Results
 =======
 

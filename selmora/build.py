@@ -1,4 +1,4 @@
-"""Builds every primitive cell into build/cells."""
+"""Builds every primitive cell, and the laser-driver block's netlists, into build/cells."""
 
 import argparse
 from pathlib import Path
@@ -24,13 +24,33 @@ CELLS = {
 }
 
 
+def block_netlists(folder):
+    """The block and each of its cells as a netlist that stands alone, NAME.spice."""
+    from .laser_driver import cells
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, cell in cells().items():
+        path = folder / f"{name}.spice"
+        path.write_text(cell.spice())
+        written.append(path)
+    return written
+
+
 def build(folder, names=None):
-    unknown = [name for name in names or [] if name not in CELLS]
+    from .laser_driver import block
+
+    known = list(CELLS) + ["laser_driver"]
+    unknown = [name for name in names or [] if name not in known]
     if unknown:
-        raise SystemExit(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+        raise SystemExit(f"unknown cell {', '.join(unknown)}; the cells are {', '.join(known)}")
     written = []
     for name in names or CELLS:
-        written += CELLS[name]().write(folder)
+        if name in CELLS:
+            written += CELLS[name]().write(folder)
+    if not names or "laser_driver" in names:
+        written += block_netlists(folder)
     return written
 
 

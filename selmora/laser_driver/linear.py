@@ -1,0 +1,25 @@
+"""Linear transconductor: a degenerated NMOS pair whose difference current feeds the leg input."""
+
+from ..schematic import Schematic
+from .common import add, pmos_mirror, pmos_source
+
+PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
+
+
+def linear_transconductor(sizing):
+    table = sizing.table("linear")
+    cell = Schematic("linear_transconductor", PORTS)
+
+    # pair with a tail on each side and the degeneration between the sources
+    add(cell, table, "ML1", "n", "D1", "INP", "S1", "pair")
+    add(cell, table, "ML2", "n", "X", "INN", "S2", "pair")
+    width, length = table.pair("degeneration")
+    cell.resistor("RDEG", "high", "S1", "S2", "VSSA", width, length)
+    add(cell, table, "MT1", "n", "S1", "VBN", "VSSA", "tail")
+    add(cell, table, "MT2", "n", "S2", "VBN", "VSSA", "tail")
+
+    # Side 1 is folded into X and side 2 draws from X directly, so X gets the
+    # difference current and no DC; the leg's DC comes from the bias source.
+    pmos_mirror(cell, table, "MF", "D1", [("X", 1)], "fold", "fold_cascode")
+    pmos_source(cell, table, "MB", "X", "bias_source")
+    return cell

@@ -1,0 +1,30 @@
+"""Current summer: the linear leg, the summing node and the summer cascode."""
+
+from ..schematic import Schematic
+from .common import add
+
+PORTS = ["X", "SUM", "OUT", "VCASC", "VBN", "VBP", "VDD", "VSS"]
+
+
+def current_summer(sizing):
+    """The leg's input X is the source of the input cascode, a low-impedance node.
+
+    The input cascode MGIC carries only the small current of MHX, and the loop
+    through the follower MF sets the gate line G so that MGI takes everything that
+    enters X. The follower, not the input, charges the legs' gates, which keeps the
+    leg linear at 200 MHz.
+    """
+    table = sizing.table("summer")
+    ratio = table.whole("ratio")
+    cell = Schematic("current_summer", PORTS)
+
+    add(cell, table, "MGI", "n", "X", "G", "VSS", "leg", body="VSS")
+    add(cell, table, "MGIC", "n", "XH", "VCASC", "X", "input_cascode", body="VSS")
+    add(cell, table, "MHX", "p", "XH", "VBP", "VDD", "helper_source")
+    add(cell, table, "MF", "n", "VDD", "XH", "G", "follower", body="VSS")
+    add(cell, table, "MFS", "n", "G", "VBN", "VSS", "follower_sink", body="VSS")
+    bypass = table.device("compensation")
+    cell.capacitor("CC", "XH", "VSS", bypass.width, bypass.length, bypass.fingers)
+    add(cell, table, "MLEG", "n", "SUM", "G", "VSS", "leg", body="VSS", factor=ratio)
+    add(cell, table, "MSC", "n", "OUT", "VCASC", "SUM", "cascode", body="VSS")
+    return cell

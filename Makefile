@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS := build/cells
 CONFIGS := signoff/primitives.toml signoff/laser_driver.toml
 
-.PHONY: all deps cells signoff test clean
+.PHONY: all deps cells signoff test startup-slow clean
 
 all: signoff
 
@@ -22,6 +22,19 @@ signoff: cells
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# The 1 ms VDD ramp at every corner, on the extracted block once it has a layout and on
+# its schematic until then. No row reads it, so signoff run leaves it out, and we fail
+# here when a corner prints no settle_us.
+STARTUP_CONFIG ?= signoff/laser_driver.toml
+JOBS ?= 2
+startup-slow: cells
+	signoff sim $(STARTUP_CONFIG) startup_slow -j $(JOBS) --out build/startup_slow
+	@missing=""; \
+	for log in build/startup_slow/spec/startup_slow/*/command.log; do \
+		grep -q '^settle_us = ' $$log 2>/dev/null || missing="$$missing $$log"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "startup-slow: no settle_us in$$missing"; exit 1; fi
 
 clean:
 	rm -rf build

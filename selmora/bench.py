@@ -6,8 +6,10 @@ and SIGNOFF_CORNER set. The deck benches/laser_driver/NAME.sp is filled in and r
 by ngspice in SIGNOFF_DIR, and the figures are printed as "name = number".
 """
 
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -57,13 +59,19 @@ def code_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(BITS)] + [1 if code < 0 else 0]
 
 
-def code_sources(weights=("w2", "w3")):
-    """One source per code bit, each set by a parameter so that alterparam can change it."""
+def code_sources(weights=("w2", "w3"), supply=None):
+    """One source per code bit, each set by a parameter so that alterparam can change it.
+
+    With a supply net, each bit is a VCVS that follows that net instead of a fixed {vdd}.
+    """
     lines = []
     for weight in weights:
         for bit in range(BITS + 1):
             lines.append(f".param {weight}b{bit} = 0")
-            lines.append(f"V{weight}b{bit} {weight.upper()}[{bit}] VSS {{vdd * {weight}b{bit}}}")
+            if supply is None:
+                lines.append(f"V{weight}b{bit} {weight.upper()}[{bit}] VSS {{vdd * {weight}b{bit}}}")
+            else:
+                lines.append(f"E{weight}b{bit} {weight.upper()}[{bit}] VSS {supply} VSS {{{weight}b{bit}}}")
     return "\n".join(lines)
 
 
@@ -77,7 +85,7 @@ def alter_codes(codes, weights=("w2", "w3")):
 
 
 LINE_PLACEHOLDERS = (".include HEADER", ".include NETLIST", ".include LASER", ".include LOAD", "CODES",
-                     "ALTER_CODES")
+                     "SUPPLY_CODES", "ALTER_CODES")
 
 
 def fill(template, header, netlist, codes, tokens=None):
@@ -88,6 +96,7 @@ def fill(template, header, netlist, codes, tokens=None):
         ".include LASER": f".include {LASER}",
         ".include LOAD": f".include {DECKS / 'load.inc'}",
         "CODES": code_sources(),
+        "SUPPLY_CODES": code_sources(supply="VDD"),
         "ALTER_CODES": alter_codes(codes),
     }
     text = "\n".join(lines.get(line.strip(), line) for line in template.splitlines()) + "\n"
@@ -103,6 +112,8 @@ def fill(template, header, netlist, codes, tokens=None):
 
 def run_ngspice(folder, name, text):
     """Runs a deck in batch mode with one thread and returns what it printed."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
     deck = folder / name
     deck.write_text(text)
@@ -111,10 +122,21 @@ def run_ngspice(folder, name, text):
                           env=environment)
     said = done.stdout + done.stderr
     (folder / (deck.stem + ".out")).write_text(said)
-    lowered = said.lower()
-    if done.returncode != 0 or "error" in lowered or "not available" in lowered or "failed" in lowered:
+    if done.returncode != 0 or any(failure(line) for line in said.splitlines()):
         raise BenchError(f"ngspice failed on {deck}; see {deck.stem}.out")
     return said
+
+
+# ngspice goes on after these and still exits with 0
+FAILURES = ("error", "aborted", "not available", "failed", "timestep too small")
+# A failed gmin step is followed by the next method, and an op that no method
+# solves ends in "aborted", so these warnings alone are no failure.
+RECOVERED = re.compile(r"warning: (dynamic |true )?gmin stepping failed")
+
+
+def failure(line):
+    lowered = line.lower()
+    return any(word in lowered for word in FAILURES) and not RECOVERED.search(lowered)
 
 
 def echoed(said, names):
@@ -157,8 +179,11 @@ def main(arguments=None):
         if corner not in codes:
             raise BenchError(f"{CODES} has no codes for corner {corner}")
         figures = benches.BENCHES[arguments[0]](setting, codes[corner])
-    except (BenchError, ValueError) as error:
-        print(f"selmora.bench: {error}", file=sys.stderr)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{name} came out as {value}")
+    except (BenchError, ValueError, OSError) as error:
+        benches.note(str(error))
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

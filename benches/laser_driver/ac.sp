@@ -6,21 +6,21 @@
 .include LOAD
 CODES
 
+* 1 V differential, so the laser current reads in A/V
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vssa VSSA 0 0
 Vinp INP 0 dc 1.65 ac 0.5
-Vinn INN 0 dc 1.65 ac -0.5
+Vinn INN 0 dc 1.65 ac 0.5 180
 Xdut VDD VSS VSSA INP INN OUT W2BUS W3BUS laser_driver
 
 .control
-save i(vlaser)
 ALTER_CODES
 reset
-ac dec 100 1meg 10g
+save i(vlaser)
+ac dec 50 100k 10g
 let gain = mag(i(vlaser))
-let phase = 180 / pi * cph(i(vlaser))
-wrdata ac.txt gain phase
+wrdata ac.txt gain
 destroy all
 .endc
 .end

@@ -1,13 +1,15 @@
-* twotone: 200 and 210 MHz, weights zero and the corner's codes in one run, so a
+* twotone: 200 and 210 MHz, weights zero and the corner's codes in one deck, so a
 * mismatch sample is shared. Each tone is 100 mV differential, so the two sum to the
-* full scale of 400 mV peak to peak. The corrected IM3 lies a fraction of a
-* microvolt below the tones on the optical node, so the tolerances are tightened.
+* full scale of 400 mV peak to peak.
 
 .include HEADER
 .include NETLIST
 .include LASER
 .include LOAD
 CODES
+
+* The corrected IM3 lies near -60 dBc, finer than ngspice's default tolerances resolve,
+* so we tighten reltol and scale vntol and abstol to the signal.
 .options reltol=1e-5 vntol=1e-9 abstol=1e-12 chgtol=1e-18
 .param tone = 0.05
 
@@ -21,13 +23,19 @@ Vinn2 INN1 0 dc 1.65 sin(1.65 {-tone} 210meg)
 Xdut VDD VSS VSSA INP INN OUT W2BUS W3BUS laser_driver
 
 .control
+* A reset forgets the save list, so every reset is followed by its own save.
+
+* weights zero
 save v(optical) i(vlaser)
-tran 5p 200n 0 5p
+tran TRAN_STEP TRAN_STOP TRAN_START TRAN_STEP
 wrdata zero.txt v(optical) i(vlaser)
 destroy all
+
+* corner's codes
 ALTER_CODES
 reset
-tran 5p 200n 0 5p
+save v(optical) i(vlaser)
+tran TRAN_STEP TRAN_STOP TRAN_START TRAN_STEP
 wrdata coded.txt v(optical) i(vlaser)
 destroy all
 .endc

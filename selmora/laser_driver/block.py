@@ -29,17 +29,18 @@ def cells(sizing=None):
     top = Schematic("laser_driver", PORTS)
     rails = {"VDD": "VDD", "VSSA": "VSSA"}
     lines = {"VBP": "VBP", "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC"}
-    top.instance("BIAS", parts["bias"], VSS="VSS", VCASC="VCASC", **rails, **lines)
+    top.instance("BIAS", parts["bias"], VSS="VSS", VCASC="VCASC", VCI="VCI", VBPF="VBPF", **rails, **lines)
     top.instance("LIN", parts["linear_transconductor"], INP="INP", INN="INN", X="X", VBN="VBN", VBP="VBP",
-                 VBPC="VBPC", **rails)
-    top.instance("SUMMER", parts["current_summer"], X="X", SUM="SUM", OUT="OUT", VCASC="VCASC", VBN="VBN", VBP="VBP",
+                 VBPC="VBPC", VBPF="VBPF", **rails)
+    top.instance("SUMMER", parts["current_summer"], X="X", SUM="SUM", OUT="OUT", VCASC="VCASC", VCI="VCI", VBN="VBN",
+                 VBP="VBP",
                  VDD="VDD", VSS="VSS")
-    top.instance("SQ", parts["square_path"], INP="INP", INN="INN", SGN="W2[6]", Y="Y2", YR="YR2", TA="TA", TB="TB",
+    top.instance("SQ", parts["square_path"], INP="INP", INN="INN", SGN="W2[6]", Y="Y2", YR="YR2", VCM="VCM",
                  VBN="VBN", VBP="VBP", VBPC="VBPC", **rails)
-    top.instance("CU", parts["cube_path"], INP="INP", INN="INN", SGN="W3[6]", Y="Y3", YR="YR3", TA="TA", TB="TB",
-                 VBP="VBP", VBPC="VBPC", **rails)
+    top.instance("CU", parts["cube_path"], INP="INP", INN="INN", SGN="W3[6]", Y="Y3", YR="YR3", VCM="VCM",
+                 VBN="VBN", VBP="VBP", VBPC="VBPC", **rails)
     for label, name, y, weight in (("DAC2", "square_dac", "Y2", "W2"), ("DAC3", "cube_dac", "Y3", "W3")):
         bits = {f"W{bit}": f"{weight}[{bit}]" for bit in range(BITS)}
-        top.instance(label, parts[name], Y=y, YR=f"YR{y[1]}", SUM="SUM", VCASC="VCASC", VDD="VDD", VSS="VSS", **bits)
+        top.instance(label, parts[name], Y=y, YR=f"YR{y[1]}", X="X", VCI="VCI", VDD="VDD", VSSA="VSSA", **bits)
     parts["laser_driver"] = top
     return parts

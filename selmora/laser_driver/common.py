@@ -7,21 +7,22 @@ def add(cell, table, name, kind, drain, gate, source, key, body=None, factor=1):
     return cell.mos(name, kind, drain, gate, source, body, size.width, size.length, size.fingers)
 
 
-def pmos_mirror(cell, table, prefix, node, outputs, key, cascode_key=None):
+def pmos_mirror(cell, table, prefix, node, outputs, key, cascode_key=None, cascode_line="VBPC"):
     """PMOS mirror with its input at `node`: outputs are (net, ratio).
 
-    With a cascode key it is a low-voltage cascode mirror on VBPC; without one it is
+    With a cascode key it is a low-voltage cascode mirror on cascode_line; without one it is
     a plain mirror, which is faster in the signal paths.
     """
     if cascode_key:
         add(cell, table, f"{prefix}I", "p", f"{prefix}_XI", node, "VDD", key)
-        add(cell, table, f"{prefix}IC", "p", node, "VBPC", f"{prefix}_XI", cascode_key)
+        add(cell, table, f"{prefix}IC", "p", node, cascode_line, f"{prefix}_XI", cascode_key)
     else:
         add(cell, table, f"{prefix}I", "p", node, node, "VDD", key)
     for index, (net, ratio) in enumerate(outputs):
         if cascode_key:
             add(cell, table, f"{prefix}O{index}", "p", f"{prefix}_XO{index}", node, "VDD", key, factor=ratio)
-            add(cell, table, f"{prefix}OC{index}", "p", net, "VBPC", f"{prefix}_XO{index}", cascode_key, factor=ratio)
+            add(cell, table, f"{prefix}OC{index}", "p", net, cascode_line, f"{prefix}_XO{index}", cascode_key,
+                factor=ratio)
         else:
             add(cell, table, f"{prefix}O{index}", "p", net, node, "VDD", key, factor=ratio)
 
@@ -46,14 +47,20 @@ def inverter(cell, logic, name, output, node, rail="VSSA"):
     cell.mos(f"{name}N", "n", output, node, rail, rail, size.width, size.length, size.fingers)
 
 
-def sign_fold(cell, table, prefix, plus, minus, output, back, sign, inverse):
-    """Steers the two halves of a path: sign low folds plus - minus into output, high the reverse.
+def transmission_gate(cell, table, name, first, second, gate, inverse):
+    add(cell, table, f"{name}N", "n", first, gate, second, "switch")
+    add(cell, table, f"{name}P", "p", first, inverse, second, "switch_p")
 
-    The half that is subtracted goes through the return mirror `back`, whose output
-    pulls from `output`.
+
+def sign_fold(cell, table, prefix, plus, minus, output, sign, inverse):
+    """Folds the two halves of a path into `output`: sign low gives plus - minus, high the reverse.
+
+    The half that is added goes to the diode of one PMOS mirror, whose copy feeds the
+    output; the half that is subtracted draws from the output directly. Only one
+    mirror is in the path, so both signs see the same delay.
     """
-    add(cell, table, f"{prefix}A", "n", output, inverse, plus, "switch")
-    add(cell, table, f"{prefix}B", "n", back, inverse, minus, "switch")
-    add(cell, table, f"{prefix}C", "n", back, sign, plus, "switch")
-    add(cell, table, f"{prefix}D", "n", output, sign, minus, "switch")
-    nmos_mirror(cell, table, f"{prefix}R", back, [(output, 1)], "return_mirror")
+    transmission_gate(cell, table, f"{prefix}A", plus, f"{prefix}_P", inverse, sign)
+    transmission_gate(cell, table, f"{prefix}B", minus, output, inverse, sign)
+    transmission_gate(cell, table, f"{prefix}C", minus, f"{prefix}_P", sign, inverse)
+    transmission_gate(cell, table, f"{prefix}D", plus, output, sign, inverse)
+    pmos_mirror(cell, table, f"{prefix}M", f"{prefix}_P", [(output, 1)], "mirror")

@@ -1,9 +1,9 @@
 """Linear transconductor: a degenerated NMOS pair whose difference current feeds the leg input."""
 
 from ..schematic import Schematic
-from .common import add, pmos_mirror, pmos_source
+from .common import add, pmos_mirror
 
-PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
+PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VBPF", "VDD", "VSSA"]
 
 
 def linear_transconductor(sizing):
@@ -19,7 +19,11 @@ def linear_transconductor(sizing):
     add(cell, table, "MT2", "n", "S2", "VBN", "VSSA", "tail")
 
     # Side 1 is folded into X and side 2 draws from X directly, so X gets the
-    # difference current and no DC; the leg's DC comes from the bias source.
-    pmos_mirror(cell, table, "MF", "D1", [("X", 1)], "fold", "fold_cascode")
-    pmos_source(cell, table, "MB", "X", "bias_source")
+    # difference current and no DC; the leg's DC comes from the bias source. The
+    # fold is a plain mirror at four times the bias sources' density: with a cascode,
+    # or at their density, its pole and its own distortion moved the IM3 that the
+    # cube path has to match by 15 to 40 degrees.
+    pmos_mirror(cell, table, "MF", "D1", [("X", 1)], "fold")
+    add(cell, table, "MB", "p", "MB_X", "VBP", "VDD", "bias_source")
+    add(cell, table, "MBC", "p", "X", "VBPC", "MB_X", "bias_cascode")
     return cell

@@ -3,7 +3,7 @@
 from ..schematic import Schematic
 from .common import add
 
-PORTS = ["X", "SUM", "OUT", "VCASC", "VBN", "VBP", "VDD", "VSS"]
+PORTS = ["X", "SUM", "OUT", "VCASC", "VCI", "VBN", "VBP", "VDD", "VSS"]
 
 
 def current_summer(sizing):
@@ -19,12 +19,14 @@ def current_summer(sizing):
     cell = Schematic("current_summer", PORTS)
 
     add(cell, table, "MGI", "n", "X", "G", "VSS", "leg", body="VSS")
-    add(cell, table, "MGIC", "n", "XH", "VCASC", "X", "input_cascode", body="VSS")
+    add(cell, table, "MGIC", "n", "XH", "VCI", "X", "input_cascode", body="VSS")
     add(cell, table, "MHX", "p", "XH", "VBP", "VDD", "helper_source")
-    add(cell, table, "MF", "n", "VDD", "XH", "G", "follower", body="VSS")
+    add(cell, table, "MF", "n", "VDD", "XH", "G", "follower", body="G")
     add(cell, table, "MFS", "n", "G", "VBN", "VSS", "follower_sink", body="VSS")
     bypass = table.device("compensation")
-    cell.capacitor("CC", "XH", "VSS", bypass.width, bypass.length, bypass.fingers)
+    cell.capacitor("CC", "XZ", "VSS", bypass.width, bypass.length, bypass.fingers)
+    width, length = table.pair("compensation_resistor")
+    cell.resistor("RZ", "high", "XH", "XZ", "VSS", width, length)
     add(cell, table, "MLEG", "n", "SUM", "G", "VSS", "leg", body="VSS", factor=ratio)
     add(cell, table, "MSC", "n", "OUT", "VCASC", "SUM", "cascode", body="VSS")
     return cell

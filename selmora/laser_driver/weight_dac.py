@@ -1,4 +1,4 @@
-"""Weight DAC: a 6-bit binary array of always-biased mirror legs steered to SUM or the dump."""
+"""Weight DAC: a 6-bit binary array of always-biased unit mirrors, each steered to X or the dump."""
 
 from ..schematic import Schematic
 from .common import add, inverter
@@ -7,42 +7,44 @@ BITS = 6
 
 
 def ports():
-    return ["Y", "YR", "SUM", *[f"W{bit}" for bit in range(BITS)], "VCASC", "VDD", "VSS"]
+    return ["Y", "YR", "X", *[f"W{bit}" for bit in range(BITS)], "VCI", "VDD", "VSSA"]
 
 
 def weight_dac(sizing, name):
     """The DAC of table [name]: name is square_dac or cube_dac.
 
-    The main array carries offset plus signal. The balancing array, fed with the
-    offset alone at YR, is steered the other way, so SUM always gets 63 units of
-    offset whatever the code and the laser's DC does not move with the weight.
+    Units copy the input Y one to one, and a unit that is on drains into X, the
+    leg's input, so the correction goes through the same leg as the linear signal.
+    The balancing array, fed with the offset alone at YR, is steered the other way,
+    so X always gets 63 units of offset whatever the code and the laser's DC does
+    not move with the weight.
     """
     table = sizing.table(name)
     cell = Schematic(name, ports())
+    rail = "VSSA"
 
     def switch(label, drain, gate, node, factor):
-        add(cell, table, label, "n", drain, gate, node, "switch", body="VSS", factor=factor)
+        add(cell, table, label, "n", drain, gate, node, "switch", body=rail, factor=factor)
 
     for prefix, node in (("M", "Y"), ("R", "YR")):
-        add(cell, table, f"{prefix}I", "n", f"{prefix}_XI", node, "VSS", "input", body="VSS")
-        add(cell, table, f"{prefix}IC", "n", node, "VCASC", f"{prefix}_XI", "input", body="VSS")
+        add(cell, table, f"{prefix}I", "n", node, node, rail, "input", body=rail)
 
-        # the spare unit is always dumped, so every array has 64 units to load its input
-        add(cell, table, f"{prefix}US", "n", f"{prefix}_XS", node, "VSS", "unit", body="VSS")
-        switch(f"{prefix}ONS", "SUM", "VSS", f"{prefix}_XS", 1)
+        # the spare unit is always dumped, so every array has 64 units on its input
+        add(cell, table, f"{prefix}US", "n", f"{prefix}_XS", node, rail, "unit", body=rail)
+        switch(f"{prefix}ONS", "X", rail, f"{prefix}_XS", 1)
         switch(f"{prefix}OFFS", "DUMP", "VDD", f"{prefix}_XS", 1)
 
         for bit in range(BITS):
             on, off = (f"W{bit}", f"NW{bit}") if prefix == "M" else (f"NW{bit}", f"W{bit}")
-            add(cell, table, f"{prefix}U{bit}", "n", f"{prefix}_X{bit}", node, "VSS", "unit", body="VSS",
+            add(cell, table, f"{prefix}U{bit}", "n", f"{prefix}_X{bit}", node, rail, "unit", body=rail,
                 factor=2 ** bit)
-            switch(f"{prefix}ON{bit}", "SUM", on, f"{prefix}_X{bit}", 2 ** bit)
+            switch(f"{prefix}ON{bit}", "X", on, f"{prefix}_X{bit}", 2 ** bit)
             switch(f"{prefix}OFF{bit}", "DUMP", off, f"{prefix}_X{bit}", 2 ** bit)
 
     logic = sizing.table("logic")
     for bit in range(BITS):
-        inverter(cell, logic, f"MI{bit}", f"NW{bit}", f"W{bit}", rail="VSS")
+        inverter(cell, logic, f"MI{bit}", f"NW{bit}", f"W{bit}", rail=rail)
 
-    # the dump sits at the summing node's level
-    add(cell, table, "MDC", "n", "VDD", "VCASC", "DUMP", "dump_cascode", body="VSS")
+    # the dump sits at the level of X
+    add(cell, table, "MDC", "n", "VDD", "VCI", "DUMP", "dump_cascode", body=rail)
     return cell

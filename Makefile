@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS := build/cells
 CONFIGS := signoff/primitives.toml signoff/laser_driver.toml
 
-.PHONY: all deps cells signoff test startup-slow clean
+.PHONY: all deps cells signoff test trim startup-slow clean
 
 all: signoff
 
@@ -35,6 +35,13 @@ startup-slow: cells
 		grep -q '^settle_us = ' $$log 2>/dev/null || missing="$$missing $$log"; \
 	done; \
 	if [ -n "$$missing" ]; then echo "startup-slow: no settle_us in$$missing"; exit 1; fi
+
+# Weight codes at every corner, on the block's schematic until it has a layout. Corners run
+# in parallel, at most four at once, each ngspice run on one thread.
+TRIM_JOBS ?= 4
+trim: deps
+	$(PYTHON) -m selmora.build --out $(CELLS) laser_driver
+	$(PYTHON) -m selmora.trim --jobs $(TRIM_JOBS)
 
 clean:
 	rm -rf build

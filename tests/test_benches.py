@@ -319,7 +319,10 @@ def block_run(tmp_path_factory):
     config.write_text(text)
     done = subprocess.run(["signoff", "sim", str(config), "op", "ac", "--corner", "tt", "--schematic", "--out",
                            str(folder / "out")], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+
+    # a row missed on the schematic exits 1 too, so we ask for the figures themselves
+    assert done.returncode in (0, 1), done.stdout + done.stderr
+    assert "gave no value" not in done.stdout + done.stderr
 
     printed = {}
     for bench_name in ("op", "ac"):

@@ -35,18 +35,21 @@ def bias(sizing):
     device("MSU2", "n", "SU", "VBN", "VSSA", "startup_sense")
     device("MSU3", "n", "RD1", "SU", "VSSA", "startup_kick")
 
+    # The cascode lines come straight from the core, MBA copying MR1 and MBN2
+    # copying MRN1, because lines that need each other's cascodes never start.
+    device("MBA", "p", "VBNC", "RA", "VDD", "reference")
+    device("MBN2", "n", "VBPC", "RN", "VSSA", "reference_nmos")
+
     # bias lines, each fed with one reference current through a cascode, so the
     # copies do not move with VDD
     device("MBN0", "n", "BX0", "RN", "VSSA", "reference_nmos")
     device("MBN0C", "n", "VBP", "VBNC", "BX0", "reference_nmos")
     device("MBP", "p", "BXP", "VBP", "VDD", "reference_pmos")
     device("MBPD", "p", "VBP", "VBPC", "BXP", "reference_pmos")
-    for index, line in enumerate(("VBN", "VBNC", "VCASC", "VCI")):
+    for index, line in enumerate(("VBN", "VCASC", "VCI")):
         device(f"MBP{index}", "p", f"BX{index + 1}", "VBP", "VDD", "reference_pmos")
         device(f"MBP{index}C", "p", line, "VBPC", f"BX{index + 1}", "reference_pmos")
     device("MBN", "n", "VBN", "VBN", "VSSA", "nmos_unit")
-    device("MBN2", "n", "BX5", "VBN", "VSSA", "nmos_unit")
-    device("MBN2C", "n", "VBPC", "VBNC", "BX5", "nmos_unit")
     device("MBN3", "n", "BX6", "VBN", "VSSA", "nmos_unit")
     device("MBN3C", "n", "VBPF", "VBNC", "BX6", "nmos_unit")
 

@@ -1,7 +1,7 @@
 """Cube path: the input times the square, formed inside a three-device squarer."""
 
 from ..schematic import Schematic
-from .common import add, inverter, pmos_source, sign_fold
+from .common import add, inverter, pmos_mirror, pmos_source, transmission_gate
 
 PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
 
@@ -11,21 +11,31 @@ def cube_path(sizing):
     squarer, so the pair carries I0 + k v^2 and its difference current is the input
     times that square. The cross pair MC3, MC4 on a fixed tail I0 takes out the linear
     term, and CC - CD is the cube.
+
+    The sign swaps the inputs of both pairs, since the cube of -v is minus the cube.
+    Then no switch sits in the current path, and the fold is that of the linear
+    path: CC through one PMOS mirror into Y, CD drawn from Y directly.
     """
     table = sizing.table("cube")
     cell = Schematic("cube_path", PORTS)
 
-    add(cell, table, "MC1", "n", "CC", "INP", "C1S", "pair")
-    add(cell, table, "MC2", "n", "CD", "INN", "C1S", "pair")
+    inverter(cell, sizing.table("logic"), "MI", "NSGN", "SGN")
+    transmission_gate(cell, table, "MSA", "INP", "GP", "NSGN", "SGN")
+    transmission_gate(cell, table, "MSB", "INN", "GN", "NSGN", "SGN")
+    transmission_gate(cell, table, "MSC", "INN", "GP", "SGN", "NSGN")
+    transmission_gate(cell, table, "MSD", "INP", "GN", "SGN", "NSGN")
+
+    add(cell, table, "MC1", "n", "CC", "GP", "C1S", "pair")
+    add(cell, table, "MC2", "n", "Y", "GN", "C1S", "pair")
     add(cell, table, "MC5", "n", "VDD", "VCM", "C1S", "pair", factor=2)
     add(cell, table, "MT1", "n", "C1S", "VBN", "VSSA", "signal_tail")
-    add(cell, table, "MC3", "n", "CD", "INP", "C2S", "pair")
-    add(cell, table, "MC4", "n", "CC", "INN", "C2S", "pair")
+    add(cell, table, "MC3", "n", "Y", "GP", "C2S", "pair")
+    add(cell, table, "MC4", "n", "CC", "GN", "C2S", "pair")
     add(cell, table, "MT2", "n", "C2S", "VBN", "VSSA", "cross_tail")
 
-    inverter(cell, sizing.table("logic"), "MI", "NSGN", "SGN")
-    sign_fold(cell, table, "MS", "CC", "CD", "Y", "SGN", "NSGN")
+    pmos_mirror(cell, table, "MPC", "CC", [("Y", 1)], "mirror")
 
+    # offset that keeps the DAC input on, and its copy for the DAC's balancing array
     pmos_source(cell, table, "MO", "Y", "offset")
     pmos_source(cell, table, "MOR", "YR", "offset")
     return cell

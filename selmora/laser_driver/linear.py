@@ -10,9 +10,19 @@ def linear_transconductor(sizing):
     table = sizing.table("linear")
     cell = Schematic("linear_transconductor", PORTS)
 
+    # The pair sees the input through an RC, so that its IM3 reaches X as late as
+    # the cube path's correction, which lags by its own nodes. The R is a pair of
+    # always-on switches, not poly, so that it grows at the hot and slow corners as
+    # the cube path's lag does.
+    delay = table.device("delay_capacitor")
+    for side, pin in (("P", "INP"), ("N", "INN")):
+        add(cell, table, f"MDN{side}", "n", pin, "VDD", f"G{side}", "delay_switch")
+        add(cell, table, f"MDP{side}", "p", pin, "VSSA", f"G{side}", "delay_switch_p")
+        cell.capacitor(f"CG{side}", f"G{side}", "VSSA", delay.width, delay.length, delay.fingers)
+
     # pair with a tail on each side and the degeneration between the sources
-    add(cell, table, "ML1", "n", "D1", "INP", "S1", "pair")
-    add(cell, table, "ML2", "n", "X", "INN", "S2", "pair")
+    add(cell, table, "ML1", "n", "D1", "GP", "S1", "pair")
+    add(cell, table, "ML2", "n", "X", "GN", "S2", "pair")
     width, length = table.pair("degeneration")
     cell.resistor("RDEG", "high", "S1", "S2", "VSSA", width, length)
     add(cell, table, "MT1", "n", "S1", "VBN", "VSSA", "tail")

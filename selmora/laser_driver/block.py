@@ -36,9 +36,9 @@ def cells(sizing=None):
                  VBP="VBP",
                  VDD="VDD", VSS="VSS")
     top.instance("SQ", parts["square_path"], INP="INP", INN="INN", SGN="W2[6]", Y="Y2", YR="YR2", VCM="VCM",
-                 VBN="VBN", VBP="VBP", VBPC="VBPC", **rails)
+                 VBN="VBN", VBP="VBP", VBPC="VBPC", VCI="VCI", **rails)
     top.instance("CU", parts["cube_path"], INP="INP", INN="INN", SGN="W3[6]", Y="Y3", YR="YR3", VCM="VCM",
-                 VBN="VBN", VBP="VBP", VBPC="VBPC", **rails)
+                 VBN="VBN", VBP="VBP", VBPC="VBPC", VCI="VCI", **rails)
     for label, name, y, weight in (("DAC2", "square_dac", "Y2", "W2"), ("DAC3", "cube_dac", "Y3", "W3")):
         bits = {f"W{bit}": f"{weight}[{bit}]" for bit in range(BITS)}
         top.instance(label, parts[name], Y=y, YR=f"YR{y[1]}", X="X", VCI="VCI", VDD="VDD", VSSA="VSSA", **bits)

@@ -3,7 +3,7 @@
 from ..schematic import Schematic
 from .common import add, inverter, pmos_mirror, pmos_source, transmission_gate
 
-PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
+PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VCI", "VDD", "VSSA"]
 
 
 def cube_path(sizing):
@@ -25,17 +25,22 @@ def cube_path(sizing):
     transmission_gate(cell, table, "MSC", "INN", "GP", "SGN", "NSGN")
     transmission_gate(cell, table, "MSD", "INP", "GN", "SGN", "NSGN")
 
-    add(cell, table, "MC1", "n", "CC", "GP", "C1S", "pair")
+    add(cell, table, "MC1", "n", "CC_X", "GP", "C1S", "pair")
     add(cell, table, "MC2", "n", "Y", "GN", "C1S", "pair")
     add(cell, table, "MC5", "n", "VDD", "VCM", "C1S", "pair", factor=2)
     add(cell, table, "MT1", "n", "C1S", "VBN", "VSSA", "signal_tail")
     add(cell, table, "MC3", "n", "Y", "GP", "C2S", "pair")
-    add(cell, table, "MC4", "n", "CC", "GN", "C2S", "pair")
+    add(cell, table, "MC4", "n", "CC_X", "GN", "C2S", "pair")
     add(cell, table, "MT2", "n", "C2S", "VBN", "VSSA", "cross_tail")
 
+    # CC's diode sits a volt above Y, so a cascode holds CC_X near Y's level and the
+    # two halves stay equal at zero input
+    add(cell, table, "MCC", "n", "CC", "VCI", "CC_X", "cascode")
     pmos_mirror(cell, table, "MPC", "CC", [("Y", 1)], "mirror")
 
-    # offset that keeps the DAC input on, and its copy for the DAC's balancing array
+    # Offset that keeps the DAC input on, and its copy for the DAC's balancing array.
+    # The copy is a little wider, because the mirror above hands Y a little more than
+    # the path's difference at zero input.
     pmos_source(cell, table, "MO", "Y", "offset")
-    pmos_source(cell, table, "MOR", "YR", "offset")
+    pmos_source(cell, table, "MOR", "YR", "balance_offset")
     return cell

@@ -16,9 +16,16 @@ def linear_transconductor(sizing):
     # the cube path's lag does.
     delay = table.device("delay_capacitor")
     for side, pin in (("P", "INP"), ("N", "INN")):
-        add(cell, table, f"MDN{side}", "n", pin, "VDD", f"G{side}", "delay_switch")
-        add(cell, table, f"MDP{side}", "p", pin, "VSSA", f"G{side}", "delay_switch_p")
+        add(cell, table, f"MDN{side}", "n", pin, "VDDF", f"G{side}", "delay_switch")
+        add(cell, table, f"MDP{side}", "p", pin, "VSSA", f"G{side}", "delay_switch_p", body="VDDF")
         cell.capacitor(f"CG{side}", f"G{side}", "VSSA", delay.width, delay.length, delay.fingers)
+
+    # The switches' gate and well come from VDD through a low-pass, because ripple on
+    # them would move the delay and put sidebands on the tones.
+    width, length = table.pair("filter_resistor")
+    cell.resistor("RF", "xhigh", "VDD", "VDDF", "VSSA", width, length)
+    filter_capacitor = table.device("filter_capacitor")
+    cell.capacitor("CF", "VDDF", "VSSA", filter_capacitor.width, filter_capacitor.length, filter_capacitor.fingers)
 
     # pair with a tail on each side and the degeneration between the sources
     add(cell, table, "ML1", "n", "D1", "GP", "S1", "pair")
@@ -30,9 +37,9 @@ def linear_transconductor(sizing):
 
     # Side 1 is folded into X and side 2 draws from X directly, so X gets the
     # difference current and no DC; the leg's DC comes from the bias source. The
-    # fold is a plain mirror at four times the bias sources' density: with a cascode,
-    # or at their density, its pole and its own distortion moved the IM3 that the
-    # cube path has to match by 15 to 40 degrees.
+    # fold is a plain mirror at four times the bias sources' density. A cascode on its
+    # diode, or on its output alone, moved the IM3 that the cube path has to match by
+    # 20 to 90 degrees at the hot corners.
     pmos_mirror(cell, table, "MF", "D1", [("X", 1)], "fold")
     add(cell, table, "MB", "p", "MB_X", "VBP", "VDD", "bias_source")
     add(cell, table, "MBC", "p", "X", "VBPC", "MB_X", "bias_cascode")

@@ -3,7 +3,7 @@
 from ..schematic import Schematic
 from .common import add, inverter, pmos_source, sign_fold
 
-PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
+PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VCI", "VDD", "VSSA"]
 
 
 def square_path(sizing):
@@ -16,15 +16,23 @@ def square_path(sizing):
     cell.resistor("RCM2", "high", "INN", "VCM", "VSSA", width, length)
 
     # squarer: QA - QB is k v^2, and QA + QB is the tail
-    add(cell, table, "MQ1", "n", "QA", "INP", "QS", "pair")
-    add(cell, table, "MQ2", "n", "QA", "INN", "QS", "pair")
-    add(cell, table, "MQ3", "n", "QB", "VCM", "QS", "pair", factor=2)
+    add(cell, table, "MQ1", "n", "QA_X", "INP", "QS", "pair")
+    add(cell, table, "MQ2", "n", "QA_X", "INN", "QS", "pair")
+    add(cell, table, "MQ3", "n", "QB_X", "VCM", "QS", "pair", factor=2)
     add(cell, table, "MQT", "n", "QS", "VBN", "VSSA", "tail")
+
+    # One half drains into the fold's diode and the other into Y, a volt lower. The
+    # cascodes give both the same drain voltage, so the halves stay equal at zero input
+    # and the code does not move the laser's DC.
+    add(cell, table, "MQAC", "n", "QA", "VCI", "QA_X", "cascode")
+    add(cell, table, "MQBC", "n", "QB", "VCI", "QB_X", "cascode")
 
     inverter(cell, sizing.table("logic"), "MI", "NSGN", "SGN")
     sign_fold(cell, table, "MS", "QA", "QB", "Y", "SGN", "NSGN")
 
-    # offset that keeps the DAC input on, and its copy for the DAC's balancing array
+    # Offset that keeps the DAC input on, and its copy for the DAC's balancing array.
+    # The copy is a little wider, because the mirror above hands Y a little more than
+    # the path's difference at zero input.
     pmos_source(cell, table, "MO", "Y", "offset")
-    pmos_source(cell, table, "MOR", "YR", "offset")
+    pmos_source(cell, table, "MOR", "YR", "balance_offset")
     return cell

@@ -2,7 +2,7 @@
 
 from ..schematic import Schematic
 
-PORTS = ["VDD", "VSS", "VSSA", "VBP", "VBPC", "VBPF", "VBN", "VBNC", "VCASC", "VCI"]
+PORTS = ["VDD", "VSS", "VSSA", "VBP", "VBPC", "VBN", "VBNC", "VCASC", "VCI"]
 
 
 def bias(sizing):
@@ -50,8 +50,6 @@ def bias(sizing):
         device(f"MBP{index}", "p", f"BX{index + 1}", "VBP", "VDD", "reference_pmos")
         device(f"MBP{index}C", "p", line, "VBPC", f"BX{index + 1}", "reference_pmos")
     device("MBN", "n", "VBN", "VBN", "VSSA", "nmos_unit")
-    device("MBN3", "n", "BX6", "VBN", "VSSA", "nmos_unit")
-    device("MBN3C", "n", "VBPF", "VBNC", "BX6", "nmos_unit")
 
     # Cascode gates come from diodes raised by a resistor, so each cascoded device keeps
     # about the resistor's drop across it at every corner.
@@ -59,8 +57,6 @@ def bias(sizing):
     resistor("RBNC", "high", "RBNC", "VSSA", "cascode_resistor")
     device("MBPC", "p", "VBPC", "VBPC", "RBPC", "reference_pmos")
     resistor("RBPC", "high", "VDD", "RBPC", "cascode_resistor")
-    device("MBPF", "p", "VBPF", "VBPF", "RBPF", "fold_diode")
-    resistor("RBPF", "high", "VDD", "RBPF", "cascode_resistor")
     device("MBCS", "n", "VCASC", "VCASC", "RCS", "summer_diode")
     resistor("RCS", "high", "RCS", "VSS", "summer_resistor")
 
@@ -72,7 +68,7 @@ def bias(sizing):
 
     # bypass: PMOS lines to VDD, NMOS lines to VSSA, the summer cascode's gate to VSS
     bypass = table.device("bypass")
-    for name, line, rail in (("CBP", "VBP", "VDD"), ("CBPC", "VBPC", "VDD"), ("CBPF", "VBPF", "VDD"), ("CBN", "VBN", "VSSA"),
-                             ("CBNC", "VBNC", "VSSA"), ("CCS", "VCASC", "VSS"), ("CCI", "VCI", "VSS")):
+    for name, line, rail in (("CBP", "VBP", "VDD"), ("CBPC", "VBPC", "VDD"), ("CBN", "VBN", "VSSA"), ("CBNC", "VBNC", "VSSA"),
+                             ("CCS", "VCASC", "VSS"), ("CCI", "VCI", "VSS")):
         cell.capacitor(name, line, rail, bypass.width, bypass.length, bypass.fingers)
     return cell

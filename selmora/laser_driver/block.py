@@ -29,9 +29,9 @@ def cells(sizing=None):
     top = Schematic("laser_driver", PORTS)
     rails = {"VDD": "VDD", "VSSA": "VSSA"}
     lines = {"VBP": "VBP", "VBPC": "VBPC", "VBN": "VBN", "VBNC": "VBNC"}
-    top.instance("BIAS", parts["bias"], VSS="VSS", VCASC="VCASC", VCI="VCI", VBPF="VBPF", **rails, **lines)
+    top.instance("BIAS", parts["bias"], VSS="VSS", VCASC="VCASC", VCI="VCI", **rails, **lines)
     top.instance("LIN", parts["linear_transconductor"], INP="INP", INN="INN", X="X", VBN="VBN", VBP="VBP",
-                 VBPC="VBPC", VBPF="VBPF", **rails)
+                 VBPC="VBPC", **rails)
     top.instance("SUMMER", parts["current_summer"], X="X", SUM="SUM", OUT="OUT", VCASC="VCASC", VCI="VCI", VBN="VBN",
                  VBP="VBP",
                  VDD="VDD", VSS="VSS")

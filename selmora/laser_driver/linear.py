@@ -3,25 +3,28 @@
 from ..schematic import Schematic
 from .common import add, pmos_mirror
 
-PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VBPF", "VDD", "VSSA"]
+PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
 
 
 def linear_transconductor(sizing):
     table = sizing.table("linear")
     cell = Schematic("linear_transconductor", PORTS)
 
-    # The pair sees the input through an RC, so that its IM3 reaches X as late as
-    # the cube path's correction, which lags by its own nodes. The R is a pair of
-    # always-on switches, not poly, so that it grows at the hot and slow corners as
-    # the cube path's lag does.
+    # The pair sees the input through a delay, so that its IM3 reaches X as late as
+    # the cube path's correction, which lags by its own nodes. Each gate has its R
+    # from its own input and its C from the other input, which makes a first-order
+    # all-pass for the difference (1 - sRC) / (1 + sRC), so the delay costs no
+    # bandwidth. The R is a pair of always-on switches, not poly, so that it grows
+    # at the hot and slow corners as the cube path's lag does.
     delay = table.device("delay_capacitor")
-    for side, pin in (("P", "INP"), ("N", "INN")):
+    for side, pin, other in (("P", "INP", "INN"), ("N", "INN", "INP")):
         add(cell, table, f"MDN{side}", "n", pin, "VDDF", f"G{side}", "delay_switch")
-        add(cell, table, f"MDP{side}", "p", pin, "VSSA", f"G{side}", "delay_switch_p", body="VDDF")
-        cell.capacitor(f"CG{side}", f"G{side}", "VSSA", delay.width, delay.length, delay.fingers)
+        add(cell, table, f"MDP{side}", "p", pin, "VSSA", f"G{side}", "delay_switch_p", body=pin)
+        cell.capacitor(f"CG{side}", f"G{side}", other, delay.width, delay.length, delay.fingers)
 
-    # The switches' gate and well come from VDD through a low-pass, because ripple on
-    # them would move the delay and put sidebands on the tones.
+    # The NMOS switches' gates come from VDD through a low-pass, because ripple on
+    # them would move the delay and put sidebands on the tones. Each PMOS switch has
+    # its own n-well on its input, which keeps it well on at ss_cold.
     width, length = table.pair("filter_resistor")
     cell.resistor("RF", "xhigh", "VDD", "VDDF", "VSSA", width, length)
     filter_capacitor = table.device("filter_capacitor")

@@ -207,8 +207,8 @@ def floor_margins(pair, mirror):
     missing = [product for product in IM3 if product not in pair or product not in mirror]
     if missing:
         raise ReviewError(f"no {missing[0]} to compare")
-    margins = {product: _finite(pair[product], f"the pair's {product}") - _finite(mirror[product], f"the mirror's {product}")
-               for product in IM3}
+    margins = {product: _finite(pair[product], f"the pair's {product}")
+               - _finite(mirror[product], f"the mirror's {product}") for product in IM3}
     return margins, min(margins, key=margins.get)
 
 
@@ -442,7 +442,9 @@ def signoff_figures(setup, name, needs, corner):
     folder = setup.folder(name)
     command = ["signoff", "sim", str(setup.config.relative_to(ROOT)), *benches, "--schematic", "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # signoff writes its own .spiceinit, so it must not see ours
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     (folder / "signoff.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     result = {"folder": folder}
     for bench in benches:
@@ -555,7 +557,8 @@ def job_leg(setup, corner):
     poles = {}
     for number, shift in enumerate(shifts, 1):
         try:
-            poles[round(shift / peak) if shift else 0] = figures.bandwidth(*read_column(folder / f"pole{number}.txt", 1))
+            response = read_column(folder / f"pole{number}.txt", 1)
+            poles[round(shift / peak) if shift else 0] = figures.bandwidth(*response)
         except figures.FigureError as error:
             raise ReviewError(f"leg pole at a shift of {shift:.4g} A: {error}") from None
 
@@ -610,7 +613,8 @@ def finding_r1(setup, results):
         if measured < MODULATION_MA:
             finding.misses.append(f"imod_pp_ma {measured:.2f} mA at {corner} is below {MODULATION_MA:g} mA")
         elif corner == "ss_hot" and measured < MODULATION_SS_HOT_MA:
-            finding.misses.append(f"imod_pp_ma {measured:.2f} mA at ss_hot is below the plan's {MODULATION_SS_HOT_MA:g} mA")
+            finding.misses.append(f"imod_pp_ma {measured:.2f} mA at ss_hot is below the plan's "
+                                  f"{MODULATION_SS_HOT_MA:g} mA")
     finding.lines += table(["corner", "low-freq pp (mA)", "|gain| 205 MHz (mS)", "hand pp (mA)", "imod_pp_ma",
                             "twotone/hand"], rows)
     finding.lines.append(f"limit: imod_pp_ma >= {MODULATION_MA:g} mA at every corner, >= {MODULATION_SS_HOT_MA:g} mA "
@@ -690,7 +694,8 @@ def finding_r3(setup, results):
                              *(f"{wrap(phase - phases[-1]):+.2f}" for phase in phases), f"{spread:.2f}",
                              f"{1e3 * min(per_lsb):.1f}-{1e3 * max(per_lsb):.1f}", f"{feedthrough:.2f}"])
                 if spread > PHASE_SPREAD_DEG:
-                    finding.misses.append(f"W{dac} spreads {spread:.1f} degrees at {frequency / 1e6:.0f} MHz at {corner}")
+                    finding.misses.append(f"W{dac} spreads {spread:.1f} degrees at {frequency / 1e6:.0f} MHz "
+                                          f"at {corner}")
 
         # method check: the turn of the twotone correction from code 16 to 63 against the ac's
         runs = results[("twotone_codes", corner)]
@@ -739,10 +744,12 @@ def finding_r4(setup, results):
         finding.lines.append(f"{corner}: the pair's IM3 lies " + ", ".join(
             f"{margins[product]:.1f} dB" for product in IM3) + " above the mirror's (190, 220 MHz)")
         if margins[least] < FLOOR_DB:
-            finding.misses.append(f"the pair's {least} lies only {margins[least]:.1f} dB above the mirror's at {corner}")
+            finding.misses.append(f"the pair's {least} lies only {margins[least]:.1f} dB above the mirror's "
+                                  f"at {corner}")
         poles = leg["poles"]
         move = pole_move(poles)
-        finding.lines.append(f"{corner}: leg pole {poles[-1] / 1e6:.0f}, {poles[0] / 1e6:.0f} and {poles[1] / 1e6:.0f} MHz "
+        finding.lines.append(f"{corner}: leg pole {poles[-1] / 1e6:.0f}, {poles[0] / 1e6:.0f} and "
+                             f"{poles[1] / 1e6:.0f} MHz "
                              f"with the leg input at -{1e3 * leg['peak']:.3f}, 0 and +{1e3 * leg['peak']:.3f} mA from "
                              f"its quiescent current, a move of {100 * move:.1f} %")
         if poles[0] < POLE_HZ:

@@ -18,7 +18,10 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | laser model | models/laser.spice, the circuit form of the rate equations with gain compression and a Shockley junction, optical output in V per mW; its bench holds threshold, slope and relaxation frequency to the thesis's hand results |
 | coherent FFT | selmora/fft.py, tones, IM2, IM3 and spurs of a two-tone record, checked against a known cubic through the laser model |
 | distortion budget | doc/study/distortion_budget.md, the laser alone so far |
-| the block | not built yet; every unmet row stands in signoff/pending |
+| the block's schematic | selmora/laser_driver, written from sizing/laser_driver.toml by `python3 -m selmora.build` as build/cells/laser_driver.spice and a netlist for each cell (bias, linear_transconductor, current_summer, square_path, cube_path, square_dac, cube_dac); doc/laser_driver.rst explains it and its hand sizing |
+| the block's testbenches | op, ac, twotone, ripple, startup and noise in benches/laser_driver, run by selmora/benches.py as command benches of signoff/laser_driver.toml |
+| trim codes | trim/codes.toml, written by `make trim` (selmora/trim.py) with trim/report.md |
+| the block's layout | not drawn yet; until it is, signoff holds the schematic to every row, and every unmet row stands in signoff/pending |
 
 doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
 
@@ -46,14 +49,24 @@ make          # build every layout and netlist from source and sign off both con
 make test     # the tests
 ```
 
-Both install the package and its Python needs (klayout, numpy, pytest) with pip first. CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
+Both install the package and its Python needs (klayout, numpy, pytest) with pip first.
+
+Other targets, each run by hand and recorded where its figures are used:
+
+| Target | Does |
+|---|---|
+| make trim | the weight codes at every corner on the schematic, at most 12 transient runs a corner, writing trim/codes.toml and trim/report.md |
+| make review | the runs of the design review's findings R1 to R4 (doc/review_runs.rst) |
+| make startup-slow | the 1 ms supply ramp at every corner; fails when a corner prints no settle_us |
+
+CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
 
 ## Sign-off configurations
 
 | Configuration | Signs off |
 |---|---|
 | signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows, the mirrors' ratio and output-change rows, and the array's DNL, INL, monotonicity and phase rows |
-| signoff/laser_driver.toml | the block against the specification table; SIGNOFF OPEN until it is built |
+| signoff/laser_driver.toml | the block against the specification table, on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
 
 The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.
 

@@ -1,6 +1,6 @@
 # Trim codes of the laser driver
 
-These are the weight codes that `make trim` found on build/cells/laser_driver.spice (sha256 2e12b875d28e) at commit cea8c45 with uncommitted changes in selmora/laser_driver/bias.py, selmora/laser_driver/cube.py, selmora/laser_driver/linear.py, selmora/laser_driver/weight_dac.py, sizing/laser_driver.toml, in a run started 2026-12-20 03:21 UTC. There is no layout to extract yet, so the netlist is the block's schematic and every figure here is a schematic figure.
+These are the weight codes that `make trim` found on build/cells/laser_driver.spice (sha256 7a795e786eaf) at commit 2cdf209 with uncommitted changes in benches/laser_driver/review/, in a run started 2026-12-20 11:28 UTC. There is no layout to extract yet, so the netlist is the block's schematic and every figure here is a schematic figure.
 
 We trim on phasors of the optical output at the IM3 products (190 and 220 MHz) and the IM2 products (10 and 410 MHz). Each corner gets one deck of three twotone passes, at weights zero, at W3 = 32 alone and at W2 = 32 alone, with the bench's own stimulus, tolerances and transient (20 ps steps, a 100 ns record after 200 ns). The coherent FFT of each pass gives every product over the mean tone, and the three passes give each product's value z at weights zero and its change k per LSB of either code. The residual at code c is then z + c k. W3 is the code from -63 to 63 at which the worse of the two IM3 products is suppressed most, which is the product that the twotone bench reports as im3_supp_db, and W2 is chosen the same way on the two IM2 products, each at the other's code. The in-phase part of a residual, Re((z + c k) conj(k)) / |k|, rises through zero at that product's least-squares code, so at a chosen code inside the range the worse product's in-phase residual is negative one code below and positive one code above.
 
@@ -12,15 +12,15 @@ The levels at weights zero are the worse product of each pair. The predicted sup
 
 | Corner | W2 | W3 | IM3 at zero (dBc) | IM3 supp. predicted (dB) | IM3 supp. confirmed (dB) | IM2 at zero (dBc) | IM2 supp. predicted (dB) | IM2 supp. confirmed (dB) | Runs |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -43 | -20 | -45.4 | 7.5 | 8.1 | -34.7 | -0.2 | -0.4 | 5 |
-| ss_hot | -54 | -21 | -45.2 | 1.9 | 1.9 | -31.6 | 0.1 | 0.0 | 5 |
-| ss_cold | -4 | -18 | -43.3 | 2.5 | 2.5 | -36.5 | -1.6 | 0.1 | 5 |
-| ff_cold | -40 | -16 | -45.1 | 12.2 | 13.8 | -36.5 | 0.5 | -1.9 | 5 |
-| ff_hot | -63 | -26 | -46.7 | 9.0 | 6.7 | -31.8 | -2.3 | 1.6 | 5 |
-| sf_hot | -37 | -20 | -45.0 | 1.8 | 1.5 | -30.7 | -0.2 | -0.2 | 5 |
-| fs_cold | -41 | -19 | -44.1 | 11.9 | 13.0 | -36.4 | 0.7 | -1.2 | 5 |
+| tt | -16 | -18 | -45.4 | 23.7 | 22.4 | -34.8 | 0.9 | -1.4 | 5 |
+| ss_hot | -10 | -23 | -46.1 | 23.1 | 23.0 | -31.2 | 0.5 | -1.3 | 5 |
+| ss_cold | -4 | -17 | -43.7 | 20.2 | 19.0 | -37.9 | 0.6 | -2.7 | 5 |
+| ff_cold | -27 | -14 | -44.6 | 30.4 | 33.7 | -36.6 | 1.3 | -1.0 | 5 |
+| ff_hot | -45 | -22 | -46.6 | 21.2 | 23.7 | -31.1 | 0.3 | 0.1 | 5 |
+| sf_hot | -38 | -37 | -45.6 | 18.8 | 22.7 | -30.8 | 0.3 | -2.1 | 5 |
+| fs_cold | -17 | -16 | -43.7 | 29.4 | 30.0 | -36.5 | 1.3 | -0.6 | 5 |
 
-The specification asks for at least 10 dB of IM3 suppression at every corner after extraction, and for 10 dB of IM2 suppression as a stretch row. On this schematic the confirmed IM3 suppression falls short of 10 dB at tt, ss_hot, ss_cold, ff_hot, sf_hot.
+The specification asks for at least 10 dB of IM3 suppression at every corner after extraction, and for 10 dB of IM2 suppression as a stretch row. On this schematic the confirmed IM3 suppression reaches 10 dB at every corner.
 
 ## Residuals at the chosen code
 
@@ -28,34 +28,34 @@ Each in-phase residual is in percent of the product at weights zero, one code be
 
 | Corner | Code | Product | c - 1 (%) | c (%) | c + 1 (%) | Turns |
 |---|---|---|---|---|---|---|
-| tt | W3 = -20 | im3_low | -1.6 | +3.0 | +7.5 | yes |
-|  |  | im3_high | -4.3 | +0.3 | +4.8 |  |
-|  | W2 = -43 | im2_low | -0.6 | +4.2 | +9.0 | yes |
-|  |  | im2_high | -2.1 | +0.7 | +3.5 |  |
-| ss_hot | W3 = -21 | im3_low | +7.4 | +10.4 | +13.4 | yes |
-|  |  | im3_high | -2.5 | +0.4 | +3.3 |  |
-|  | W2 = -54 | im2_low | -0.9 | +2.1 | +5.1 | yes |
-|  |  | im2_high | -1.7 | -0.4 | +0.9 |  |
-| ss_cold | W3 = -18 | im3_low | +3.2 | +6.9 | +10.7 | yes |
-|  |  | im3_high | -2.7 | +0.9 | +4.6 |  |
-|  | W2 = -4 | im2_low | +115.5 | +118.6 | +121.7 | yes |
-|  |  | im2_high | -10.7 | -8.8 | -7.0 |  |
-| ff_cold | W3 = -16 | im3_low | -2.7 | +3.1 | +9.0 | yes |
-|  |  | im3_high | -3.1 | +2.7 | +8.5 |  |
-|  | W2 = -40 | im2_low | -11.7 | -5.5 | +0.7 | yes |
-|  |  | im2_high | -6.4 | -2.0 | +2.3 |  |
-| ff_hot | W3 = -26 | im3_low | -1.4 | +2.3 | +5.9 | yes |
-|  |  | im3_high | -3.8 | -0.2 | +3.4 |  |
-|  | W2 = -63 | im2_low | beyond the range | +127.8 | +128.9 | no, the code is at the end of the range |
-|  |  | im2_high | beyond the range | +111.6 | +111.9 |  |
-| sf_hot | W3 = -20 | im3_low | +8.5 | +11.6 | +14.6 | yes |
-|  |  | im3_high | -3.5 | -0.4 | +2.7 |  |
-|  | W2 = -37 | im2_low | +60.0 | +62.7 | +65.3 | yes |
-|  |  | im2_high | -1.3 | +0.1 | +1.6 |  |
-| fs_cold | W3 = -19 | im3_low | -4.2 | +0.8 | +5.9 | yes |
-|  |  | im3_high | -4.5 | +0.4 | +5.4 |  |
-|  | W2 = -41 | im2_low | -16.0 | -10.4 | -4.9 | yes |
-|  |  | im2_high | -4.7 | -0.8 | +3.0 |  |
+| tt | W3 = -18 | im3_low | -6.2 | -0.7 | +4.8 | yes |
+|  |  | im3_high | -3.9 | +1.4 | +6.8 |  |
+|  | W2 = -16 | im2_low | +85.4 | +88.6 | +91.7 | yes |
+|  |  | im2_high | -11.5 | -9.6 | -7.6 |  |
+| ss_hot | W3 = -23 | im3_low | -8.6 | -4.2 | +0.2 | yes |
+|  |  | im3_high | -4.7 | -0.5 | +3.7 |  |
+|  | W2 = -10 | im2_low | +90.7 | +94.3 | +97.9 | yes |
+|  |  | im2_high | -74.6 | -72.5 | -70.5 |  |
+| ss_cold | W3 = -17 | im3_low | -9.4 | -3.6 | +2.3 | yes |
+|  |  | im3_high | -6.0 | -0.3 | +5.3 |  |
+|  | W2 = -4 | im2_low | +85.3 | +93.0 | +100.6 | yes |
+|  |  | im2_high | -95.2 | -88.7 | -82.5 |  |
+| ff_cold | W3 = -14 | im3_low | -6.9 | +0.1 | +7.2 | yes |
+|  |  | im3_high | -4.0 | +2.8 | +9.7 |  |
+|  | W2 = -27 | im2_low | +43.6 | +47.1 | +50.6 | yes |
+|  |  | im2_high | -3.1 | -0.7 | +1.7 |  |
+| ff_hot | W3 = -22 | im3_low | -5.1 | -0.5 | +4.1 | yes |
+|  |  | im3_high | -3.5 | +1.0 | +5.5 |  |
+|  | W2 = -45 | im2_low | +58.8 | +60.9 | +63.0 | yes |
+|  |  | im2_high | -1.3 | -0.1 | +1.1 |  |
+| sf_hot | W3 = -37 | im3_low | -9.0 | -6.1 | -3.3 | yes |
+|  |  | im3_high | -3.4 | -0.8 | +1.8 |  |
+|  | W2 = -38 | im2_low | +93.2 | +96.0 | +98.7 | yes |
+|  |  | im2_high | -64.1 | -62.7 | -61.4 |  |
+| fs_cold | W3 = -16 | im3_low | -5.4 | +0.7 | +6.9 | yes |
+|  |  | im3_high | -3.4 | +2.6 | +8.7 |  |
+|  | W2 = -17 | im2_low | +58.2 | +61.2 | +64.3 | yes |
+|  |  | im2_high | -3.3 | -0.9 | +1.4 |  |
 
 ## Phase of the correction
 
@@ -63,13 +63,13 @@ The correction is the kept confirming pass less the pass at weights zero. It can
 
 | Corner | IM3 190 MHz (deg) | IM3 220 MHz (deg) | IM2 10 MHz (deg) | IM2 410 MHz (deg) | IM3 limit (dB) | IM2 limit (dB) |
 |---|---|---|---|---|---|---|
-| tt | -18.9 | -23.1 | +1.8 | +68.9 | 8.1 | 0.6 |
-| ss_hot | -45.5 | -53.2 | +1.7 | +76.7 | 1.9 | 0.2 |
-| ss_cold | -42.1 | -48.2 | +2.3 | +80.2 | 2.5 | 0.1 |
-| ff_cold | -9.3 | -11.6 | +1.7 | +64.4 | 13.9 | 0.9 |
-| ff_hot | -22.8 | -27.6 | +2.3 | +54.3 | 6.7 | 1.8 |
-| sf_hot | -47.9 | -55.7 | +3.8 | +91.8 | 1.7 | 0.0 |
-| fs_cold | -10.6 | -13.0 | +1.4 | +62.2 | 13.0 | 1.1 |
+| tt | +3.8 | +4.3 | +3.2 | +106.4 | 22.5 | 0.4 |
+| ss_hot | -2.0 | -3.9 | +4.3 | +140.3 | 23.3 | 3.9 |
+| ss_cold | +5.6 | +6.0 | +5.2 | +173.6 | 19.7 | 19.0 |
+| ff_cold | -0.1 | +0.6 | +2.2 | +84.2 | 39.1 | 0.0 |
+| ff_hot | -3.1 | -3.7 | +2.7 | +79.4 | 23.8 | 0.2 |
+| sf_hot | -2.6 | -3.3 | +5.6 | +126.2 | 24.8 | 1.9 |
+| fs_cold | +0.7 | +1.3 | +2.1 | +94.5 | 33.2 | 0.0 |
 
 ## Fit and confirmation
 
@@ -77,14 +77,14 @@ A miss is the largest error of a prediction over the four products, in percent o
 
 | Corner | First codes (W2, W3) | First miss (%) | Refit (W2, W3) | Kept fit (W2, W3) | Kept miss (%) | Settling (%) |
 |---|---|---|---|---|---|---|
-| tt | (-63, -21) | 144.7 | (-43, -20) | curved, curved | 58.8 | 0.009 |
-| ss_hot | (-63, -26) | 66.7 | (-54, -21) | curved, curved | 1.5 | 0.014 |
-| ss_cold | (-4, -18) | 62.5 | (45, -17) | straight, straight | 62.5 | 0.213 |
-| ff_cold | (-63, -16) | 204.5 | (-40, -16) | curved, curved | 95.5 | 0.008 |
-| ff_hot | (-63, -26) | 176.1 | (-59, -24) | straight, straight | 176.1 | 0.010 |
-| sf_hot | (-63, -38) | 103.8 | (-37, -20) | curved, curved | 7.0 | 0.254 |
-| fs_cold | (-63, -18) | 166.1 | (-41, -19) | curved, curved | 80.6 | 0.007 |
+| tt | (-51, -17) | 65.4 | (-16, -18) | curved, curved | 58.7 | 0.012 |
+| ss_hot | (-23, -21) | 47.3 | (-10, -23) | curved, curved | 37.9 | 0.013 |
+| ss_cold | (-10, -15) | 55.3 | (-4, -17) | curved, curved | 45.1 | 0.011 |
+| ff_cold | (-61, -13) | 67.5 | (-27, -14) | curved, curved | 49.9 | 0.010 |
+| ff_hot | (-63, -21) | 50.5 | (-45, -22) | curved, curved | 32.0 | 0.012 |
+| sf_hot | (-63, -34) | 91.4 | (-38, -37) | curved, curved | 84.7 | 0.011 |
+| fs_cold | (-45, -16) | 32.9 | (-17, -16) | curved, curved | 24.1 | 0.011 |
 
 ## How it was run
 
-`make trim` rebuilt the netlist with `python3 -m selmora.build --out build/cells laser_driver` and ran `python3 -m selmora.trim`, which took 13 minutes. Each corner's header loads the kit's models from $PDK_ROOT for its process and passives, with its temperature and supply, as the sign-off command's headers do. Every ngspice run used one thread, and the corners ran in parallel on at most 4 cores. The decks and records stay in build/trim. Neither the bracket sweep nor the sign-off run was part of this run.
+`make trim` rebuilt the netlist with `python3 -m selmora.build --out build/cells laser_driver` and ran `python3 -m selmora.trim`, which took 10 minutes. Each corner's header loads the kit's models from $PDK_ROOT for its process and passives, with its temperature and supply, as the sign-off command's headers do. Every ngspice run used one thread, and the corners ran in parallel on at most 4 cores. The decks and records stay in build/trim. Neither the bracket sweep nor the sign-off run was part of this run.

@@ -45,3 +45,11 @@ trim: deps
 
 clean:
 	rm -rf build
+
+# The runs that settle the design review's findings R1 to R4 on the block's schematic,
+# at most three ngspice runs at once. Each finding's figures go to build/review/R*.txt.
+REVIEW_JOBS ?= 3
+.PHONY: review
+review: deps
+	$(PYTHON) -m selmora.build --out $(CELLS) laser_driver
+	$(PYTHON) -m selmora.review --jobs $(REVIEW_JOBS)

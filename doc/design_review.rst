@@ -5,10 +5,10 @@ Design review
 The plan of the laser-driver output stage was reviewed before any design work
 by reviewers who had no part in it and were given only the requirements and
 the plan. Every finding below was fixed in the plan, and the table names the
-test or run that must cover it. So far the project holds only primitives (signed
-off through ``signoff run signoff/primitives.toml``), so none of the block's
-testbenches exist yet and each row names the step of the order of work in the
-Selmora architecture that will bring its test.
+test or run that covers it. The block now exists as a schematic with its
+testbenches and trim codes, so the findings about the schematic are settled by
+runs on it. The ones that need the layout, the optimiser or the bracket sweep
+say so.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,15 @@ Selmora architecture that will bring its test.
        that copies I0 + k v^2. On the schematic, with the committed codes,
        the faulted figure must fall at least 3 dB below the row at every
        corner. A corner that misses is listed as a miss.
-     - The halved_cube_tail patch applied to a copy with twotone on the
-       schematic at every corner, and the fault entry in signoff run. Not
-       written yet. The schematic run comes with step 4 and the fault entry
-       with step 6 (planted faults).
+     - tests/faults/halved_cube_tail.patch, listed as a fault of
+       signoff/laser_driver.toml. In the sign-off run of adba57d the faulted
+       copy reads 15.11 (tt), 12.19 (ss_hot), 11.89 (ss_cold), 19.94
+       (ff_cold), 15.11 (ff_hot), 9.49 (sf_hot) and 19.09 dB (fs_cold)
+       against 18.99 to 33.73 dB clean. The row catches it at sf_hot only, so
+       the faults item passes, but R5's 7 dB is missed at all seven corners.
+       Each corner is a listed miss (selmora:miss:r5_halved_cube_tail_*),
+       because MT1 is a fixed tail and halving it leaves the cube term at
+       about 0.6 of its size (B10). doc/faults.rst has the runs.
    * - R6
      - The guard-ring check only asked that each group lie inside some
        closed ring. The output legs have a double ring, so when either ring
@@ -186,11 +191,18 @@ A second review of the plan found the cases below. Where the part is not built y
        current lies within 5 % of the laser bias that the op bench finds at
        the same corner. The row then fails as a missing figure. The same
        test applies to the 1 ms ramp of ``make startup-slow``.
-     - Not built yet. The rule is written into the pending row of the
-       startup bench, and the bench comes with step 4 (block schematic and
-       sizing optimiser). The tests of its post-processing must include a
-       stuck start (final current at leakage) and a final current just
-       outside 5 %, and both must print no settle_us.
+     - The startup bench prints settle_us only when the final laser
+       current lies within 5 % of the op bench's bias at that corner. In the
+       sign-off run of adba57d every corner settles, 0.10 to 0.46 us. The
+       copy without the start-up device (tests/faults/no_startup.patch, a
+       fault of signoff/laser_driver.toml) still starts at every corner, 0.12
+       to 2.3 us, because the ramp from 0 V lets MR2's subthreshold current
+       charge RN and the reference then snaps on. The case therefore does not
+       print what S1 asks. It stands in signoff/pending as
+       laser_driver:faults:no_startup and selmora:miss:s1_startup_check, and
+       the bench needs a start from the zero-current state to see it.
+       ``make startup-slow`` gave the 1 ms ramp's figures in
+       doc/laser_driver.rst.
    * - S2
      - The guard-ring check takes its list of rings from the labels that the
        ring primitive draws. If the block assembly leaves out the inner
@@ -215,8 +227,11 @@ A second review of the plan found the cases below. Where the part is not built y
        documented state, and the optimiser sees the lower figure.
      - The op bench runs with both weights at zero and at the trimmed codes
        and prints the larger current as iq_ma.
-     - Not built yet. The rule is written into the pending row of
-       quiescent_current, and the op bench comes with step 4.
+     - The op bench runs at weights zero and at the corner's codes and
+       prints the larger as iq_ma. In the sign-off run of adba57d the larger
+       is 7.36 to 11.04 mA (ff_cold, at weights zero), and the two settings
+       differ by at most 0.06 mA (sf_hot), because the balancing arrays keep the same
+       number of units on X at every code.
    * - S4
      - The plan's table of primitives gives binary_array a gate switched per
        bit, which the weight DACs reject because the pole then moves with the
@@ -231,3 +246,204 @@ A second review of the plan found the cases below. Where the part is not built y
        the output phase at 220 MHz within 2 degrees over codes 1 to 63 at
        ss_hot (0.028 degrees at commit 5355e09), and tests/test_dac.py checks
        that every element has its own X node.
+
+A reading of the block's work orders
+====================================
+
+Before the block's schematic, optimiser and cell-layout work began, one
+reviewer read the three work orders against the plan, the lock and the
+sign-off command's help. Each finding was fixed in the orders and in the plan
+before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - Own rows (laser bias, bracket margin) added while the block has no
+       layout fail as missing-layout items, and the locked pending list held
+       no row for them, so the sign-off would end FAIL.
+     - High. CI red.
+     - The locked pending list holds laser_driver:spec:laser_bias and
+       laser_driver:spec:bracket_margin.
+     - signoff/laser_driver.toml has the laser_bias row, and the sign-off run
+       of adba57d ends OPEN with laser_driver:spec:laser_bias listed. The
+       bracket row comes with its bench in the optimiser's issue.
+   * - T2
+     - Bracket passes inside the twotone deck would multiply every mismatch
+       sample and fault run by five, about 460 transient runs.
+     - High. CI time-out.
+     - The bracket is its own bench, run at the corners only.
+     - Not written yet (selmora:check:bracket_sweep). The twotone deck has two
+       passes only.
+   * - T3
+     - The square code W2 hardly moves IM3, so a bracket on the IM3 residual
+       cannot confirm it.
+     - High. The bracket fails on a correct design or is decided by solver
+       noise.
+     - W2 is trimmed on the signed in-phase IM2 residual and W3 on IM3.
+     - selmora/trim.py chooses W3 on the IM3 products and W2 on the IM2
+       products, and trim/report.md gives the in-phase residuals around each
+       chosen code. The bracket itself comes later.
+   * - T4
+     - A bias window up to 36 mA with metal sized for a fixed 45 mA lets a
+       design at the top of the window fail current density after layout.
+     - Medium. Layout redone.
+     - The metal is sized for the largest peak that the sized schematic
+       shows at any corner, and the binding rows bound the top of the bias.
+     - The op bench prints laser_peak_ma (58.28 mA at ff_cold in the sign-off run
+       of adba57d). The density row comes with the layout.
+   * - T5
+     - A sizing trial that retrims every corner costs about a hundred
+       transient runs, so TPE would stay near random search.
+     - High. The optimiser's sizing would be no better than the hand sizing.
+     - Hand sizing as trial 0, few variables, the bounding corners, codes
+       from a linear fit inside a trial, no mismatch in the objective.
+     - The optimiser's issue.
+   * - T6
+     - A cell layout with parts on VSS and VSSA and no deep n-well of its own
+       is joined through the substrate in per-cell LVS.
+     - Medium. LVS fails or hides a short.
+     - Each cell ties the substrate to one ground or draws its deep n-well.
+     - Per-cell LVS in the layout issue.
+   * - T7
+     - The weight-change ratio measured on the schematic leaves out
+       extraction.
+     - Low.
+     - Measured once the trim runs on the extracted netlist.
+     - The layout issue and after.
+
+Review of the block's schematic
+===============================
+
+The schematic departs from the plan in its bias, its delay network, its leg
+mirror, its sign switching and its DAC input, so it was reviewed again at
+commit ef39881 by one reviewer who had no part in it, by reading and hand
+calculation only. The design then changed (commits bd32ba4 to adba57d), and
+the last column gives the run that covers each finding on the committed
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B1
+     - The delay switches of the linear pair had their NMOS gates and PMOS
+       wells on VDD, so the 10 MHz ripple moved the delay resistance by about
+       5 % at tt and 7 % at ss_hot and put sidebands on the tones at 190 and
+       210 MHz (about -46 dBc at tt and -38 dBc at ss_hot by hand).
+     - High. ripple_rejection at the 2.97 V corners.
+     - The NMOS gates sit on VDDF, VDD through a 0.35 by 50 um xhigh_po
+       resistor and 1.6 pF of MIM, and each PMOS switch has its own n-well on
+       its input. The NMOS switch is now a single 2 um finger, so the PMOS
+       sets the delay.
+     - The ripple bench: spur_190_ua at tt fell from 86 to 24 uA when the
+       filter went in (dev runs on the schematic before commit b5e988c), and
+       spur_190_ua and spur_210_ua at 24 to 39 uA over the seven corners in the sign-off run of adba57d.
+   * - B2
+     - The fold's output device and the helper source MHX feed X without a
+       cascode. MHX runs out of headroom at 2.97 V, so its conductance,
+       about 0.4 mS in triode, reaches the laser ten or more times over.
+     - High. ripple_rejection, laser_bias and im3_suppression at the 2.97 V
+       corners.
+     - Not fixed. An output cascode on the fold cut the 10 MHz transfer from
+       5.3 to 3.7 mA/V at tt, and a longer MHX to 2.4 mA/V with both, but
+       each moved the IM3 that the cube path must match by 20 to 90 degrees
+       at the hot corners, so both were taken out again. The ripple row
+       stands in signoff/pending with its figure.
+     - The ripple bench at every corner (rejection_db 31.97 dB at ss_hot, the least) and
+       selmora:miss:ripple_supply_paths.
+   * - B3
+     - The reference core stacks two PMOS Vsg under VDD, so at ss_cold and
+       2.97 V MRN2 has 0 to 0.13 V and leaves saturation. The reference then
+       follows VDD through RREF.
+     - High. ripple_rejection and laser_bias at ss_cold.
+     - Not fixed in this step. The ripple row and the miss
+       selmora:miss:reference_headroom_ss_cold stand in signoff/pending.
+     - The ripple bench at ss_cold (33.61 dB at ss_cold in the sign-off run of adba57d).
+   * - B4
+     - The switch delay is nonlinear near the switches' threshold at 2.97 V
+       and does not track the correction's lag: trim/report.md at cea8c45
+       showed phase errors of -42 to -56 degrees at the 2.97 V corners and -9
+       to -13 degrees at the fast ones.
+     - High. im3_suppression and im3_suppression_mc.
+     - The C of the delay now comes from the opposite input, which makes the
+       network a first-order all-pass for the difference, so the switches can
+       be larger for the same delay and cost no bandwidth. The PMOS switches
+       sit on their own wells and the NMOS is almost gone, so the R follows
+       the PMOS and the temperature. This is the setting whose correction
+       phase lies within -3.9 to +5.9 degrees at every corner.
+     - The correction phase per corner in trim/report.md and im3_phase_deg of
+       the twotone bench in the sign-off run of adba57d.
+   * - B5
+     - The leg input MGI carried 2.66 mA +-1.6 mA, so its gm moved by -37 to
+       +27 % over the swing, and the loop closing at X had about 30 degrees
+       of phase margin.
+     - High. im3_suppression, im3_suppression_mc and the bandwidth's peaking.
+     - The leg ratio went from 10 to 12, which lowers the swing at MGI for the
+       same laser swing. The leg's own IM3 and pole are measured by R4.
+     - R4 in doc/review_runs.rst, and peaking_db of the ac bench.
+   * - B6
+     - The sign-off needs 110 to 150 transient passes at 1.3 to 1.5 core
+       minutes each, which is 75 to 110 minutes on 2 cores.
+     - High. CI time-out.
+     - The sign-off takes 44 twotone runs of two passes (7 corners, 30
+       samples, 7 faulted corners). One run takes about 108 s on two
+       cores, and the whole CI run CI_TIME on two cores.
+     - The CI run on a fresh clone on two cores (closing note of this
+       issue).
+   * - B7
+     - trim/codes.toml came from an older netlist, and tt sat at 8.1 dB, so
+       no mismatch sample could pass.
+     - Medium. im3_suppression_mc, the bracket and R2.
+     - make trim was run again on the committed netlist; trim/report.md gives
+       its digest, which must equal the build's.
+     - trim/report.md of adba57d.
+   * - B8
+     - The cascode lines VCASC and VCI settle with about 100 ns through 25
+       kOhm and 3.2 pF, and the twotone settle is 200 ns. A drift of 0.25 %
+       over the record leaks about -62 dBc into the IM3 bins.
+     - Medium. The validity of im3_suppression and the bracket.
+     - No change. The twotone bench prints repeat_pct, the change of the
+       record against the period before it, 0.012 % at worst in the
+       sign-off run, against the 0.25 % of the finding.
+     - repeat_pct of twotone at every corner.
+   * - B9
+     - The square DAC's offset (one finger) was smaller than the square term
+       at the peak, so its input diode fell to about 5 uA.
+     - Medium. bracket_margin and the IM2 stretch row.
+     - The square offset is three fingers, and the balancing copy is wider to
+       match the path's DC at zero input.
+     - The op sweep of R2 (DC shift) in doc/review_runs.rst.
+   * - B10
+     - Halving MT1 leaves the faulted copy at 7.0 to 7.3 dB at ff_cold and
+       fs_cold by hand, at the edge of R5's 7 dB.
+     - Medium. The fault's margin.
+     - No design change. The fault runs at every corner.
+     - The faults item of signoff run and doc/faults.rst (R5).
+   * - B11
+     - The dump cascodes were 0.42 and 0.84 um wide, so DUMP sat near 0.1 to
+       0.3 V and the off units were in triode.
+     - Low to medium. A small return of R3 and the quiescent budget.
+     - The dump cascodes are 2 um (square DAC) and two fingers of 5 um (cube
+       DAC).
+     - R3 in doc/review_runs.rst.
+   * - B12
+     - The VBPF line had no user, a comment gave the DAC input as one to one,
+       MR2's n-well on RA must sit outside the deep n-well, and the ripple
+       bench holds the code bits on ideal sources.
+     - Low.
+     - VBPF and its devices are removed, and the comment is corrected. The
+       n-well of MR2 and the code bits that follow a noisy rail are for the
+       layout of the next issue.
+     - The netlist of adba57d. The layout issue's LVS and extraction.

@@ -32,10 +32,11 @@ say so.
        at ss_hot. Headroom and current density are worked at a 45 mA peak,
        and the ripple budget is stated against the tone that reaches the
        laser.
-     - imod_pp_ma from twotone on the schematic at ss_hot, sf_hot and tt,
-       with the ac gain at 205 MHz times the low-frequency swing as a hand
-       cross-check. Not written yet. It comes with step 4 (block schematic
-       and sizing optimiser).
+     - R1 of ``make review`` (``make review`` at adba57d, doc/review_runs.rst): imod_pp_ma is 21.94 (ss_hot), 22.48
+       (sf_hot) and 29.23 mA (tt), within 0.5 % of the ac gain at 205 MHz
+       times the 0.4 V input. The row's 20 mA holds at every corner in the
+       sign-off run of adba57d. The plan's 22 mA at ss_hot is missed by
+       0.06 mA (selmora:miss:r1_swing_ss_hot).
    * - R2
      - Each DAC mirrored one side of its path, and that side is mostly DC.
        At full code the DACs added about 13 mA to the laser, so the 1 mA bias
@@ -48,11 +49,11 @@ say so.
        by no more than 1 mA for codes from -63 to +63 on both DACs, and the
        DAC full scale must reach three times the IM3 to cancel at the worst
        corner.
-     - An op study stepping W2 and W3 over the whole range in both signs at
-       ss_hot and ff_cold that prints the shift of the laser DC, and twotone
-       at full code in both signs printing the correction beside the
-       uncorrected IM3. Not written yet. Both come with step 4 (block
-       schematic and sizing optimiser).
+     - R2 of ``make review`` (``make review`` at adba57d, doc/review_runs.rst): the laser DC moves by at most 0.53 mA
+       (ss_hot) and 0.43 mA (ff_cold) over -63 to +63 on both DACs. Full code
+       reaches 2.94 to 3.13 times the IM3 to cancel at ss_hot and 4.87 to 5.06
+       times at ff_cold, so the reach misses 3 by a little at ss_hot with W3 at
+       -63 (selmora:miss:r2_reach_ss_hot).
    * - R3
      - With gate-switched DAC units the load on the gate line follows the
        code. The DAC pole sits at 410 MHz at code 63, 1.4 GHz at code 16 and
@@ -64,10 +65,10 @@ say so.
      - Every unit stays biased at every code. A unit that is off steers its
        drain to a dump, which a dump cascode holds at the voltage of the
        summing node, and the gate line sees the same load at every code.
-     - ac from the DAC input to the laser current at codes 4, 16, 32 and 63
-       at ss_hot, and the twotone correction phase within 10 degrees at every
-       magnitude at 190 and 220 MHz at ss_hot and ff_cold. Not written yet.
-       Both come with step 4 (block schematic and sizing optimiser).
+     - R3 of ``make review`` (``make review`` at adba57d, doc/review_runs.rst): the correction of either DAC turns by
+       at most 4.1 degrees from code 4 to 63 at 190 and 220 MHz, at ss_hot and
+       ff_cold. The ac turn agrees with the twotone turn within 0.2 degrees.
+       The finding holds.
    * - R4
      - The pole of the leg mirror follows the square root of the
        instantaneous current and moves by about 40 % over the swing. This
@@ -78,12 +79,12 @@ say so.
      - The leg gate line is driven so that its pole is at 800 MHz or more at
        ss_hot and moves by no more than 20 % over the swing. The IM3 of the
        pair must stay at least 15 dB above the floor of the mirror.
-     - The distortion-budget study, which feeds an ideal linear current into
-       the real leg mirror and laser at ss_hot and prints the magnitude and
-       phase of each IM3 product, next to the pair driving an ideal mirror.
-       The laser-alone part of the study exists
-       (doc/study/distortion_budget.md). The leg-mirror part needs the block's
-       leg and comes with step 4.
+     - R4 of ``make review`` (``make review`` at adba57d, doc/review_runs.rst): at ss_hot the leg pole lies at 1043 to
+       1233 MHz and moves by 16 % over the swing, which holds, but the pair's
+       IM3 lies only 5.1 to 5.8 dB above the leg mirror's (-60.8 and -58.9
+       dBc at the leg input, about 55 degrees off the pair's). The 15 dB is
+       missed (selmora:miss:r4_leg_floor). The trimmed block still reaches
+       23.05 dB at ss_hot, because the correction cancels the sum.
    * - R5
      - The fault as first planned halved the tail fed with the DC copy. That
        can raise the cube term instead of removing it, and with some sizings
@@ -100,8 +101,8 @@ say so.
        against 18.99 to 33.73 dB clean. The row catches it at sf_hot only, so
        the faults item passes, but R5's 7 dB is missed at all seven corners.
        Each corner is a listed miss (selmora:miss:r5_halved_cube_tail_*),
-       because MT1 is a fixed tail and halving it leaves the cube term at
-       about 0.6 of its size (B10). doc/faults.rst has the runs.
+       because halving MT1 leaves 0.67 to 0.9 of the cube term (B10).
+       doc/faults.rst has the runs.
    * - R6
      - The guard-ring check only asked that each group lie inside some
        closed ring. The output legs have a double ring, so when either ring
@@ -399,7 +400,9 @@ schematic.
      - High. CI time-out.
      - The sign-off takes 44 twotone runs of two passes (7 corners, 30
        samples, 7 faulted corners). One run takes about 108 s on two
-       cores, and the whole CI run CI_TIME on two cores.
+       cores, and the whole CI run 3152 s (52.5 minutes) on two cores of this
+       machine (taskset), from a fresh clone of a713f48 with an empty HOME, of
+       which the faults check took 667 s. The margin to 60 minutes is small.
      - The CI run on a fresh clone on two cores (closing note of this
        issue).
    * - B7
@@ -430,7 +433,12 @@ schematic.
        fs_cold by hand, at the edge of R5's 7 dB.
      - Medium. The fault's margin.
      - No design change. The fault runs at every corner.
-     - The faults item of signoff run and doc/faults.rst (R5).
+     - The faults item of signoff run and doc/faults.rst (R5). In the
+       sign-off run of adba57d the faulted copy reads 19.94 dB at ff_cold and
+       19.09 dB at fs_cold, far above the hand figure. Read against the clean
+       copy, the faulted one keeps about 0.67 (sf_hot) to 0.9 (ff_cold) of the
+       cube term, more than the 0.6 by hand, so the fault misses R5 at every
+       corner.
    * - B11
      - The dump cascodes were 0.42 and 0.84 um wide, so DUMP sat near 0.1 to
        0.3 V and the off units were in triode.
@@ -447,3 +455,86 @@ schematic.
        n-well of MR2 and the code bits that follow a noisy rail are for the
        layout of the next issue.
      - The netlist of adba57d. The layout issue's LVS and extraction.
+
+A review of the final schematic
+===============================
+
+After the changes that answered B1 to B12 (the all-pass delay, the PMOS delay
+switches on their own wells, the cascodes in the square and cube paths, the leg
+ratio of 12), a second reviewer who had no part in the design read the block at
+a713f48 with the logs of the sign-off run of adba57d, by reading and hand
+calculation only. None of its findings is fixed in this issue, and each stands
+in signoff/pending as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - The netlist writer gives no drain and source areas or perimeters, so
+       every bench runs without junction capacitance. Layout adds about
+       0.33 pF at X against about 0.25 pF now, which moves the MGIC pole in the
+       leg loop from about 1.5 to 0.7 GHz. The leg alone already peaks 7.3 dB
+       at ff_cold.
+     - High. bandwidth, im3_suppression and im3_suppression_mc after
+       extraction.
+     - Not fixed. The writer should give AD, AS, PD and PS from the mos
+       generator's geometry, and the leg loop be compensated against the real
+       X. This comes with the cell layouts (selmora:miss:junction_capacitance).
+     - The ac bench and twotone on the extracted block.
+   * - C2
+     - The PMOS delay switch has its gate on VSSA and its well on its input,
+       so its R follows the input common mode. At ss_cold 100 mV less common
+       mode raises R by about 25 % and moves the linear path's IM3 by about 8
+       degrees by hand, and no bench varies the common mode.
+     - High for a real part, medium for the rows. im3_suppression and
+       im3_suppression_mc.
+     - Not fixed (selmora:miss:input_common_mode). A switch gate referred to
+       VCM would remove it, and the datasheet must state the common-mode range.
+     - twotone at tt, ss_cold and sf_hot with the inputs at 1.55 and 1.75 V.
+   * - C3
+     - The delay network is a lag network once the pair's gate is counted,
+       and each input sees about 3.1 pF. With 50 Ohm in series with each input
+       ss_hot loses about 0.8 dB at 205 MHz, which is the whole margin of the
+       modulation row (21.94 against 20 mA).
+     - Medium to high. modulation_current and bandwidth with a real source.
+     - Not fixed (selmora:miss:source_impedance). The datasheet must give
+       the largest source impedance. The comment and doc/laser_driver.rst now
+       give the real transfer function.
+     - twotone and ac at ss_hot and ss_cold with 25 and 50 Ohm in series with
+       each input.
+   * - C4
+     - Suppression is limited by phase at every corner (the phase limit in
+       trim/report.md equals the confirmed figure), and the codes set only
+       magnitude. The 30 samples spread the phase from -1.1 to +6.5 degrees,
+       and extraction is estimated to add 4 to 6 degrees of lag on the cube
+       side.
+     - Medium. im3_suppression and im3_suppression_mc after extraction.
+     - Not fixed (selmora:miss:phase_trim). A 2 to 3 bit phase trim in the
+       delay network, searched by make trim, would answer it.
+     - make trim on the extracted netlist, and the mismatch row there.
+   * - C5
+     - The PMOS delay switches' n-wells on INP and INN cannot sit inside the
+       deep n-well, which Magic joins to every n-well, and the linear
+       transconductor has no VSS port for the p-tap around them outside it.
+     - Medium. Per-cell LVS and the isolation of VSSA.
+     - For the cell layout (selmora:miss:switch_wells): a VSS port, or the
+       switches in a cell of their own outside the deep n-well with their
+       rings on the required-ring list.
+     - Per-cell DRC and LVS of the linear transconductor.
+   * - C6
+     - The cascodes under the square and cube halves sit at VCI less a Vgs,
+       about 1.35 V at tt, above Y2 (0.97 V) and Y3 (1.05 V), so the one on the
+       Y side is in triode and the halves keep 0.46 V of drain difference. The
+       comments claimed equal drain voltages.
+     - Medium. laser_bias (the DC shift with code), the IM2 stretch row, and
+       im3_suppression at sf_hot.
+     - The comments now say what the cascodes do. A line that follows a
+       replica of the DAC input plus one Vgs would place them properly
+       (selmora:miss:square_cascode_triode, selmora:miss:cascode_line).
+     - The saturation check at every corner with both signs of W2 and W3.

@@ -78,137 +78,136 @@ copies had finished by then, with the same figures as the hand runs below.
 Results
 =======
 
-We ran both faults on copies taken at two commits, on the block's schematic
-with the trim codes of each commit. At ef39881 the tree was clean, and
-``trim/codes.toml`` still held codes made at cea8c45. The copies of adba57d
-carried uncommitted changes (a Makefile target, the fault entries and untracked
-review files), none of which a bench reads.
+The figures below come from ``signoff run signoff/laser_driver.toml`` at
+adba57d with uncommitted changes (the two ``[[fault]]`` entries, the Makefile's
+review target, the review decks, tests, docs and two comments in the sizing
+file), none of which changes the netlist. Those changes went into a713f48 just
+after the run. The run went from about 11:40 to 12:00 UTC on
+build/cells/laser_driver.spice with sha256 7a795e786eaf, the netlist that
+``make trim`` used for the committed codes. The clean figures
+are the spec check's own runs (build/signoff/laser_driver/spec/<bench>/<corner>/command.log),
+and the faulted ones come from the fault copies under
+build/signoff/laser_driver/faults/<fault>/run/spec. Each fault copy simulates
+only its own row, and the fault check took 252 s.
 
 halved_cube_tail
 ----------------
 
-At ef39881 each copy ran ``signoff sim signoff/laser_driver.toml twotone
---schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_cold
--j 2``, and at adba57d ``JOBS=3 tests/faults/r5.sh`` ran the same. The figure is
-``im3_supp_db``:
+The figure is ``im3_supp_db`` of the twotone bench at the corner's trim codes,
+and R5 asks for at most 7 dB on the faulted copy.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ef39881 clean (dB)
-     - ef39881 faulted (dB)
-     - adba57d clean (dB)
-     - adba57d faulted (dB)
+     - Clean (dB)
+     - Faulted (dB)
+     - Change (dB)
+     - R5
    * - tt
-     - 8.82
-     - 10.55
      - 22.43
      - 15.11
+     - -7.33
+     - missed by 8.11 dB
    * - ss_hot
-     - 7.40
-     - 9.76
      - 23.05
      - 12.19
+     - -10.86
+     - missed by 5.19 dB
    * - ss_cold
-     - -5.96
-     - -7.34
      - 18.99
      - 11.89
+     - -7.09
+     - missed by 4.89 dB
    * - ff_cold
-     - 10.89
-     - 12.40
      - 33.73
      - 19.94
+     - -13.79
+     - missed by 12.94 dB
    * - ff_hot
-     - 6.92
-     - 8.22
      - 23.68
      - 15.11
+     - -8.57
+     - missed by 8.11 dB
    * - sf_hot
-     - 2.55
-     - 3.25
      - 22.70
      - 9.49
+     - -13.21
+     - missed by 2.49 dB
    * - fs_cold
-     - 11.56
-     - 12.80
      - 29.95
      - 19.09
+     - -10.87
+     - missed by 12.09 dB
 
-At adba57d the clean copy meets the 10 dB row at every corner and the faulted
-copy misses it at sf_hot only, so the row catches the fault, by 0.5 dB at one
-corner. R5 is missed at every corner. The halved tail lowers the suppression by
-7.1 to 13.8 dB, but the faulted figure stays between 9.5 and 19.9 dB, well above
-the 7 dB that R5 asks for.
+signoff reports the fault as caught, because the faulted copy misses the 10 dB
+row of ``im3_suppression`` on the schematic at sf_hot (9.49 dB). That is the
+only corner where it misses, and by 0.51 dB only. R5 is missed at every corner.
+The halved tail lowers the suppression by 7.1 to 13.8 dB, but the faulted figure
+stays between 9.49 and 19.94 dB, 2.5 to 12.9 dB above the 7 dB that R5 asks
+for. ``JOBS=3 tests/faults/r5.sh`` on copies of adba57d gave the same figures to
+the second decimal.
 
-At ef39881, with the older codes, the clean copy missed the row at five corners,
-and the halved tail raised the suppression by 0.7 to 2.4 dB at six corners and
-lowered it by 1.4 dB at ss_cold. No corner could show a catch there.
+An earlier run at ef39881, with codes made at cea8c45, could show no catch. The
+clean copy missed the row at five corners there, and the halved tail raised the
+suppression by 0.7 to 2.4 dB at six corners and lowered it by 1.4 dB at ss_cold
+(``signoff sim signoff/laser_driver.toml twotone --schematic --samples 0`` at
+every corner on each copy).
 
 Note that MT1 is a fixed tail biased from VBN, not the mirror that copies
 I0 + k v\ :sup:`2` which the R5 fix describes. Halving it lowers the standing
-current of the signal pair, and the faulted copy still corrects IM3 by 9.5 to
-19.9 dB at adba57d. R5 needs either a fault that removes more of the
-correction or a cube path whose signal tail carries I0 + k v\ :sup:`2`.
+current of the signal pair, and the faulted copy still corrects IM3 by 9.49 to
+19.94 dB. R5 needs either a fault that removes more of the correction or a cube
+path whose signal tail carries I0 + k v\ :sup:`2`.
 
 no_startup
 ----------
 
-Each copy ran ``signoff sim signoff/laser_driver.toml startup --schematic
---corner tt,ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_cold`` (``-j 2`` at ef39881,
-``-j 3`` at adba57d). The figure is ``settle_us``, and the final laser current
-lay within 0.01 mA of the op bias in every run:
+The figure is ``settle_us`` of the startup bench on the 1 us supply ramp.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ef39881 clean (us)
-     - ef39881 no start-up (us)
-     - adba57d clean (us)
-     - adba57d no start-up (us)
+     - Clean (us)
+     - Without MSU3 (us)
    * - tt
-     - 0.199
-     - 1.538
      - 0.239
      - 0.447
    * - ss_hot
-     - 0.318
-     - 0.924
      - 0.343
      - 0.508
    * - ss_cold
-     - 0.396
-     - 2.252
      - 0.454
      - 2.295
    * - ff_cold
-     - 0.102
-     - 0.316
      - 0.120
      - 0.354
    * - ff_hot
-     - 0.045
-     - 0.112
      - 0.101
      - 0.124
    * - sf_hot
-     - 0.409
-     - 0.697
      - 0.461
      - 0.561
    * - fs_cold
-     - 0.059
-     - 0.288
      - 0.101
      - 0.319
 
-Without MSU3 the block still starts at every corner and prints ``settle_us``
-well inside the 10 us row, so the fault is not caught and S1 is not met. The
-1 ms ramp at ef39881 (``signoff sim signoff/laser_driver.toml startup_slow
---schematic --samples 0 --corner ss_cold -j 1``) does not show it either, with
-77.61 us clean and 77.72 us without MSU3.
+The copy without MSU3 printed ``settle_us`` at all seven corners, well inside
+the 10 us row, and its final laser current lay within 0.005 mA of the op bias
+(``bias_ma`` against ``final_ma`` in the same logs). The block still starts, so
+the fault is not caught and S1 is not met. signoff marks the fault check failed
+with "spec:startup_time fails without the fault too, so it can catch nothing".
+The parent row fails on the clean copy only because there is no layout yet, and
+the row on the schematic passes on the faulted copy. signoff asks for the fault
+to be listed as ``laser_driver:faults:no_startup`` in signoff/pending until it is
+caught.
+
+The same fault at ef39881 (``signoff sim signoff/laser_driver.toml startup
+--schematic`` at every corner) settled in 0.11 to 2.25 us without MSU3 against
+0.05 to 0.41 us clean. The 1 ms ramp at ef39881 (``signoff sim
+signoff/laser_driver.toml startup_slow --schematic --samples 0 --corner ss_cold
+-j 1``) does not show it either, with 77.61 us clean and 77.72 us without MSU3.
 
 We probed the bias core of the ef39881 copy without MSU3 at ss_cold with the
 startup deck and three more saved nodes. RD1 follows the 1 us ramp only to

@@ -15,7 +15,7 @@ The schematic is written by ``python3 -m selmora.build --out build/cells`` from
 ``selmora/laser_driver/*.py``, and every device size comes from
 ``sizing/laser_driver.toml``. This note explains the cells, gives the hand
 calculation behind the sizes and sets each hand figure beside the simulated one.
-Every simulated figure names its run in brackets (S1, D1 and so on), and the runs
+Every simulated figure names its run in brackets (S, D1 and so on), and the runs
 are listed under `Runs`_ at the end.
 
 Ports
@@ -82,11 +82,14 @@ DC comes from the cascoded PMOS source MB and MBC. The fold is deliberately a
 plain mirror, because a cascode on its diode, or on its output alone, moved the
 IM3 that the cube path must match by 20 to 90 degrees at the hot corners.
 
-The pair sees the input through a first-order all-pass, so that its IM3 reaches X
-as late as the cube path's correction, which lags by its own nodes. Each gate (GP,
+The pair sees the input through a delay network, so that its IM3 reaches X as
+late as the cube path's correction, which lags by its own nodes. Each gate (GP,
 GN) gets its R from its own input and its C (CGP, CGN) from the other input, which
-gives (1 - sRC) / (1 + sRC) for the difference and in principle costs no
-bandwidth. The R is a pair of always-on switches (MDNP and MDPP on the P side), not
+gives (1 - sRC) / (1 + sR(C + Cg)) for the difference, with Cg the pair's gate
+capacitance of about 0.77 pF. It is nearer an all-pass than an RC to ground and
+costs less bandwidth for the same delay, but its gain falls towards C / (C + Cg),
+about 0.43, at high frequency, and each input sees about 3.1 pF at low frequency
+(design review C3). The R is a pair of always-on switches (MDNP and MDPP on the P side), not
 poly, so that it grows at the hot and slow corners as the cube path's lag does.
 The NMOS switches' gates come from VDD through RF and CF, because ripple on them
 would move the delay and put sidebands on the tones. Each PMOS switch has its own
@@ -217,17 +220,21 @@ for a resistor and a MIM capacitor.
        degeneration, so the pair's compression stays the dominant IM3 for the
        cube path to cancel.
    * - linear.delay_switch, delay_switch_p
-     - 5/0.5 x 6, 5/0.5 x 12
-     - The all-pass R: 120 Ohm at tt, 231 Ohm at ss_hot, 68 Ohm at ff_cold [D1, from
-       the switches' gds].
+     - 2/0.5 x 1, 5/0.5 x 12
+     - The all-pass R, now set almost entirely by the 60 um PMOS switch, whose
+       resistance grows at the hot and slow corners as the cube path's lag does.
+       With the earlier NMOS switch of 5/0.5 x 6 in parallel, R was 120 Ohm at tt,
+       231 Ohm at ss_hot and 68 Ohm at ff_cold [D1, from the switches' gds]. With
+       the 2 um NMOS switch R can only be larger. It has not been simulated; from
+       the PMOS model card it is about 240 Ohm at tt (design review C2).
    * - linear.delay_capacitor
      - 17 x 17 MIM
-     - 0.59 pF at tt, so RC = 71 ps at tt and 153 ps at ss_hot.
+     - 0.59 pF at tt. With the earlier switch RC was 71 ps at tt and 153 ps at
+       ss_hot [D1].
    * - linear.filter_resistor, filter_capacitor
      - 0.35 x 50 xhigh_po, 20 x 20 x 2 MIM
-     - 369 kOhm and 1.62 pF, a time constant of 0.6 us with the kit's narrow-width
-       correction (the sizing file's comment gives 0.46 us, which is the drawn
-       resistance).
+     - 369 kOhm and 1.62 pF, a time constant of about 0.6 us with the kit's
+       narrow-width correction, as the sizing file's comment says.
    * - linear.tail
      - 2/1 x 64
      - 64 NMOS units, 1.45 mA a side by hand, 1.32 mA simulated at tt [D1]
@@ -333,14 +340,14 @@ draw 63/32 x (4.8 + 8.6) = 26.5 PMOS units. The leg input is then
 ==========  =====================  ===============  =================  ===================
 Corner      R_REF (hand)           I_ref hand, sim  laser bias hand    laser_bias_ma [S]
 ==========  =====================  ===============  =================  ===================
-tt          28.6 kOhm              45.4, 45.5 uA    29.8 mA            30.17 mA
-ss_hot      32.9 kOhm              38.4, 38.2 uA    25.2 mA            24.81 mA
-ff_cold     24.3 kOhm              55.1, 55.5 uA    36.2 mA            38.10 mA
+tt          28.6 kOhm              45.4, 45.5 uA    29.8 mA            30.18 mA
+ss_hot      32.9 kOhm              38.4, 38.2 uA    25.2 mA            24.72 mA
+ff_cold     24.3 kOhm              55.1, 55.5 uA    36.2 mA            38.16 mA
 ==========  =====================  ===============  =================  ===================
 
 The hand figures use the simulated Vsg of MR1 (1.30, 1.26 and 1.34 V) [D1]. Over
-all seven corners laser_bias_ma runs from 24.62 mA (sf_hot) to 38.10 mA (ff_cold)
-[S1, S2]. That is a ratio of 1.55, wider than the 24 to 36 mA window of the
+all seven corners laser_bias_ma runs from 24.44 mA (sf_hot) to 38.16 mA (ff_cold)
+[S]. That is a ratio of 1.56, wider than the 24 to 36 mA window of the
 laser_bias row (1.5), so ff_cold and fs_cold miss the row and no recentring of
 the reference alone can fix it.
 
@@ -362,9 +369,9 @@ uses the model's gm and gmbs [D1] and the kit's resistance for RDEG.
 =======  =======  =========  ======  ====================  ===================  =======  ===========
 Corner   gm (mS)  gmbs (mS)  R_DEG   i / v per side, hand  i / v per side, sim  G hand   gain_ms [S]
 =======  =======  =========  ======  ====================  ===================  =======  ===========
-tt       10.39    3.01       58 Ohm  3.74 mS               3.70 mS [D1]         89.8 mS  80.5 mS
-ss_hot   8.08     2.37       67 Ohm  3.00 mS               2.97 mS [D1]         71.9 mS  63.2 mS
-ff_cold  14.22    4.07       50 Ohm  4.88 mS               4.84 mS [D1]         117 mS   107.0 mS
+tt       10.39    3.01       58 Ohm  3.74 mS               3.70 mS [D1]         89.8 mS  80.8 mS
+ss_hot   8.08     2.37       67 Ohm  3.00 mS               2.97 mS [D1]         71.9 mS  63.0 mS
+ff_cold  14.22    4.07       50 Ohm  4.88 mS               4.84 mS [D1]         117 mS   107.6 mS
 =======  =======  =========  ======  ====================  ===================  =======  ===========
 
 The per-side figure is met within 1.5 %, and G is 9 to 14 % above gain_ms. The
@@ -373,8 +380,9 @@ currents at +-10 mV of input [D1]:
 
 * The cube path is not free of a linear term. The signal pair carries 93 uA and
   the cross pair 172 uA, so their linear terms do not cancel, and 0.47 mS reaches
-  the cube DAC's input. At the tt code of -20 the DAC passes 20/32 of it, which
-  takes 0.29 mS from X. Together with a small loss in MHX (0.08 mS), MGI sees
+  the cube DAC's input. At the tt code of -20 that D1 used, the DAC passes 20/32
+  of it, which takes 0.29 mS from X. The frozen code is -18, which takes
+  0.26 mS by the same count. Together with a small loss in MHX (0.08 mS), MGI sees
   7.08 mS instead of 7.48 mS.
 * The leg delivers 11.4 times the change at MGI, not 12, because MLEG's output
   conductance (5.7 mS) works against the source conductance of MSC (about
@@ -382,9 +390,12 @@ currents at +-10 mV of input [D1]:
   current gain of 11.2 [D3].
 
 At full scale (400 mV peak to peak) the low-frequency gain gives 32 mA peak to
-peak at tt and 25 mA at ss_hot. A single full-scale 200 MHz tone gives 31.7 mA
-and 23.6 mA peak to peak [D2]. The modulation row itself is judged on the two-tone
-bench, which was not run for this note.
+peak at tt and 25 mA at ss_hot. Near 200 MHz the ac response lies 0.80 dB (tt)
+and 1.16 dB (ss_hot) below its low-frequency gain [S], which brings the hand
+figures to 29.5 and 22.0 mA. The two-tone bench, which judges the modulation
+row, gives imod_pp_ma = 29.23 mA at tt and 21.94 mA at ss_hot [S], the least of
+the seven corners against the row's 20 mA. With the earlier delay switch a single
+full-scale 200 MHz tone gave 31.7 mA and 23.6 mA peak to peak [D2].
 
 Leg bandwidth at ss_hot
 -----------------------
@@ -409,7 +420,7 @@ Leg peaking                                             6.6 dB        3.35 dB at
                                                                       724 MHz [D3]
 Leg -3 dB over the input range (+-100 mV a side)                      1.03 to 1.24 GHz
                                                                       [D3]
-Block bandwidth, input to laser current                               857 MHz [S2]
+Block bandwidth, input to laser current                               736 MHz [S]
 ======================================================  ============  =================
 
 The follower's pole is half of the hand figure. The op's cgg covers only 0.92 pF
@@ -424,26 +435,29 @@ at ss_hot), which damps the loop.
 The leg meets the architecture's aim of a pole at 800 MHz or more at ss_hot, and
 over the full input range its -3 dB point moves from 1.03 to 1.24 GHz, -13 % and
 +5 % about its value at zero input, inside the 20 % that the architecture allows.
-The block's 857 MHz at ss_hot is lower than the leg's own figure because the
-all-pass switches (231 Ohm at ss_hot) also drive the pair's 0.77 pF of gate, so
-the input network is not a pure all-pass. The loop is underdamped at the fast
-corners. The leg alone peaks by 7.3 dB at ff_cold [D3], and the block's ac
-response peaks by 4.4 dB there [S2].
+The block's 736 MHz at ss_hot [S] is lower than the leg's own figure because the
+all-pass switches also drive the pair's 0.77 pF of gate, so the input network is
+not a pure all-pass. With the earlier switch (231 Ohm at ss_hot) the block gave
+857 MHz there [S0]. The switch is the only part of the input network that has
+changed since, so we put the loss down to its larger R. The loop is underdamped
+at the fast corners, and the leg alone peaks by 7.3 dB at ff_cold [D3]. In the
+block that peak now sits under the input network's droop (see `Bench figures at
+every corner`_).
 
 Headroom at the laser peak
 --------------------------
 
 The laser clamps at its threshold, where its junction voltage is
 2 (kT/q) ln(I_c / I_s) = 1.055 V at 85 C (0.687 V at -40 C), plus 5 Ohm in
-series. The largest peak of any corner is 59.35 mA at ff_cold [S2]. Taking it at
+series. The largest peak of any corner is 58.28 mA at ff_cold [S]. Taking it at
 the worst supply and temperature together, 2.97 V less 50 mV of ripple and the
 85 C junction, OUT can sit no lower than
 
-    2.97 - 0.05 - 1.055 - 5 x 0.05935 = 1.568 V.
+    2.97 - 0.05 - 1.055 - 5 x 0.05828 = 1.574 V.
 
 SUM sits at VCASC - Vgs(MSC). By hand, VCASC = 1.40 V + 54 uA x 21.5 kOhm =
 2.56 V at ff_cold (2.570 V simulated [D1]), and the square law puts Vgs(MSC) at
-1.52 V at 59 mA, so SUM is about 1.05 V and MSC keeps 0.52 V of VDS. Against a
+1.52 V at 58 mA, so SUM is about 1.05 V and MSC keeps 0.52 V of VDS. Against a
 square-law Vov of 0.44 V that leaves 0.08 V, short of the 0.2 V margin of the
 budget. The model's vdsat at that current is 0.30 V, which leaves 0.22 V. MLEG has
 VDS = SUM = 1.05 V against 0.30 V and is not at risk.
@@ -451,10 +465,14 @@ VDS = SUM = 1.05 V against 0.30 V and is not at risk.
 The transient of a full-scale 200 MHz tone [D2] gives the same check at each
 corner's own supply and temperature, and an extra run [D4] combines the ff_cold
 devices with VDD = 2.92 V and the 85 C junction, the hand's worst case. Margins
-are VDS - vdsat, the last two columns the least over the 10 ns record.
+are VDS - vdsat, the last two columns the least over the 10 ns record. Both runs
+were made with the earlier delay switch and codes, and have not been repeated.
+The frozen design's laser_peak_ma [S] is 0.54 to 1.30 mA lower at every corner
+(58.28 against 59.35 mA at ff_cold), which raises OUT and lowers the vdsat of
+MSC, so we expect the margins to be a few millivolts larger than shown.
 
 =======  ====  ============  =====  =====  ===============  ================  ==========  ===========
-Corner   VDD   Peak [S, D2]  OUT    SUM    MSC VDS / vdsat  MLEG VDS / vdsat  MSC margin  MLEG margin
+Corner   VDD   Peak [D2]     OUT    SUM    MSC VDS / vdsat  MLEG VDS / vdsat  MSC margin  MLEG margin
 =======  ====  ============  =====  =====  ===============  ================  ==========  ===========
 tt       3.30  45.86 mA      2.187  0.954  1.233 / 0.361    0.954 / 0.344     0.84 V      0.61 V
 ss_hot   2.97  36.28 mA      1.734  0.868  0.866 / 0.410    0.868 / 0.379     0.42 V      0.49 V
@@ -470,7 +488,7 @@ Voltages are in volts. At ss_hot the hand figure for OUT at the peak,
 2.97 - 1.055 - 5 x 0.0363 = 1.734 V, matches the simulation exactly. MSC and MLEG
 stay in saturation with at least 0.35 V to spare at every corner. In D4 the laser
 bias falls to 34.4 mA at 2.92 V [D4], so its peak (53.7 mA) stays below the
-59.35 mA of the hand's case. The hand's 0.08 V is therefore pessimistic twice
+58.28 mA of the hand's case. The hand's 0.08 V is therefore pessimistic twice
 over, in vdsat and in the pairing of peak and supply.
 
 Quiescent current
@@ -479,8 +497,11 @@ Quiescent current
 The quiescent current is the VDD current less the laser's. Every branch from VDD
 is listed below, and the simulated branches add exactly to iq_ma. The op bench
 reports the larger of the zero-code and trimmed-code settings, which is the
-trimmed codes at tt (-43, -20) and zero codes at ff_cold. The hand column at
-ff_cold scales tt by the reference current (55.1 / 45.4 = 1.21).
+trimmed codes at tt (-16, -18) and zero codes at ff_cold [S]. D1 ran at tt with
+the earlier codes (-43, -20). A dump always carries the same number of units
+whatever the code, so the budget hardly moves, and iq_ma at tt reads 8.892 mA
+with either set [S0, S]. The hand column at ff_cold scales tt by the reference current
+(55.1 / 45.4 = 1.21).
 
 =======================================================================  =======  ===========  ============  ================
 Branch from VDD                                                          tt hand  tt sim [D1]  ff_cold hand  ff_cold sim [D1]
@@ -520,18 +541,29 @@ Bench figures at every corner
 =========  ======  =============  =============  ======  =======  ==========
 Corner     iq_ma   laser_bias_ma  laser_peak_ma  bw_mhz  gain_ms  peaking_db
 =========  ======  =============  =============  ======  =======  ==========
-tt         8.892   30.174         45.862         1268.8  80.505   1.49
-ss_hot     7.363   24.808         36.276         857.4   63.162   0
-ss_cold    8.019   27.140         42.534         1553.5  85.994   0
-ff_cold    11.038  38.099         59.351         1799.9  107.01   4.44
-ff_hot     10.096  34.225         49.514         1069.3  77.487   2.77
-sf_hot     8.014   24.618         36.779         927.3   66.091   0
-fs_cold    10.290  37.224         57.624         1731.3  103.25   4.04
+tt         8.892   30.176         44.610         1110.7  80.82    0
+ss_hot     7.357   24.716         35.377         735.9   63.01    0
+ss_cold    8.018   27.129         41.994         445.9   86.16    0
+ff_cold    11.038  38.156         58.276         1590.6  107.59   0
+ff_hot     10.096  34.427         48.674         887.8   78.05    0
+sf_hot     8.014   24.439         35.484         766.5   64.67    0
+fs_cold    10.282  37.103         56.381         1544.2  103.98   0
 =========  ======  =============  =============  ======  =======  ==========
 
-tt comes from S1 and the other corners from S2. The bandwidth row (250 MHz) and
-the quiescent-current row (12 mA) are met on the schematic at every corner, and
-the laser_bias row is missed at ff_cold and fs_cold.
+Every corner comes from S. The bandwidth row (250 MHz) and the quiescent-current
+row (12 mA) are met on the schematic at every corner, and the laser_bias row is
+missed at ff_cold and fs_cold.
+
+With the frozen delay switch the response no longer rises above its
+low-frequency gain at any corner, so peaking_db is 0 everywhere. The leg's peak
+is still there, under the droop of the input network. At the cold corners the
+response dips and then climbs back near 1.3 GHz. At ff_cold it falls to -1.94 dB
+near 724 MHz and returns to -0.54 dB near 1.26 GHz, and at fs_cold the same
+happens (-1.77 dB, then -0.37 dB). At ss_cold the dip reaches -3.60 dB near
+661 MHz, so bw_mhz there (445.9 MHz, the least of the seven corners) is the
+edge of the dip and not a roll-off, and the response comes back to -0.46 dB near
+1.32 GHz. These points are read from ac.txt of each corner's ac run in S, in dB
+against the gain at 100 kHz.
 
 Open issues
 ===========
@@ -539,8 +571,8 @@ Open issues
 These were found while writing this note, from the runs below. None is fixed in
 the schematic.
 
-* The laser bias spreads from 24.62 to 38.10 mA over the corners [S1, S2], so the
-  laser_bias row (24 to 36 mA) is missed at ff_cold and fs_cold. The spread (1.55
+* The laser bias spreads from 24.44 to 38.16 mA over the corners [S], so the
+  laser_bias row (24 to 36 mA) is missed at ff_cold and fs_cold. The spread (1.56
   to 1) is wider than the window (1.5 to 1).
 * The DACs move the laser's DC by more than 1 mA over the code range. Stepping
   both codes over -63, 0 and +63 [D5] moves the bias by 0.13 mA at tt, 1.10 mA at
@@ -576,14 +608,116 @@ the schematic.
   source and its cascode. These two lines lose their protection from VDD ripple
   at the low-supply corners.
 * The leg loop is underdamped at the fast corners. The leg alone peaks by 7.3 dB
-  at ff_cold [D3] and the block's ac response by 4.4 dB [S2].
+  at ff_cold [D3]. The block's response shows no peak above its low-frequency
+  gain [S], but at the cold corners it dips and climbs back to within 0.5 dB of
+  that gain near 1.3 GHz, and at ss_cold the dip sets bw_mhz.
+
+Start-up
+========
+
+The startup bench ramps VDD from 0 V in 1 us and prints settle_us only when the
+laser current ends within 5 % of the op bench's bias at the same corner.
+``make startup-slow`` runs the same bench with a 1 ms ramp. Both gave a figure
+at every corner, the first in the sign-off run S and the second in one run of
+``make startup-slow`` (4 jobs) on the same netlist, sha256 7a795e786eaf,
+started at adba57d with the changes that went into a713f48.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias (mA)
+     - settle_us, 1 us ramp
+     - settle_us, 1 ms ramp
+   * - tt
+     - 30.18
+     - 0.239
+     - 76.70
+   * - ss_hot
+     - 24.72
+     - 0.343
+     - 72.43
+   * - ss_cold
+     - 27.13
+     - 0.454
+     - 77.58
+   * - ff_cold
+     - 38.16
+     - 0.120
+     - 80.24
+   * - ff_hot
+     - 34.43
+     - 0.101
+     - 80.04
+   * - sf_hot
+     - 24.44
+     - 0.461
+     - 71.24
+   * - fs_cold
+     - 37.10
+     - 0.101
+     - 79.15
+
+Note that the bench starts from 0 V, which lets the reference start through
+MR2's subthreshold current even without the start-up device (doc/faults.rst),
+so these figures show that the block settles, not that MSU1 to MSU3 are needed.
+
+Bench time and memory
+=====================
+
+Each bench was run once at tt on two cores (``taskset -c 6,7``) with
+``/usr/bin/time -f "%M kB %e s" signoff sim signoff/laser_driver.toml BENCH
+--corner tt --samples 0 -j 1 --schematic``, at b5e988c, whose sizing is that of
+the frozen design except the NMOS delay switch (5/0.5 x 6). The memory is the
+peak of the largest process, which includes ngspice. The other cores were busy
+with other runs at the time, so the times are upper figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Peak memory (MB)
+     - Wall time (s)
+   * - op
+     - 116
+     - 12.2
+   * - ac
+     - 115
+     - 3.9
+   * - twotone
+     - 117
+     - 107.9
+   * - ripple
+     - 115
+     - 28.4
+   * - startup
+     - 115
+     - 12.0
+   * - noise
+     - 115
+     - 6.3
+
+The twotone bench makes two transient passes of 300 ns at a 20 ps step, which
+is most of its time.
 
 Runs
 ====
 
-Every run was made at commit b5e988c with uncommitted changes (the only change
-under selmora and sizing at the time was in selmora/review.py, which does not
-feed the netlist). The netlist was built with
+S is the sign-off run of the frozen design, ``signoff run
+signoff/laser_driver.toml`` at adba57d with uncommitted changes (the
+``[[fault]]`` entries, the Makefile's review target, the review decks, tests,
+docs and two comments in the sizing file), made from about 11:40 to 12:00 UTC.
+Those changes went into a713f48 just after the run, and neither they nor
+a713f48 change the netlist. It simulated build/cells/laser_driver.spice (sha256 7a795e786eaf)
+with the codes of trim/codes.toml at adba57d. Its figures are read from
+build/signoff/laser_driver/spec/<bench>/<corner>/command.log (op, ac and
+twotone), and the ac curves from ac.txt in the same folders.
+
+Every other run was made at commit b5e988c with uncommitted changes (the only
+change under selmora and sizing at the time was in selmora/review.py, which does
+not feed the netlist). The sizing then differed from the frozen design in the
+NMOS delay switch alone (5/0.5 x 6 against 2/0.5 x 1), and trim/codes.toml held
+earlier codes (at tt W2 = -43 and W3 = -20). The netlist was built with
 ``python3 -m selmora.build --out /tmp/docrun/cells``, whose laser_driver.spice is
 what ``--out build/cells`` writes. Each ngspice deck includes the corner header
 from ``selmora.corners.write_header``, the netlist, models/laser.spice and
@@ -594,10 +728,9 @@ header's folder.
 ====  ================================================================================
 Run   Command or deck
 ====  ================================================================================
-S1    ``signoff sim /tmp/docrun/laser_driver.toml op ac --schematic --corner tt -j 1
-      --out /tmp/docrun/sim_tt``
-S2    The same with ``--corner ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_cold -j 3
-      --out /tmp/docrun/sim_all``
+S     ``signoff run signoff/laser_driver.toml`` at adba57d, as above
+S0    ``signoff sim /tmp/docrun/laser_driver.toml op ac --schematic`` at every
+      corner (``-j 1`` at tt, ``-j 3`` for the other six)
 D1    ``op`` at each corner with inputs at 1.65 V, printing id, gm, gmbs, gds, vgs,
       vds, vdsat, vth and cgg of the devices by their model instance (for example
       ``@m.xdut.xsummer.xmgi.msky130_fd_pr__nfet_g5v0d10v5[gm]``) and the node
@@ -622,10 +755,11 @@ schematic entries made absolute (the schematic pointing at /tmp/docrun/cells) an
 the fault entries left out. build/cells held an older build at the time, so the
 runs use a fresh one.
 
-The lead may still change delay_switch, delay_switch_p and delay_capacitor in
-[linear]. Those sizes reach only the all-pass at the pair's gates, so after such
-a change only these figures need a new run: bw_mhz, peaking_db and laser_peak_ma
-(S1, S2), the headroom table (D2, D4) and the all-pass R and RC in the sizes
-table. The quiescent current, the laser bias, gain_ms (taken at 100 kHz, where the
-all-pass passes the input unchanged), the leg bandwidth (D3 drives X directly) and
-the open issues other than the peaking do not depend on them.
+The delay switch carries no DC and reaches only the all-pass at the pair's
+gates, so the D runs still stand for the DC figures (the reference, the
+transconductance split, the quiescent budget and the DC shift over the codes).
+The leg's own response (D3) drives X directly and does not see the switch
+either. Where a D run used the trimmed codes (parts of D1, and D6), it used the
+earlier ones, which have the same signs as the frozen codes but other
+magnitudes. The figures that depend on the switch and were not repeated are the
+all-pass R and RC in the sizes table and the headroom table (D2, D4).

@@ -4,9 +4,10 @@ Review runs
 
 The laser driver's signal takes two routes to the laser. The linear pair's
 difference current enters the leg input X of the current summer, whose leg
-mirror copies it ten times into the laser. The square and cube paths feed the
-inputs Y2 and Y3 of the two weight DACs, which steer a signed share of that
-current into the same node X, so every correction goes through the same leg.
+mirror copies it N = 12 times into the laser (``ratio`` in ``[summer]`` of
+sizing/laser_driver.toml). The square and cube paths feed the inputs Y2 and Y3
+of the two weight DACs, which steer a signed share of that current into the same
+node X, so every correction goes through the same leg.
 Four findings of the design review (R1 to R4 in doc/design_review.rst) are
 about how well that works on the schematic: the swing that reaches the laser,
 whether the codes move the laser's DC, whether a correction keeps its phase at
@@ -40,18 +41,23 @@ the phase of IM3 against a cubic with a known delay, worked by hand, and run
 one small ngspice deck that checks the sine phase and the complex records the
 runs rely on.
 
-The first run
-=============
+The run of the frozen design
+============================
 
-The figures below come from ``make review`` on the working tree at commit
-ef39881 with uncommitted changes (block.py, cube.py, linear.py and square.py
-under selmora/laser_driver, sizing/laser_driver.toml and
-signoff/laser_driver.toml), netlist sha256 e0b8497a5302, with the codes of
-trim/codes.toml as committed. Those design changes were committed soon after
-as bd32ba4, and a clean export of bd32ba4 builds the same netlist, so the
-figures hold for bd32ba4. The 12 runs took 5.6 minutes on a shared machine.
-The design was still changing while this was written, so these are a first
-run and ``make review`` is meant to be rerun at the end.
+The figures below come from ``make review`` on the frozen design, at commit
+adba57d with uncommitted changes. The first line of build/review/review.txt
+reads:
+
+.. code-block:: text
+
+   selmora.review on build/cells/laser_driver.spice (sha256 7a795e786eaf) at commit adba57d with uncommitted changes in signoff/laser_driver.toml, signoff/pending, sizing/laser_driver.toml, 12 runs in 5.3 minutes
+
+Those changes are the ``[[fault]]`` entries, the pending list and two comments in
+the sizing file, so the netlist is the one that ``make trim`` used for the
+committed trim/codes.toml and that ``signoff run signoff/laser_driver.toml``
+simulated on the same tree. The changes were committed as a713f48 while the run
+was going, which alters no netlist source, so the figures hold for a713f48. The 12 runs took 5.3 minutes on a shared machine,
+at most three at once.
 
 .. list-table::
    :header-rows: 1
@@ -62,20 +68,23 @@ run and ``make review`` is meant to be rerun at the end.
    * - R1
      - imod_pp_ma at least 20 mA at ss_hot, sf_hot and tt, and 22 mA at
        ss_hot (the plan's full scale)
-     - fails at ss_hot (14.90 mA) and sf_hot (17.39 mA)
+     - fails at ss_hot on the 22 mA (21.94 mA), holds on the 20 mA at all
+       three corners
    * - R2
      - laser DC within 1 mA of weights zero from -63 to 63 on both DACs, and
        the cube DAC's full scale at least 3 times the IM3 to cancel, at ss_hot
        and ff_cold
-     - holds (largest shift +0.43 mA, least reach 4.61)
+     - fails on the reach (least 2.94 at ss_hot), holds on the DC (largest
+       shift +0.53 mA)
    * - R3
      - phase of each DAC's correction within 10 degrees over codes 4 to 63 at
        190 and 220 MHz, at ss_hot and ff_cold
-     - holds (largest spread 2.44 degrees)
+     - holds (largest spread 4.11 degrees)
    * - R4
      - the pair's IM3 at least 15 dB above the leg mirror's at ss_hot, leg
        pole at least 800 MHz and moving by at most 20 % over the swing
-     - fails on the IM3 margin (9.7 dB), holds on the pole
+     - fails on the IM3 margin (5.1 dB), holds on the pole (1176 MHz, moving
+       16.1 %)
 
 R1: modulation current
 ======================
@@ -98,26 +107,28 @@ log frequency) times the full-scale input of 0.4 V peak to peak.
      - Hand estimate (mA pp)
      - imod_pp_ma (mA)
    * - ss_hot
-     - 20.50
-     - 36.86
-     - 14.74
-     - 14.90
+     - 25.20
+     - 54.83
+     - 21.93
+     - 21.94
    * - sf_hot
-     - 21.58
-     - 43.84
-     - 17.54
-     - 17.39
+     - 25.87
+     - 56.14
+     - 22.46
+     - 22.48
    * - tt
-     - 26.42
-     - 59.59
-     - 23.84
-     - 23.84
+     - 32.33
+     - 73.41
+     - 29.37
+     - 29.23
 
-The hand estimate agrees with the twotone figure within 1 % at every corner,
+The hand estimate agrees with the twotone figure within 0.5 % at every corner,
 so the swing is lost in the small-signal response and not to compression. At
-ss_hot the gain at 205 MHz lies 2.9 dB below the low-frequency gain, and even
-the low-frequency swing (20.5 mA) is short of the plan's 26 mA. The finding
-does not hold on this schematic.
+ss_hot and sf_hot the gain at 205 MHz lies 1.2 dB below the low-frequency gain
+(0.8 dB at tt), and even the low-frequency swing at ss_hot (25.2 mA) is short of
+the plan's 26 mA. imod_pp_ma meets 20 mA at all three corners, but at ss_hot it
+falls 0.06 mA short of the plan's 22 mA, so the finding does not hold. The
+sign-off run of the same tree reads the same three figures.
 
 R2: laser DC and the reach of the cube DAC
 ==========================================
@@ -140,21 +151,22 @@ full code over the product at weights zero.
      - W3 at ±63 (mA)
      - Both at ±63 (mA)
    * - ss_hot
-     - 30.94
-     - +0.12
-     - +0.31
-     - +0.43
+     - 24.55
+     - +0.15
+     - +0.38
+     - +0.53
    * - ff_cold
-     - 47.51
-     - -0.20
-     - -0.15
-     - -0.36
+     - 38.30
+     - -0.24
+     - -0.19
+     - -0.43
 
 Every shift is the same for either sign and grows in proportion to the
-magnitude, and the two DACs add. The largest shift is 0.43 mA, so the DC part
-holds. As a second simulation of the shift, the pass at the trimmed codes is
-held against the op bench (run by signoff) at both corners. They agree to the
-last printed digit (+0.2073 mA at ss_hot and -0.1675 mA at ff_cold).
+magnitude, and the two DACs add. The largest shift is 0.53 mA, so the DC part
+holds. As a second simulation of the shift, the pass at the trimmed codes
+(W2 = -10 and W3 = -23 at ss_hot, -27 and -14 at ff_cold) is held against the
+op bench (run by signoff) at both corners. They agree to the last printed digit
+(+0.1624 mA at ss_hot and -0.1459 mA at ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -167,35 +179,37 @@ last printed digit (+0.2073 mA at ss_hot and -0.1675 mA at ff_cold).
      - Least reach
    * - ss_hot
      - 190 MHz
-     - 8.06
-     - 67.45
-     - 65.44
-     - 8.12
+     - 26.99
+     - 84.41
+     - 81.72
+     - 3.03
    * - ss_hot
      - 220 MHz
-     - 7.53
-     - 67.39
-     - 65.20
-     - 8.66
+     - 27.87
+     - 84.99
+     - 81.87
+     - 2.94
    * - ff_cold
      - 190 MHz
-     - 52.43
-     - 247.86
-     - 243.74
-     - 4.65
+     - 59.70
+     - 302.29
+     - 295.59
+     - 4.95
    * - ff_cold
      - 220 MHz
-     - 52.97
-     - 248.77
-     - 244.28
-     - 4.61
+     - 60.92
+     - 303.98
+     - 296.52
+     - 4.87
 
-The least reach is 4.61 at ff_cold, above 3, so R2 holds. The same passes
-give the twotone bench's correction phase (im3_phase_deg, in the optical
-output) at full code: -151.9 and +32.5 degrees at ss_hot for W3 at 63 and -63,
-and +176.8 and -4.2 degrees at ff_cold. The sign that cancels is the one near
-0, so at ss_hot the full-scale correction lies 32.5 degrees off the IM3 it
-must cancel.
+The least reach is 2.94 at ss_hot (220 MHz, W3 at -63), just under 3, so R2
+fails on the reach. ff_cold holds with 4.87. The same passes give the twotone
+bench's correction phase (im3_phase_deg, in the optical output) at full code:
++178.3 and -3.2 degrees at ss_hot for W3 at 63 and -63, and -177.9 and +2.6
+degrees at ff_cold. The sign that cancels is the one near 0, which is the
+negative one at both corners as in the trim codes, and the full-scale
+correction lies within 3.2 degrees of the IM3 it must cancel. At ss_hot that
+sign reaches 3.03 and 2.94 times the two products.
 
 R3: phase of the correction over the code
 =========================================
@@ -221,38 +235,39 @@ sees the same input at either sign.
      - Response at code 0 (codes)
    * - ss_hot
      - W2
-     - 2.17
-     - 2.44
-     - 0.57 to 0.63
+     - 3.70
+     - 4.11
+     - 1.21 to 1.57
    * - ss_hot
      - W3
-     - 1.66
-     - 1.90
-     - 0.11 to 0.17
+     - 1.27
+     - 1.46
+     - 0.44 to 0.56
    * - ff_cold
      - W2
-     - 1.94
-     - 2.21
-     - 0.37 to 0.40
+     - 3.13
+     - 3.54
+     - 0.48 to 0.66
    * - ff_cold
      - W3
-     - 1.38
-     - 1.59
-     - 0.07
+     - 0.95
+     - 1.09
+     - 0.20 to 0.26
 
-The phase moves steadily with the code, by at most 2.44 degrees from code 4
+The phase moves steadily with the code, by at most 4.11 degrees from code 4
 to 63, so R3 holds. The response at code 0 is the DAC's feedthrough,
-expressed in codes of its full-scale response. The square DAC passes about
-0.6 of a code at ss_hot with every unit dumped, which the subtraction removes
-from the spread but which still reaches the laser.
+expressed in codes of its full-scale response. The square DAC passes 1.2 to
+1.6 codes at ss_hot with every unit dumped, which the subtraction removes from
+the spread but which still reaches the laser.
 
 To check the method, we compare the turn of the correction from code 16 to
 code 63 in the ac with the same turn in time domain. The reach deck of R2 has
 passes at W3 = 0, 16 and 63, and the turn there is the angle of
 (P63 - P0) less that of (P16 - P0) for each IM3 product P of the laser
-current. The two agree within 0.14 degrees (ss_hot: 1.09 against 1.10 at
-190 MHz, 1.26 against 1.27 at 220 MHz; ff_cold: 0.92 against 1.04 and 1.07
-against 1.21). The run fails when they differ by more than 3 degrees.
+current. The two agree within 0.15 degrees. At ss_hot the ac gives 0.86 and
+1.01 degrees at 190 and 220 MHz against 0.97 and 1.16 in time domain, and at
+ff_cold 0.62 and 0.72 against 0.63 and 0.73. The run fails when they differ by
+more than 3 degrees.
 
 R4: distortion of the leg mirror
 ================================
@@ -271,9 +286,10 @@ stimulus, tolerances and record:
   plus the peak.
 * pair_ideal_mirror.sp is the block without its summer (review_pair). A
   voltage source holds X at the level from leg_block, and an F source copies
-  ten times its current into a resistor. The laser is left out because a
-  forced current does not care what it drives, and with a forced current
-  ngspice did not always find the laser's operating point.
+  N times its current into a resistor, with N read from the sizing file. The
+  laser is left out because a forced current does not care what it drives,
+  and with a forced current ngspice did not always find the laser's operating
+  point.
 
 IM3 is given in dBc of the mean tone of the same signal, and its phase against
 the axis of a memoryless nonlinearity (2 angle(tone 1) - angle(tone 2) for the
@@ -290,45 +306,45 @@ turns the product away from that axis.
      - Phase 190 MHz (deg)
      - Phase 220 MHz (deg)
    * - block, laser current
-     - 3.795
-     - -53.5
-     - -54.0
-     - +173.3
-     - +177.5
+     - 5.598
+     - -46.3
+     - -46.1
+     - -146.5
+     - -142.8
    * - block, leg input
-     - 0.432
-     - -53.7
-     - -54.3
-     - +165.0
-     - +167.7
+     - 0.511
+     - -47.3
+     - -47.3
+     - -160.2
+     - -157.5
    * - ideal input into the real leg, laser current
-     - 3.920
-     - -62.8
-     - -63.9
-     - -98.3
-     - -96.0
+     - 5.842
+     - -52.8
+     - -52.2
+     - -78.4
+     - -76.7
    * - ideal input into the real leg, leg input
-     - 0.446
-     - -70.4
-     - -68.9
-     - -59.5
-     - -60.9
+     - 0.533
+     - -60.8
+     - -58.9
+     - -53.9
+     - -55.7
    * - pair into the ideal mirror, mirror output
-     - 4.176
-     - -53.2
-     - -53.7
-     - +162.8
-     - +164.4
+     - 5.871
+     - -47.0
+     - -47.1
+     - -169.9
+     - -169.9
 
-The pair's IM3 lies 9.7 dB (190 MHz) and 10.2 dB (220 MHz) above the leg
-mirror's, short of 15 dB, so R4 fails on this schematic. The mirror's own IM3
-lies about 96 degrees off the axis, in quadrature, which is the memory that
-the finding describes. The leg's bandwidth is 1313 MHz at the quiescent
-current (2.87 mA into X) and 1268 and 1334 MHz at ±0.863 mA, a move of 5.1 %,
-so the pole part of the rule holds.
+The pair's IM3 lies 5.8 dB (190 MHz) and 5.1 dB (220 MHz) above the leg
+mirror's, short of 15 dB by about 10 dB, so R4 fails on this schematic. The
+mirror's own IM3 lies at -78 and -77 degrees, near quadrature to the axis,
+which is the memory that the finding describes. The leg's bandwidth is 1176 MHz at the
+quiescent current (1.746 mA into X, with X at 1.068 V) and 1043 and 1233 MHz at
+±1.021 mA, a move of 16.1 %, so the pole part of the rule holds.
 
-Note that the ideal tones reach the leg input 3.4 % larger than the pair's do
-in the block (0.446 against 0.432 mA), which makes the mirror's IM3 read about
-0.6 dB high. That does not change the verdict. Even with ideal tones at X, the
-current that enters the leg carries IM3 at -69 to -70 dBc, so part of the
+Note that the ideal tones reach the leg input 4.4 % larger than the pair's do
+in the block (0.533 against 0.511 mA), which makes the mirror's IM3 read about
+0.7 dB high. That does not change the verdict. Even with ideal tones at X, the
+current that enters the leg carries IM3 at -59 to -61 dBc, so part of the
 mirror's distortion is already at its input.

@@ -33,8 +33,9 @@ def cube_path(sizing):
     add(cell, table, "MC4", "n", "CC_X", "GN", "C2S", "pair")
     add(cell, table, "MT2", "n", "C2S", "VBN", "VSSA", "cross_tail")
 
-    # CC's diode sits a volt above Y, so a cascode holds CC_X near Y's level and the
-    # two halves stay equal at zero input
+    # CC's diode sits a volt above Y, so a cascode takes most of that volt off the
+    # CC-side drains (CC_X sits about 0.35 V above Y at tt) and the halves differ
+    # less at zero input
     add(cell, table, "MCC", "n", "CC", "VCI", "CC_X", "cascode")
     pmos_mirror(cell, table, "MPC", "CC", [("Y", 1)], "mirror")
 

@@ -12,10 +12,11 @@ def linear_transconductor(sizing):
 
     # The pair sees the input through a delay, so that its IM3 reaches X as late as
     # the cube path's correction, which lags by its own nodes. Each gate has its R
-    # from its own input and its C from the other input, which makes a first-order
-    # all-pass for the difference (1 - sRC) / (1 + sRC), so the delay costs no
-    # bandwidth. The R is a pair of always-on switches, not poly, so that it grows
-    # at the hot and slow corners as the cube path's lag does.
+    # from its own input and its C from the other input, so the difference sees
+    # (1 - sRC) / (1 + sR(C + Cg)) with Cg the pair's gate. That is nearer an
+    # all-pass than an RC to ground, and costs less bandwidth for the same delay.
+    # The R is an always-on switch, not poly, so that it grows at the hot and slow
+    # corners as the cube path's lag does.
     delay = table.device("delay_capacitor")
     for side, pin, other in (("P", "INP", "INN"), ("N", "INN", "INP")):
         add(cell, table, f"MDN{side}", "n", pin, "VDDF", f"G{side}", "delay_switch")

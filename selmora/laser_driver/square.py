@@ -22,8 +22,9 @@ def square_path(sizing):
     add(cell, table, "MQT", "n", "QS", "VBN", "VSSA", "tail")
 
     # One half drains into the fold's diode and the other into Y, a volt lower. The
-    # cascodes give both the same drain voltage, so the halves stay equal at zero input
-    # and the code does not move the laser's DC.
+    # cascodes take most of that volt off the pair's drains, which shrinks the halves'
+    # difference at zero input and so the laser DC that the code moves. The one on
+    # the Y side runs in triode, so some difference is left.
     add(cell, table, "MQAC", "n", "QA", "VCI", "QA_X", "cascode")
     add(cell, table, "MQBC", "n", "QB", "VCI", "QB_X", "cascode")
 

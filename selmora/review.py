@@ -20,7 +20,7 @@ from . import corners as corner_table
 from . import figures
 from .bench import DECKS, ROOT, BenchError, alter_codes, echoed, failure, fill, load_codes
 from .benches import F1, F2, POINTS, TRANSIENTS
-from .fft import FftError, bin_index, read_wrdata, resample
+from .fft import FftError, read_wrdata
 from .laser_driver.sizing import SizingError
 from .laser_driver.sizing import load as load_sizing
 
@@ -122,18 +122,12 @@ def dc_shifts(currents):
 def phasors(times, values, frequencies, start=TRANSIENT.settle, length=TRANSIENT.record, points=POINTS):
     """Complex amplitudes of a coherent record: values = sum of |p| cos(2 pi f t + angle(p))."""
     try:
-        samples = resample(times, values, start, length, points)
-        indices = {frequency: bin_index(frequency, length) for frequency in frequencies}
-    except FftError as error:
+        found = figures._phasors(times, values, frequencies, start, length, points)
+    except (FftError, figures.FigureError) as error:
         raise ReviewError(str(error)) from None
-    bins = np.fft.rfft(samples)
-    result = {}
-    for frequency, index in indices.items():
-        if not 0 < index < points / 2:
-            raise ReviewError(f"{frequency:.6g} Hz lies outside the spectrum of {points} points in {length:.6g} s")
-        # Sampling starts at `start`, so the phase is turned back to time zero.
-        result[frequency] = 2 * bins[index] / points * cmath.exp(-2j * math.pi * frequency * start)
-    return result
+
+    # Sampling starts at `start`, so the phase is turned back to time zero.
+    return {frequency: phasor * cmath.exp(-2j * math.pi * frequency * start) for frequency, phasor in found.items()}
 
 
 def im3(times, values, start=TRANSIENT.settle, length=TRANSIENT.record, points=POINTS):

@@ -1,5 +1,6 @@
 """The laser driver's testbenches, each a function of signoff's setting and the corner's codes."""
 
+import importlib
 import math
 import re
 import sys
@@ -49,10 +50,12 @@ class Startup:
 
 
 # The steps and settling times were chosen against runs at a quarter of the step and
-# twice the settling, on a stable copy of the block at tt.
+# twice the settling, on a stable copy of the block at tt. The twotone step went from 20 to
+# 40 ps to keep CI within the hour: at tt on the sized schematic the IM3 suppression moved by
+# 0.08 dB and the swing by less than 1 uA (doc/sizing.rst).
 TRANSIENTS = {
     "op": Transient(step=20e-12, settle=40e-9, record=10e-9),
-    "twotone": Transient(step=20e-12, settle=200e-9),
+    "twotone": Transient(step=40e-12, settle=200e-9),
     "ripple": Transient(step=40e-12, settle=200e-9),
 }
 STARTUP = Startup(ramp=1e-6, after=12e-6, step=10e-9)
@@ -192,4 +195,6 @@ BENCHES = {
     "startup": startup,
     "startup_slow": startup_slow,
     "noise": noise,
+    # Imported on use, because selmora.bracket builds on selmora.trim, which imports this module.
+    "bracket": lambda setting, codes: importlib.import_module("selmora.bracket").bracket(setting, codes),
 }

@@ -17,10 +17,13 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | binary_array | 6-bit binary-weighted current array, units interdigitated about a common centroid, every element with its own steering switches to OUT or DUMP |
 | laser model | models/laser.spice, the circuit form of the rate equations with gain compression and a Shockley junction, optical output in V per mW; its bench holds threshold, slope and relaxation frequency to the thesis's hand results |
 | coherent FFT | selmora/fft.py, tones, IM2, IM3 and spurs of a two-tone record, checked against a known cubic through the laser model |
-| distortion budget | doc/study/distortion_budget.md, the laser alone so far |
-| the block's schematic | selmora/laser_driver, written from sizing/laser_driver.toml by `python3 -m selmora.build` as build/cells/laser_driver.spice and a netlist for each cell (bias, linear_transconductor, current_summer, square_path, cube_path, square_dac, cube_dac); doc/laser_driver.rst explains it and its hand sizing |
+| distortion budget | doc/study/distortion_budget.md: the laser alone, the driver into a resistor and the driver into the laser, from `python3 -m selmora.budget` and `python3 -m selmora.budget driver` |
+| the block's schematic | selmora/laser_driver, written from sizing/laser_driver.toml (from `make size`) by `python3 -m selmora.build` as build/cells/laser_driver.spice and a netlist for each cell (bias, linear_transconductor, current_summer, square_path, cube_path, square_dac, cube_dac); doc/laser_driver.rst explains it and its hand sizing |
 | the block's testbenches | op, ac, twotone, ripple, startup and noise in benches/laser_driver, run by selmora/benches.py as command benches of signoff/laser_driver.toml |
+| sizing | sizing/laser_driver.toml, written by `make size` (selmora/size.py) with sizing/report.md; doc/sizing.rst explains the search and its figures |
 | trim codes | trim/codes.toml, written by `make trim` (selmora/trim.py) with trim/report.md |
+| bracket sweep | the bracket bench (selmora/bracket.py) and its row bracket_margin; doc/bracket.rst |
+| mismatch run | `make mc` (selmora/mc.py), writing trim/mc.md |
 | the block's layout | not drawn yet; until it is, signoff holds the schematic to every row, and every unmet row stands in signoff/pending |
 
 doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
@@ -49,13 +52,16 @@ make          # build every layout and netlist from source and sign off both con
 make test     # the tests
 ```
 
-Both install the package and its Python needs (klayout, numpy, pytest) with pip first.
+Both install the package and its Python needs (klayout, numpy, optuna, spicelib, pytest) with pip first.
 
-Other targets, each run by hand and recorded where its figures are used:
+Other targets, each run on its own and recorded where its figures are used:
 
 | Target | Does |
 |---|---|
-| make trim | the weight codes at every corner on the schematic, at most 12 transient runs a corner, writing trim/codes.toml and trim/report.md |
+| make size | device sizes of the block from Optuna's TPE sampler, a fixed count of trials on the schematic, writing sizing/laser_driver.toml and sizing/report.md from the hand sizing in sizing/laser_driver.hand.toml |
+| make trim | the weight codes at every corner on the schematic, W2 on IM2 and W3 on IM3, at most 12 transient runs a corner, writing trim/codes.toml and trim/report.md |
+| make bracket | the bracket sweep at every corner (the sign-off row runs it at tt only), failing when a corner prints no bracket_margin_lsb |
+| make mc SAMPLES=300 | the twotone bench over SAMPLES mismatch samples at tt with the tt codes, writing trim/mc.md |
 | make review | the runs of the design review's findings R1 to R4 (doc/review_runs.rst) |
 | make startup-slow | the 1 ms supply ramp at every corner; fails when a corner prints no settle_us |
 

@@ -53,18 +53,23 @@ weight then cannot show the turn on that side, so it fails its bracket.
 
 For each weight, every product of its pair is fitted over the 8 stepped passes
 as zero + own d + bend d^2 + other e, where d is the weight's own offset from
-its code and e the other weight's offset. The fit must have full rank. The
-best code is the offset from -4 to +4 with the largest fitted suppression of
-the worse product. At each stepped pass the worse product's measured residual
-is projected on the fitted correction's direction at that offset, which gives
+its code and e the other weight's offset. The fit must have full rank, and it
+gives the direction of the correction at each offset. At each stepped pass the
+worse product's measured residual is projected on that direction, which gives
 the signed in-phase residual. It must be negative at -4 and -2 and positive at
-+2 and +4. The weight's figure is 1 - \|best offset\| in LSB when the residual
-turns, and -1 or less when it does not. ``bracket_margin_lsb`` is the smaller
-of the two figures, and the row ``bracket_margin`` holds it at 0 or more.
++2 and +4. The best code that the sweep finds is the nearest code to where
+these measured residuals cross zero, interpolated between the two steps either
+side. The weight's figure is 1.5 less the distance of that crossing from the
+chosen code, in LSB, when the residual turns, so it is 0 or more exactly when
+the best code lies within 1 LSB. When the residual does not turn, the figure
+is -1 or less. ``bracket_margin_lsb`` is the smaller of the two figures, and
+the row ``bracket_margin`` holds it at 0 or more.
 
-For example, at tt on the schematic W3 = -18 gives an in-phase residual of
--15.2 % of the IM3 at weights zero two codes below and +11.7 % two codes above,
-and the fitted suppression peaks at the code itself, so W3's figure is +1.
+The first form of the bench took the best code from the fitted magnitude
+instead. Near quadrature that curve is flat, and in the first run at tt (below)
+the best W2 was decided by 0.0004 dB, which is the coin toss of R8. The
+crossing keeps the slope of the signed residual, 2.5 % of the product per LSB
+in that run.
 
 The bench prints these figures:
 
@@ -76,7 +81,8 @@ The bench prints these figures:
    * - bracket_margin_lsb
      - smaller of the two weights' figures, held by the row at 0 or more
    * - w3_best_lsb, w2_best_lsb
-     - best offset that the sweep finds, in LSB from the chosen code
+     - where the measured in-phase residual crosses zero, in LSB from the
+       chosen code (left out when it does not cross)
    * - w3_turns, w2_turns
      - 1 when the residual turns across the code, else 0
    * - w3_residual_minus4_pct and so on
@@ -118,10 +124,10 @@ markdown table to the work folder::
 headers come from selmora.corners, as in ``make trim``, and the run takes a
 copy of the netlist at the start.
 
-Runs at tt
-==========
+First runs at tt
+================
 
-Both runs used build/cells/laser_driver.spice with sha256 7a795e786eaf, the
+The first two runs used the hand sizing and the first form of the bench. Both used build/cells/laser_driver.spice with sha256 7a795e786eaf, the
 netlist from which trim/codes.toml was made (W2 = -16, W3 = -18 at tt), at
 commit 796d99a with uncommitted changes. These were the bracket itself
 (selmora/bracket.py, the entry in selmora/benches.py, signoff/laser_driver.toml,

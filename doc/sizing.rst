@@ -89,3 +89,70 @@ source's fingers (and its cascode's, in proportion) where the bias, taken as
 proportional to them, lies deepest inside its window, and runs both sizings at
 every corner as a trial does. The centred sizing is kept when its score is no
 more than 0.01 below the searched one's and its laser-bias margin is larger.
+
+The search on the schematic
+===========================
+
+``make size`` ran at commit 796d99a (the hand sizing file and the optimiser
+were not committed yet, so its files name that commit with uncommitted changes)
+with 24 trials, seed 11 and six workers. The search took 4 rounds of 18 corner
+runs, and the finalists (trials 18, 7 and 12, and the hand sizing) ran at the
+other four corners. Together that is 88 corner runs of 4 ngspice decks each,
+352 transient passes, in about 50 minutes of wall time on the shared machine.
+The trial codes in this run came from trim's rule as it stood then (the largest
+worst-product suppression of the straight line), which on a straight line puts
+the code at the same place as the crossing rule used now, except where the
+line is flat (see `Trim`_). sizing/report.md lists every trial.
+
+Every trial but two ended on ripple_rejection at sf_hot, the row that the
+schematic misses. The fold's length did most for it (trials with a fold of 0.9
+or 1.0 um reach 34 to 35 dB at sf_hot against 32 dB for the hand sizing),
+while a fold and helper both at 1.0 um moved the pair's IM3 so far that the
+trimmed suppression fell to 6 dB at ss_hot (trial 3). Trial 18 was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Hand (trial 0)
+     - Kept (trial 18)
+   * - fold (MF)
+     - [5.0, 0.5, 16]
+     - [5.0, 0.9, 29]
+   * - helper_source (MHX)
+     - [5.0, 0.5, 16]
+     - [5.0, 0.8, 26]
+   * - bias_source and bias_cascode (MB, MBC)
+     - 120 and 46 fingers
+     - 112 and 43 fingers
+   * - reference_resistor (RREF)
+     - [1.0, 13.5]
+     - [1.0, 13.5]
+   * - delay_capacitor (CGP, CGN)
+     - [17.0, 17.0, 1]
+     - [19.0, 19.0, 1]
+   * - degeneration (RDEG)
+     - [10.0, 0.5]
+     - [10.0, 0.5]
+
+At all seven corners trial 18 scores -0.147 against -0.223 for the hand
+sizing. Its worst ripple rises from 31.8 to 34.8 dB, and its quiescent current
+falls by 0.3 to 0.6 mA, but its laser bias falls to 21.0 mA at sf_hot and
+21.3 mA at ss_hot, below the 24 mA of the laser_bias row, where the hand sizing
+lay above 36 mA at ff_cold and fs_cold. The centring step then tried 130
+fingers. It put the laser bias at 24.8 to 35.4 mA at every corner, which meets
+the row, but it lowered the fitted IM3 suppression at every corner (10.6 dB at
+ss_cold, 12.4 dB at tt) and the ripple by about 1 dB, so its score fell to
+-0.174 and the searched 112 fingers were kept. A higher bias moves the laser's
+own operating point and the phase of the IM3 to cancel, and the delay network,
+sized at 112 fingers, no longer matches it. The laser bias row therefore stays
+missed at the low end. Both sizings' figures at every corner are in
+sizing/report.md.
+
+The trial's figures are not the sign-off's: the codes come from a straight
+line through two passes rather than from ``make trim``, IM3 suppression is a
+prediction, and the swing is read at weights zero. For the hand sizing at
+ss_hot the trial gave 32.37 dB of ripple rejection, 22.17 mA of swing and
+24.83 mA of laser bias, where the sign-off run of adba57d, at trim's codes,
+gave 31.97 dB, 21.94 mA and 24.44 mA at its worst corners. The margins before
+and after the optimiser in `Margins before and after`_ come from sign-off runs.

@@ -322,9 +322,10 @@ class Result:
     first_codes: dict
     first_miss: dict
     refit_codes: dict | None
-    local_codes: dict
+    local_codes: dict | None
     runs: int
     settling_pct: float
+    local_note: str = ""
 
 
 def trim_corner(corner):
@@ -355,10 +356,16 @@ def trim_corner(corner):
     _, (codes, _, _, run) = max(scored, key=lambda item: (round(item[0]["im3_supp_db"], 1), item[0]["im2_supp_db"]))
     stepped = corner.simulate(local_passes(codes))
     local = {weight: fit_weight([run, *stepped], weight) for weight in TRIMS}
-    local_codes = solve(local)
-    local_run = run if local_codes == codes else corner.simulate([local_codes])[0]
-    kept.append((local_codes, local, dict.fromkeys(TRIMS, "local"), local_run))
-    scored.append((measured_suppression(zero, local_run, transient), kept[-1]))
+    try:
+        local_codes = solve(local)
+    except TrimError as error:
+        # Over 4 LSB a weak correction can look flat; the fit over the range then stands.
+        local_codes, local_note = None, str(error)
+    else:
+        local_note = ""
+        local_run = run if local_codes == codes else corner.simulate([local_codes])[0]
+        kept.append((local_codes, local, dict.fromkeys(TRIMS, "local"), local_run))
+        scored.append((measured_suppression(zero, local_run, transient), kept[-1]))
 
     # The local pair is kept unless another confirmed pair suppresses IM3 by more than SLACK_DB more.
     best = max(item[0]["im3_supp_db"] for item in scored)
@@ -370,7 +377,8 @@ def trim_corner(corner):
         predicted=predicted_suppression(models, codes), confirmed=confirmed,
         phase_deg=phases(zero, run, codes),
         miss=misses(models, codes, run.phasors), first_codes=kept[0][0], first_miss=first_miss,
-        refit_codes=refit_codes, local_codes=local_codes, runs=len(corner.runs), settling_pct=100 * settling)
+        refit_codes=refit_codes, local_codes=local_codes, local_note=local_note, runs=len(corner.runs),
+        settling_pct=100 * settling)
 
 
 def local_passes(codes):
@@ -427,6 +435,12 @@ def percent(value):
     return f"{100 * value:+.1f}"
 
 
+def local_text(result):
+    if result.local_codes is None:
+        return "none, a correction is flat over 4 LSB"
+    return f"({result.local_codes['w2']}, {result.local_codes['w3']})"
+
+
 def decibels(value):
     return "inf" if math.isinf(value) else f"{value:.1f}"
 
@@ -471,7 +485,8 @@ def write_report(path, results, netlist, origin, started, minutes, jobs=MOST_JOB
         "and confirm the new codes if they differ. From the better confirmed pair two more passes step W3 and "
         f"then W2 by {LOCAL_STEP} LSB, and a straight fit through those three passes places both codes again, "
         "with a confirming pass when they move. That local fit sees the slope that the bracket sweep measures, "
-        "which a fit over the whole range can miss for IM2. We keep the local pair unless another confirmed "
+        "which a fit over the whole range can miss for IM2. Where a correction moves its product too little "
+        "over those 4 LSB to be fitted, the fit over the range stands. We keep the local pair unless another confirmed "
         f"pair suppresses IM3 by more than {SLACK_DB:g} dB more. A run is one transient pass, and a corner may "
         f"use at most {MOST_RUNS}.",
         "",
@@ -565,7 +580,7 @@ def write_report(path, results, netlist, origin, started, minutes, jobs=MOST_JOB
             f"({result.refit_codes['w2']}, {result.refit_codes['w3']})"
         lines.append(f"| {result.corner} | ({first['w2']}, {first['w3']}) | "
                      f"{100 * max(result.first_miss.values()):.1f} | {refit_text} | "
-                     f"({result.local_codes['w2']}, {result.local_codes['w3']}) | "
+                     f"{local_text(result)} | "
                      f"{result.kinds['w2']}, {result.kinds['w3']} | {100 * max(result.miss.values()):.1f} | "
                      f"{result.settling_pct:.3f} |")
 

@@ -509,3 +509,21 @@ def test_the_code_sits_next_to_the_turn_even_near_quadrature(angle, swap):
 def test_local_steps_stay_inside_the_range(code, steps):
     passes = trim.local_passes({"w2": 10, "w3": code})
     assert passes == [{"w2": 10, "w3": code + steps[0]}, {"w2": 10 + steps[1], "w3": code}]
+
+
+def test_a_flat_local_fit_leaves_the_codes_of_the_fit_over_the_range(monkeypatch):
+    model = world(cross=1)
+    solve, calls = trim.solve, []
+
+    def second_flat(models):
+        calls.append(models)
+        if len(calls) == 2:
+            raise TrimError("w2 at full scale moves im2_high by 0.05 of itself, below 0.1")
+        return solve(models)
+
+    monkeypatch.setattr(trim, "solve", second_flat)
+    result = trim.trim_corner(MadeUp(model))
+    assert result.local_codes is None and "flat" in trim.local_text(result)
+    assert result.codes == result.first_codes == solve(model)
+    assert result.kinds == dict.fromkeys(TRIMS, "straight")
+    assert result.runs == 6

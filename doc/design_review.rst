@@ -95,14 +95,15 @@ say so.
        the faulted figure must fall at least 3 dB below the row at every
        corner. A corner that misses is listed as a miss.
      - tests/faults/halved_cube_tail.patch, listed as a fault of
-       signoff/laser_driver.toml. In the sign-off run of adba57d the faulted
-       copy reads 15.11 (tt), 12.19 (ss_hot), 11.89 (ss_cold), 19.94
-       (ff_cold), 15.11 (ff_hot), 9.49 (sf_hot) and 19.09 dB (fs_cold)
-       against 18.99 to 33.73 dB clean. The row catches it at sf_hot only, so
-       the faults item passes, but R5's 7 dB is missed at all seven corners.
-       Each corner is a listed miss (selmora:miss:r5_halved_cube_tail_*),
-       because halving MT1 leaves 0.67 to 0.9 of the cube term (B10).
-       doc/faults.rst has the runs.
+       signoff/laser_driver.toml. With the optimiser's sizing and codes, in
+       the sign-off run of 3da0a3e, the faulted copy reads 15.12 (tt), 12.24
+       (ss_hot), 12.43 (ss_cold), 25.04 (ff_cold), 15.38 (ff_hot), 9.03
+       (sf_hot) and 16.92 dB (fs_cold) against 17.55 to 29.93 dB clean (9.49
+       to 19.94 dB on the hand sizing at adba57d). The row catches it at sf_hot
+       only, so the faults item passes, but R5's 7 dB is missed at all seven
+       corners. Each corner is a listed miss (selmora:miss:r5_halved_cube_tail_*),
+       because halving MT1 leaves much of the cube term (B10). doc/faults.rst
+       has the runs.
    * - R6
      - The guard-ring check only asked that each group lie inside some
        closed ring. The output legs have a double ring, so when either ring
@@ -143,9 +144,12 @@ say so.
      - The sweep steps 2 and 4 LSB on both sides and judges the signed
        in-phase residual instead of its magnitude. The chosen code must lie
        within 1 LSB of the best code the sweep finds.
-     - The bracket at tt with steps of 1, 2 and 4 LSB, at the nominal time
-       step and at half of it, compared. Not written yet. It comes with
-       step 5 (per-corner trim and bracket sweep).
+     - The bracket bench (selmora/bracket.py, row bracket_margin at tt,
+       ``make bracket`` at every corner) with steps of 2 and 4 LSB, run at tt
+       at the bench's step and at half of it (doc/bracket.rst). The 1 LSB
+       points come from the fit, not from a pass
+       (selmora:miss:bracket_one_lsb). The bracket's first form took the best
+       code from the magnitude, and the coin toss showed at once (E1).
    * - R9
      - At 1 V per W the optical node carries the corrected IM3 at 0.2 to
        0.3 uV, while the default ngspice tolerance on that node is about
@@ -272,16 +276,18 @@ before the work began.
      - High. CI red.
      - The locked pending list holds laser_driver:spec:laser_bias and
        laser_driver:spec:bracket_margin.
-     - signoff/laser_driver.toml has the laser_bias row, and the sign-off run
-       of adba57d ends OPEN with laser_driver:spec:laser_bias listed. The
-       bracket row comes with its bench in the optimiser's issue.
+     - signoff/laser_driver.toml has the laser_bias and bracket_margin rows,
+       and both stand in signoff/pending (laser_driver:spec:laser_bias and
+       laser_driver:spec:bracket_margin) until they are met after extraction.
    * - T2
      - Bracket passes inside the twotone deck would multiply every mismatch
        sample and fault run by five, about 460 transient runs.
      - High. CI time-out.
      - The bracket is its own bench, run at the corners only.
-     - Not written yet (selmora:check:bracket_sweep). The twotone deck has two
-       passes only.
+     - The bracket is its own bench with 9 passes, named by no fault and run
+       without samples; the twotone deck keeps its two passes. In the sign-off
+       it runs at tt only, and ``make bracket`` runs all seven corners
+       (doc/bracket.rst gives the pass count and the CI time).
    * - T3
      - The square code W2 hardly moves IM3, so a bracket on the IM3 residual
        cannot confirm it.
@@ -290,7 +296,8 @@ before the work began.
      - W2 is trimmed on the signed in-phase IM2 residual and W3 on IM3.
      - selmora/trim.py chooses W3 on the IM3 products and W2 on the IM2
        products, and trim/report.md gives the in-phase residuals around each
-       chosen code. The bracket itself comes later.
+       chosen code. The bracket judges each weight on its own pair
+       (tests/test_bracket.py, and the runs in doc/bracket.rst).
    * - T4
      - A bias window up to 36 mA with metal sized for a fixed 45 mA lets a
        design at the top of the window fail current density after layout.
@@ -305,7 +312,11 @@ before the work began.
      - High. The optimiser's sizing would be no better than the hand sizing.
      - Hand sizing as trial 0, few variables, the bounding corners, codes
        from a linear fit inside a trial, no mismatch in the objective.
-     - The optimiser's issue.
+     - ``make size`` (selmora/size.py): six sizes, 24 trials at ss_hot,
+       sf_hot and ff_cold, two passes a corner, the best three and the hand
+       sizing at every corner. doc/sizing.rst gives the margins before and
+       after from two sign-off runs: the worst margin rose from -20 % to
+       -15 %.
    * - T6
      - A cell layout with parts on VSS and VSSA and no deep n-well of its own
        is joined through the substrate in per-cell LVS.
@@ -538,3 +549,84 @@ in signoff/pending as a miss.
        replica of the DAC input plus one Vgs would place them properly
        (selmora:miss:square_cascode_triode, selmora:miss:cascode_line).
      - The saturation check at every corner with both signs of W2 and W3.
+
+Findings of the sizing, trim and bracket work
+=============================================
+
+These came up while the optimiser, the bracket sweep, the mismatch target and
+the driver parts of the distortion study were built and run. They were found
+by runs and by the tests, not by a separate reviewer. The work did not change
+the block's architecture (only sizes, codes and the way the codes are placed),
+so no fresh review was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - E1
+     - The first form of the bracket took the best code from the fitted
+       magnitude. Near quadrature that curve is flat, and at tt on the hand
+       sizing +2 beat +1 by 0.0004 dB, which decided a figure of -1 against 0.
+     - Medium. The bracket row becomes the coin toss of R8.
+     - The best code is now the nearest code to where the measured in-phase
+       residual crosses zero, and the figure is 1.5 less the crossing's
+       distance from the code.
+     - tests/test_bracket.py (best offset just inside and just past 1.5 LSB on
+       either side, both products worse in turn, a residual just on the wrong
+       side); the bracket runs in doc/bracket.rst.
+   * - E2
+     - ``make trim`` fitted W2 over the whole range, and the IM2 products do
+       not move in a straight line over 32 codes. At tt on the hand sizing it
+       kept W2 = -16 with a 59 % miss of its prediction, while the bracket
+       measured the crossing at -14.2.
+     - High for the bracket row.
+     - Two more passes step each code by 4 LSB from the better confirmed pair,
+       and a straight fit through them places the codes again. A local fit
+       that finds a correction flat over 4 LSB leaves the fit over the range.
+     - tests/test_trim.py (a curved world, a flat local fit, steps at the ends
+       of the range); trim/report.md of the run at d1c20fa.
+   * - E3
+     - A trial's codes came from one pass with both codes at 32, and at
+       ff_cold on the hand sizing W2's line moved the 10 MHz product by 0.097
+       of itself, under the 0.1 by which trim calls a correction flat. The
+       hand sizing's trial failed, and ``make size`` would have stopped.
+     - Medium. The optimiser cannot run.
+     - In a trial W2 stays at 0 when its line is flat, because IM2 gates
+       nothing. A flat W3 still fails the trial.
+     - tests/test_size.py (a flat square code and a flat cube code).
+   * - E4
+     - The score is the worst margin, so with ripple_rejection unmet every
+       other row may sink to the same margin. The kept trial lowered the laser
+       bias to 21.0 mA at sf_hot.
+     - Medium. laser_bias.
+     - ``make size`` ends with a centring step on the bias source's fingers,
+       kept when it costs no more than 0.01 of score. It met laser_bias at
+       every corner but lowered the fitted IM3 suppression to 10.6 dB at
+       ss_cold, so it was not kept, and the row stays missed
+       (selmora:miss:size_worst_margin).
+     - sizing/report.md (centring table); tests/test_size.py (centring in both
+       orders, at the limits of the count, with no biases).
+   * - E5
+     - The resistor in the driver-into-resistor study matches the laser only at
+       DC. At the tone peak it pulls OUT down by 0.48 V where the laser pulls
+       55 to 75 mV, and the summer cascode keeps 0.08 V at ss_hot, so the
+       driver's output changes with the load.
+     - Low. The study's resistor rows.
+     - Not fixed. A resistor of the laser's small-signal size on a DC level
+       would avoid it (selmora:miss:budget_resistor_swing).
+     - doc/study/distortion_budget.md, resistor-less-laser rows.
+   * - E6
+     - At a 40 ps step in place of 20 ps the twotone bench's IM3 suppression
+       moved by 0.08 dB at tt, and at 100 ns of settling in place of 200 ns by
+       0.12 dB, but with 100 ns the bench cannot hold the record against a
+       settled period before it.
+     - Low. CI time against bench accuracy.
+     - The twotone step is 40 ps, which takes about 18 % off every twotone,
+       bracket, mismatch and fault run. The settling stays 200 ns.
+     - The runs in doc/sizing.rst (Bench step), and the bracket at 20 ps
+       against 40 ps at tt in doc/bracket.rst.

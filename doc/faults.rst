@@ -79,16 +79,12 @@ Results
 =======
 
 The figures below come from ``signoff run signoff/laser_driver.toml`` at
-adba57d with uncommitted changes (the two ``[[fault]]`` entries, the Makefile's
-review target, the review decks, tests, docs and two comments in the sizing
-file), none of which changes the netlist. Those changes went into a713f48 just
-after the run. The run went from about 11:40 to 12:00 UTC on
-build/cells/laser_driver.spice with sha256 7a795e786eaf, the netlist that
-``make trim`` used for the committed codes. The clean figures
-are the spec check's own runs (build/signoff/laser_driver/spec/<bench>/<corner>/command.log),
+3da0a3e, on the optimiser's sizing with the codes of ``make trim`` (netlist
+sha256 4224b2b6171b), run on three cores. The clean figures are the spec
+check's own runs (build/signoff/laser_driver/spec/<bench>/<corner>/command.log),
 and the faulted ones come from the fault copies under
 build/signoff/laser_driver/faults/<fault>/run/spec. Each fault copy simulates
-only its own row, and the fault check took 252 s.
+only its own row, and the fault check took 592 s.
 
 halved_cube_tail
 ----------------
@@ -105,48 +101,49 @@ and R5 asks for at most 7 dB on the faulted copy.
      - Change (dB)
      - R5
    * - tt
-     - 22.43
-     - 15.11
-     - -7.33
-     - missed by 8.11 dB
+     - 23.15
+     - 15.12
+     - -8.03
+     - missed by 8.12 dB
    * - ss_hot
-     - 23.05
-     - 12.19
-     - -10.86
-     - missed by 5.19 dB
+     - 22.75
+     - 12.24
+     - -10.51
+     - missed by 5.24 dB
    * - ss_cold
-     - 18.99
-     - 11.89
-     - -7.09
-     - missed by 4.89 dB
+     - 17.55
+     - 12.43
+     - -5.12
+     - missed by 5.43 dB
    * - ff_cold
-     - 33.73
-     - 19.94
-     - -13.79
-     - missed by 12.94 dB
+     - 26.07
+     - 25.04
+     - -1.03
+     - missed by 18.04 dB
    * - ff_hot
-     - 23.68
-     - 15.11
-     - -8.57
-     - missed by 8.11 dB
+     - 29.93
+     - 15.38
+     - -14.55
+     - missed by 8.38 dB
    * - sf_hot
-     - 22.70
-     - 9.49
-     - -13.21
-     - missed by 2.49 dB
+     - 21.30
+     - 9.03
+     - -12.27
+     - missed by 2.03 dB
    * - fs_cold
-     - 29.95
-     - 19.09
-     - -10.87
-     - missed by 12.09 dB
+     - 27.09
+     - 16.92
+     - -10.17
+     - missed by 9.92 dB
 
 signoff reports the fault as caught, because the faulted copy misses the 10 dB
-row of ``im3_suppression`` on the schematic at sf_hot (9.49 dB). That is the
-only corner where it misses, and by 0.51 dB only. R5 is missed at every corner.
-The halved tail lowers the suppression by 7.1 to 13.8 dB, but the faulted figure
-stays between 9.49 and 19.94 dB, 2.5 to 12.9 dB above the 7 dB that R5 asks
-for. ``JOBS=3 tests/faults/r5.sh`` on copies of adba57d gave the same figures to
-the second decimal.
+row of ``im3_suppression`` on the schematic at sf_hot (9.03 dB). That is the
+only corner where it misses. R5 is missed at every corner. The halved tail
+lowers the suppression by 1.0 to 14.6 dB, and the faulted figure stays between
+9.03 and 25.04 dB, 2.0 to 18.0 dB above the 7 dB that R5 asks for. On the hand
+sizing (the run of adba57d, with its own codes) the faulted copy read 9.49 to
+19.94 dB, so the optimiser's sizing and codes leave R5 as far off as before,
+and further at ff_cold, where the faulted copy loses only 1.0 dB.
 
 An earlier run at ef39881, with codes made at cea8c45, could show no catch. The
 clean copy missed the row at five corners there, and the halved tail raised the
@@ -172,30 +169,31 @@ The figure is ``settle_us`` of the startup bench on the 1 us supply ramp.
      - Clean (us)
      - Without MSU3 (us)
    * - tt
-     - 0.239
-     - 0.447
+     - 0.231
+     - 0.440
    * - ss_hot
-     - 0.343
-     - 0.508
+     - 0.332
+     - 0.500
    * - ss_cold
-     - 0.454
-     - 2.295
+     - 0.447
+     - 2.711
    * - ff_cold
-     - 0.120
-     - 0.354
+     - 0.112
+     - 0.341
    * - ff_hot
      - 0.101
-     - 0.124
+     - 0.113
    * - sf_hot
-     - 0.461
-     - 0.561
+     - 0.448
+     - 0.558
    * - fs_cold
-     - 0.101
-     - 0.319
+     - 0.026
+     - 0.302
 
 The copy without MSU3 printed ``settle_us`` at all seven corners, well inside
-the 10 us row, and its final laser current lay within 0.005 mA of the op bias
-(``bias_ma`` against ``final_ma`` in the same logs). The block still starts, so
+the 10 us row. In the run of adba57d on the hand sizing its final laser current
+lay within 0.005 mA of the op bias (``bias_ma`` against ``final_ma`` in the same
+logs). The block still starts, so
 the fault is not caught and S1 is not met. signoff marks the fault check failed
 with "spec:startup_time fails without the fault too, so it can catch nothing".
 The parent row fails on the clean copy only because there is no layout yet, and

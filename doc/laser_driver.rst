@@ -14,7 +14,11 @@ corrects. One reference sets every current in the block.
 The schematic is written by ``python3 -m selmora.build --out build/cells`` from
 ``selmora/laser_driver/*.py``, and every device size comes from
 ``sizing/laser_driver.toml``. This note explains the cells, gives the hand
-calculation behind the sizes and sets each hand figure beside the simulated one.
+calculation behind the hand sizing (sizing/laser_driver.hand.toml) and sets each
+hand figure beside the simulated one. ``make size`` starts from the hand sizing
+and changed five entries of it (the fold, the helper source, the bias source and
+its cascode, and the delay capacitors); doc/sizing.rst gives those and their
+figures. The figures in this note belong to the hand sizing.
 Every simulated figure names its run in brackets (S, D1 and so on), and the runs
 are listed under `Runs`_ at the end.
 

@@ -156,3 +156,192 @@ ss_hot the trial gave 32.37 dB of ripple rejection, 22.17 mA of swing and
 24.83 mA of laser bias, where the sign-off run of adba57d, at trim's codes,
 gave 31.97 dB, 21.94 mA and 24.44 mA at its worst corners. The margins before
 and after the optimiser in `Margins before and after`_ come from sign-off runs.
+
+Trim
+====
+
+``make trim`` (selmora/trim.py, trim/report.md) sets W3 on the two IM3
+products and W2 on the two IM2 products, because the square term makes IM2 and
+hardly touches IM3. Three twotone passes (weights zero, W3 = 32 alone, W2 = 32
+alone) give each product against both codes, and a confirming pass checks the
+codes, with one curved refit when the confirmation misses by more than 3 % of
+the product. Two more passes then step W3 and W2 by 4 LSB from the better
+confirmed pair, and a straight fit through those three passes places the codes
+again. This local step came in with this sizing. On the first sizing the fit
+over the whole range left W2 at -16 at tt while the bracket sweep measured the
+crossing of the residual at -14.2 (doc/bracket.rst), because the IM2 products
+do not move in a straight line over 32 codes. Where a correction moves its
+product too little over 4 LSB to be fitted (W2 on the 410 MHz product at
+ff_hot and sf_hot), the fit over the range stands. Each code sits next to where
+the in-phase residual of its pair's worse product turns from negative to
+positive, which is what the bracket checks. A corner uses 7 or 8 of its 12
+passes.
+
+The run at commit d1c20fa (netlist sha256 4224b2b6171b) took 5 minutes on
+seven cores and wrote these codes and confirmed suppressions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - W2
+     - W3
+     - IM3 suppression (dB)
+     - IM2 suppression (dB)
+   * - tt
+     - 22
+     - -17
+     - 23.1
+     - -1.5
+   * - ss_hot
+     - -8
+     - -22
+     - 22.7
+     - -1.5
+   * - ss_cold
+     - 7
+     - -16
+     - 17.6
+     - -0.7
+   * - ff_cold
+     - 17
+     - -13
+     - 26.1
+     - -1.4
+   * - ff_hot
+     - -21
+     - -20
+     - 29.9
+     - -1.8
+   * - sf_hot
+     - -39
+     - -37
+     - 21.3
+     - -3.1
+   * - fs_cold
+     - 5
+     - -16
+     - 27.1
+     - -0.9
+
+W2 cannot help IM2 on this schematic. At every corner the square path's
+correction of the 10 MHz product and of the 410 MHz product point nearly
+opposite ways (trim/report.md gives the in-phase residuals of +90 to +118 % and
+-37 to -108 % at the chosen code), so any code that lowers one raises the
+other, and the code only balances the two. That is why W2 lands anywhere from
+-39 to +22 and why the IM2 stretch row reads -0.7 to -3.1 dB.
+
+Bench step
+==========
+
+The whole CI took 50 to 53 minutes on two cores before the bracket row came
+in, and the row adds 9 twotone passes at tt. To keep the hour, the twotone
+bench's largest step went from 20 to 40 ps. One deck of two passes (weights
+zero, and W2 = -16, W3 = -18) on the sized schematic at tt (netlist sha256
+4224b2b6171b), run through ``trim.deck`` with one thread each on the shared
+machine, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, settling
+     - IM3 suppression (dB)
+     - IM2 suppression (dB)
+     - Swing (mA)
+     - Repeat (%)
+     - Wall time (s)
+   * - 20 ps, 200 ns (before)
+     - 18.805
+     - -2.631
+     - 28.610
+     - 0.010
+     - 104
+   * - 40 ps, 200 ns (now)
+     - 18.728
+     - -2.626
+     - 28.610
+     - 0.021
+     - 85
+   * - 20 ps, 100 ns
+     - 18.684
+     - -2.630
+     - 28.612
+     - 47.9
+     - 72
+
+Shorter settling would save more, but at 100 ns the period before the record
+still holds the start, so the bench's repeat check (47.9 %) cannot tell a
+settled record from one that is not. The bracket's half-step run (doc/bracket.rst)
+compares 40 ps with 20 ps on the committed codes.
+
+Margins before and after
+========================
+
+Each margin below is the row's worst figure over the seven corners as a
+fraction of its limit, from two whole sign-off runs of signoff/laser_driver.toml
+on the schematic: the hand sizing with its trim codes (the run of adba57d) and
+the optimiser's sizing with the codes of ``make trim`` (the run of 3da0a3e).
+Between them lie 24 trials and 2 centring candidates (415 transient passes in
+``make size``) and 54 passes of ``make trim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Hand sizing
+     - Margin
+     - Optimiser's sizing
+     - Margin
+   * - modulation_current (at least 20 mA)
+     - 21.94 mA, ss_hot
+     - +9.7 %
+     - 21.55 mA, ss_hot
+     - +7.8 %
+   * - bandwidth (at least 250 MHz)
+     - 445.9 MHz, ss_cold
+     - +78 %
+     - 396.5 MHz, ss_cold
+     - +59 %
+   * - im3_suppression (at least 10 dB)
+     - 18.99 dB, ss_cold
+     - +90 %
+     - 17.55 dB, ss_cold
+     - +76 %
+   * - im3_suppression_mc (30 samples at tt)
+     - 16.58 dB
+     - +66 %
+     - 16.10 dB (sample 28)
+     - +61 %
+   * - ripple_rejection (at least 40 dB)
+     - 31.97 dB, ss_hot
+     - -20 %
+     - 34.95 dB, ss_hot
+     - -13 %
+   * - quiescent_current (at most 12 mA)
+     - 11.04 mA, ff_cold
+     - +8.0 %
+     - 10.42 mA, ff_cold
+     - +13 %
+   * - startup_time (at most 10 us)
+     - 0.461 us, sf_hot
+     - +95 %
+     - 0.448 us, sf_hot
+     - +96 %
+   * - laser_bias (24 to 36 mA, own row)
+     - 24.44 to 38.16 mA
+     - -6.0 % (ff_cold)
+     - 20.41 to 30.25 mA
+     - -15 % (sf_hot)
+   * - bracket_margin (at least 0 LSB at tt, own row)
+     - not built
+     -
+     - 1.12 LSB
+     - met
+
+The worst margin of all rose from -20 % to -15 %, but it moved from ripple to
+the laser bias. In the trial's own figures the kept sizing had -12.5 % on the
+laser bias against -12.9 % on ripple. With the sign-off's codes the bias at
+sf_hot came out 0.6 mA lower (20.41 against 21.01 mA) than the trial's fitted
+codes gave, so the bias row now sets the worst margin. Mismatch at tt: 30
+samples with the tt codes gave a mean of 22.23 dB and a spread (one sigma) of
+4.41 dB, against 21.60 and 3.01 dB on the hand sizing.

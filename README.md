@@ -72,7 +72,7 @@ CI runs .ci/run, which calls `make test` and then `make signoff`, and prints sig
 | Configuration | Signs off |
 |---|---|
 | signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows, the mirrors' ratio and output-change rows, and the array's DNL, INL, monotonicity and phase rows |
-| signoff/laser_driver.toml | the block against the specification table, on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
+| signoff/laser_driver.toml | the block against the specification table and its own rows laser_bias and bracket_margin (at tt), on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
 
 The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.
 

@@ -104,35 +104,136 @@ Cost and where it runs
 
 The bracket runs at the corners only, with no mismatch samples, and no fault
 names it, so the twotone bench keeps its two passes for the 30 samples (T2).
-In the whole sign-off the row runs at tt alone, which adds 9 transient passes.
-All seven corners would add 63, which would take the sign-off past 60 minutes
-on two cores, so ``make bracket`` runs all seven corners outside CI and fails
-when a corner prints no ``bracket_margin_lsb``. The nine passes run one after
-the other in one ngspice process, and at tt on the schematic they took 12.5
-minutes on the shared machine. The bench has a time-out of 30 minutes. Note
-that the whole CI run took 52.5 minutes on two cores before the bracket was
-added (B6 in doc/design_review.rst), so these 9 passes leave little of the
-hour.
+In the whole sign-off the row runs at tt alone, which adds 9 transient passes
+to the 116 of the other benches and faults (op 7, twotone 14, mismatch 60,
+ripple 7, startup 7, and the faults' 14 twotone and 7 startup passes), 125 in
+all. All seven corners would add 54 more, and the whole CI already took 50 to
+53 minutes on two cores before the bracket came in, so ``make bracket`` runs
+all seven corners outside CI and fails when a corner prints no
+``bracket_margin_lsb``. The nine passes run one after the other in one ngspice
+process, and at the bench's 40 ps step they took 5 minutes at tt on the
+shared machine. The bench has a time-out of 30 minutes.
 
 The same sweep runs outside signoff with its own command line, which writes a
 markdown table to the work folder::
 
    python3 -m selmora.bracket --corners tt --step-scale 0.5 --work build/bracket_half
 
-``--step-scale`` multiplies the twotone bench's time step of 20 ps, and
-``--jobs`` sets how many corners run at once (one ngspice thread each). The
-headers come from selmora.corners, as in ``make trim``, and the run takes a
-copy of the netlist at the start.
+``--step-scale`` multiplies the twotone bench's time step, and ``--jobs`` sets
+how many corners run at once (one ngspice thread each). The headers come from
+selmora.corners, as in ``make trim``, and the run takes a copy of the netlist
+at the start.
+
+Runs on the optimiser's sizing
+==============================
+
+The sign-off run of 3da0a3e (netlist sha256 4224b2b6171b, codes W2 = 22,
+W3 = -17 at tt from ``make trim``) ran the bracket at tt at the bench's 40 ps
+step. The half-step run is the command line above at 3da0a3e, with a 20 ps
+step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 40 ps (sign-off run)
+     - 20 ps (command line)
+   * - bracket_margin_lsb
+     - 1.122
+     - 1.12
+   * - W3 = -17: crossing, turns, figure
+     - +0.106, yes, +1.39
+     - +0.09, yes, +1.41
+   * - W3 residual at -4, -2, +2, +4 (%)
+     - -28.00, -15.08, +13.57, +26.18
+     - -27.88, -14.95, +13.66, +26.24
+   * - W2 = 22: crossing, turns, figure
+     - -0.378, yes, +1.12
+     - -0.38, yes, +1.12
+   * - W2 residual at -4, -2, +2, +4 (%)
+     - -86.51, -84.44, +123.83, +129.42
+     - -86.52, -84.43, +123.80, +129.39
+
+Halving the step moves every residual by at most 0.13 percentage points and
+leaves the crossings within 0.02 LSB, so the 40 ps step is fine enough for the
+bracket. W3 turns cleanly, with its crossing 0.1 LSB above the code. W2 turns
+only because the worse IM2 product changes across the code: below it the
+410 MHz product is worse and lies 84 % of itself short of its own crossing,
+above it the 10 MHz product is worse and lies 124 % past its own. The code
+balances the two products, which is all that W2 can do here (doc/sizing.rst),
+and the interpolated crossing lands 0.38 LSB below the code. This is listed
+(selmora:miss:bracket_w2_balance).
+
+``make bracket`` at 3da0a3e's codes ran the bracket at every corner (two at
+once, 40 ps, after the sign-off run) and failed, because two corners printed no
+figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - W2, W3
+     - W3 crossing (LSB)
+     - W2 crossing (LSB)
+     - bracket_margin_lsb
+   * - tt
+     - 22, -17
+     - +0.11
+     - -0.38
+     - +1.12
+   * - ss_hot
+     - -8, -22
+     - +0.43
+     - does not turn
+     - -1
+   * - ss_cold
+     - 7, -16
+     - +0.15
+     - -0.13
+     - +1.35
+   * - ff_cold
+     - 17, -13
+     - -0.37
+     - -0.76
+     - +0.74
+   * - ff_hot
+     - -21, -20
+     - not judged
+     - flat
+     - no figure
+   * - sf_hot
+     - -39, -37
+     - not judged
+     - flat
+     - no figure
+   * - fs_cold
+     - 5, -16
+     - +0.15
+     - -0.81
+     - +0.69
+
+W3 turns within 0.5 LSB of its code wherever it was judged. W2 is the weak
+code. At ss_hot ``make trim`` kept its curved fit (W2 = -8), because the local
+pair (W2 = 23) gave more than 1 dB less IM3 suppression, and the bracket finds
+no turn there. At ff_hot and sf_hot W2 moves the 410 MHz product by only 0.089
+and 0.034 of itself over the whole range, below the 0.1 by which a correction
+is called flat, so the bench stops without a figure and W3 is not judged
+either. Each of the three corners is a listed miss
+(selmora:miss:bracket_w2_ss_hot, selmora:miss:bracket_w2_flat_ff_hot,
+selmora:miss:bracket_w2_flat_sf_hot). The sign-off row runs at tt, where the
+bracket is met.
 
 First runs at tt
 ================
 
-The first two runs used the hand sizing and the first form of the bench. Both used build/cells/laser_driver.spice with sha256 7a795e786eaf, the
-netlist from which trim/codes.toml was made (W2 = -16, W3 = -18 at tt), at
-commit 796d99a with uncommitted changes. These were the bracket itself
+The first two runs used the hand sizing, its codes and the first form of the
+bench, with the twotone step still at 20 ps. Both used
+build/cells/laser_driver.spice with sha256 7a795e786eaf, the netlist from which
+the codes of adba57d were made (W2 = -16, W3 = -18 at tt), at commit 796d99a
+with uncommitted changes. These were the bracket itself
 (selmora/bracket.py, the entry in selmora/benches.py, signoff/laser_driver.toml,
 a comment in selmora/trim.py) and files of other work. The netlist's digest is
-the one that trim/report.md names, so none of them entered the netlist. The nominal run is
+the one that the trim report of adba57d names, so none of them entered the netlist. The nominal run is
 ``signoff sim signoff/laser_driver.toml bracket --corner tt -j 1 --out
 build/bracket_tt``, and the half-step run is the command line above.
 
@@ -204,3 +305,6 @@ miss therefore lies with W2's fit in ``make trim`` on an IM2 correction that
 is close to quadrature (trim/report.md gives +106 degrees at 410 MHz at tt),
 not with the solver. The 10 MHz product is suppressed by about 10 dB at the
 code and does not decide the figure.
+
+These two runs led to the crossing rule above and to the local refit in
+``make trim`` (E1 and E2 in doc/design_review.rst).

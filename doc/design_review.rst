@@ -613,9 +613,10 @@ so no fresh review was held.
        orders, at the limits of the count, with no biases).
    * - E5
      - The resistor in the driver-into-resistor study matches the laser only at
-       DC. At the tone peak it pulls OUT down by 0.48 V where the laser pulls
-       55 to 75 mV, and the summer cascode keeps 0.08 V at ss_hot, so the
-       driver's output changes with the load.
+       DC. At the tone peak it pulls OUT down by 0.55 V where the laser pulls
+       55 to 75 mV, and the summer cascode keeps 0.027 V at ss_hot on the
+       optimiser's sizing (0.08 V on the hand sizing), so the driver's output
+       changes with the load.
      - Low. The study's resistor rows.
      - Not fixed. A resistor of the laser's small-signal size on a DC level
        would avoid it (selmora:miss:budget_resistor_swing).

@@ -50,35 +50,35 @@ At the nominal 30 mA bias the laser is nearly linear at 200 MHz: its IM3 lies ne
 
 ## The driver into a resistor
 
-`python3 -m selmora.budget driver` runs the block at tt and ss_hot, one corner after the other (`--jobs 2` runs both at once). Each corner gets its own folder under build/budget_driver with the corner header that selmora.trim writes, and two decks. Each deck holds two passes, one with the weights at zero and one with the corner's codes from trim/codes.toml. The decks use the twotone bench's stimulus, tolerances and transient (20 ps steps, a coherent 100 ns record from 200 ns, no window), and every product is read over the mean of the two tones.
+`python3 -m selmora.budget driver` runs the block at tt and ss_hot, one corner after the other (`--jobs 2` runs both at once). Each corner gets its own folder under build/budget_driver with the corner header that selmora.trim writes, and two decks. Each deck holds two passes, one with the weights at zero and one with the corner's codes from trim/codes.toml. The decks use the twotone bench's stimulus, tolerances and transient (40 ps steps, a coherent 100 ns record from 200 ns, no window), and every product is read over the mean of the two tones.
 
 In the resistor deck the laser, the bond wire and the pad are taken out, and a plain resistor with a zero-volt sense source is placed from VDD to OUT. The products are read in its current. The resistor is not computed from the model. It is read from the op of the laser deck at weights zero, as the laser's terminal voltage (VDD less OUT) over the laser current. Its load line then passes through the laser's operating point, so the block settles at exactly the same OUT. The command fails when OUT at weights zero differs by more than 1 mV between the two decks.
 
-The run below was made at commit 796d99a on build/cells/laser_driver.spice (sha256 7a795e786eaf), the netlist that trim/codes.toml was found on. The command also named the untracked sizing/laser_driver.hand.toml, which the build does not read. The run took 10 minutes on one ngspice thread. The operating points are listed first. OUT lowest is the least OUT over the record, and the cascode margin is the least VDS less vdsat of the summer cascode MSC over the record.
+The run below was made at commit 5c8c061 on build/cells/laser_driver.spice (sha256 4224b2b6171b), the optimiser's sizing with the codes of `make trim`, on one ngspice thread. The operating points are listed first. OUT lowest is the least OUT over the record, and the cascode margin is the least VDS less vdsat of the summer cascode MSC over the record.
 
 | Corner | Load | Weights | W2 | W3 | Resistor (ohm) | VDD (V) | OUT at the op (V) | Load current (mA) | OUT lowest (V) | Cascode margin (V) | Settling (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | resistor | zero | 0 | 0 | 34.32 | 3.300 | 2.2655 | 30.146 | 1.789 | 0.504 | 0.016 |
-| tt | resistor | codes | -16 | -18 | 34.32 | 3.300 | 2.2644 | 30.176 | 1.786 | 0.502 | 0.014 |
-| tt | laser | zero | 0 | 0 | none | 3.300 | 2.2655 | 30.146 | 2.191 | 0.838 | 0.010 |
-| tt | laser | codes | -16 | -18 | none | 3.300 | 2.2653 | 30.176 | 2.191 | 0.839 | 0.010 |
-| ss_hot | resistor | zero | 0 | 0 | 47.95 | 2.970 | 1.7928 | 24.553 | 1.311 | 0.081 | 0.015 |
-| ss_hot | resistor | codes | -10 | -23 | 47.95 | 2.970 | 1.7851 | 24.713 | 1.307 | 0.077 | 0.014 |
-| ss_hot | laser | zero | 0 | 0 | none | 2.970 | 1.7928 | 24.553 | 1.738 | 0.418 | 0.012 |
-| ss_hot | laser | codes | -10 | -23 | none | 2.970 | 1.7919 | 24.716 | 1.737 | 0.418 | 0.011 |
+| tt | resistor | zero | 0 | 0 | 40.46 | 3.300 | 2.2917 | 24.922 | 1.733 | 0.438 | 0.024 |
+| tt | resistor | codes | 22 | -17 | 40.46 | 3.300 | 2.2905 | 24.950 | 1.740 | 0.443 | 0.026 |
+| tt | laser | zero | 0 | 0 | none | 3.300 | 2.2917 | 24.922 | 2.218 | 0.846 | 0.021 |
+| tt | laser | codes | 22 | -17 | none | 3.300 | 2.2915 | 24.951 | 2.219 | 0.846 | 0.020 |
+| ss_hot | resistor | zero | 0 | 0 | 55.19 | 2.970 | 1.8105 | 21.009 | 1.259 | 0.027 | 0.025 |
+| ss_hot | resistor | codes | -8 | -22 | 55.19 | 2.970 | 1.8021 | 21.163 | 1.256 | 0.024 | 0.020 |
+| ss_hot | laser | zero | 0 | 0 | none | 2.970 | 1.8105 | 21.009 | 1.755 | 0.421 | 0.022 |
+| ss_hot | laser | codes | -8 | -22 | none | 2.970 | 1.8098 | 21.165 | 1.755 | 0.421 | 0.021 |
 
 The products in the resistor current are given below.
 
 | Corner | Load | Weights | Signal | IM2 at 10 MHz (dBc) | IM2 at 410 MHz (dBc) | IM3 at 190 MHz (dBc) | IM3 at 220 MHz (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | resistor | zero | resistor current | -34.7 | -33.1 | -45.0 | -44.8 |
-| tt | resistor | codes | resistor current | -40.5 | -32.4 | -65.1 | -63.7 |
-| ss_hot | resistor | zero | resistor current | -31.5 | -28.9 | -43.8 | -43.6 |
-| ss_hot | resistor | codes | resistor current | -33.7 | -28.2 | -56.2 | -55.4 |
+| tt | resistor | zero | resistor current | -35.6 | -34.3 | -44.8 | -44.6 |
+| tt | resistor | codes | resistor current | -34.7 | -33.2 | -65.0 | -63.3 |
+| ss_hot | resistor | zero | resistor current | -31.6 | -32.1 | -43.1 | -42.7 |
+| ss_hot | resistor | codes | resistor current | -33.6 | -30.4 | -54.0 | -53.0 |
 
-At weights zero the driver alone gives IM3 near -45 dBc at tt and -44 dBc at ss_hot, and IM2 of -29 to -35 dBc. The codes remove 19 dB of IM3 at tt and 12 dB at ss_hot. They lower the IM2 at 10 MHz by 6 and 2 dB and leave the IM2 at 410 MHz 0.7 dB higher.
+At weights zero the driver alone gives IM3 near -45 dBc at tt and -43 dBc at ss_hot, and IM2 of -31 to -36 dBc. The codes remove 18.7 dB of the worse IM3 product at tt and 10.3 dB at ss_hot. They move the IM2 products by -2.0 to +1.7 dB.
 
-Note that the resistor matches the laser at DC only. At the peak of the current a resistor of 34 to 48 ohm pulls OUT down by 0.48 V, where the laser pulls it down by 55 to 75 mV, because the laser's incremental resistance is far below its static one. At ss_hot the lowest OUT leaves MSC only 0.08 V above vdsat, against 0.42 V with the laser. MSC stays in saturation, but the driver's output current is no longer independent of its load, as the next section shows.
+Note that the resistor matches the laser at DC only. At the peak of the current a resistor of 40 to 55 ohm pulls OUT down by 0.55 V, where the laser pulls it down by 55 to 75 mV, because the laser's incremental resistance is far below its static one. At ss_hot the lowest OUT leaves MSC only 0.027 V above vdsat, against 0.42 V with the laser, so with the resistor the summer cascode is at the edge of triode at the peak. The driver's output current is then no longer independent of its load, as the next section shows.
 
 ## The driver and the laser
 
@@ -86,25 +86,27 @@ The laser deck is the twotone bench's own circuit, with the pad, bond wire and l
 
 | Corner | Load | Weights | Signal | IM2 at 10 MHz (dBc) | IM2 at 410 MHz (dBc) | IM3 at 190 MHz (dBc) | IM3 at 220 MHz (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | laser | zero | optical output | -37.9 | -34.8 | -45.5 | -45.4 |
-| tt | laser | zero | laser current | -37.9 | -35.0 | -45.5 | -45.3 |
-| tt | laser | codes | optical output | -48.2 | -33.4 | -68.4 | -67.8 |
-| tt | laser | codes | laser current | -48.2 | -33.6 | -68.1 | -67.3 |
-| tt | laser | zero | optical less laser current | -95.7 | -65.4 | -95.2 | -93.8 |
-| tt | laser | codes | optical less laser current | -100.2 | -66.9 | -91.9 | -89.9 |
-| tt | resistor and laser | zero | resistor less laser current | -45.2 | -45.1 | -68.9 | -69.0 |
-| tt | resistor and laser | codes | resistor less laser current | -45.1 | -45.5 | -68.0 | -68.3 |
-| ss_hot | laser | zero | optical output | -37.0 | -31.2 | -46.4 | -46.1 |
-| ss_hot | laser | zero | laser current | -37.0 | -31.5 | -46.3 | -46.1 |
-| ss_hot | laser | codes | optical output | -41.9 | -29.9 | -70.2 | -69.1 |
-| ss_hot | laser | codes | laser current | -41.9 | -30.1 | -71.0 | -70.3 |
-| ss_hot | laser | zero | optical less laser current | -93.5 | -62.4 | -97.1 | -95.1 |
-| ss_hot | laser | codes | optical less laser current | -96.4 | -62.9 | -89.3 | -87.4 |
-| ss_hot | resistor and laser | zero | resistor less laser current | -38.1 | -37.4 | -55.2 | -55.4 |
-| ss_hot | resistor and laser | codes | resistor less laser current | -37.9 | -37.6 | -54.8 | -54.9 |
+| tt | laser | zero | optical output | -39.6 | -34.3 | -45.4 | -45.2 |
+| tt | laser | zero | laser current | -39.6 | -34.5 | -45.3 | -45.1 |
+| tt | laser | codes | optical output | -38.2 | -33.3 | -69.0 | -68.3 |
+| tt | laser | codes | laser current | -38.2 | -33.5 | -67.6 | -66.5 |
+| tt | laser | zero | optical less laser current | -92.6 | -61.3 | -87.1 | -84.6 |
+| tt | laser | codes | optical less laser current | -92.1 | -61.6 | -82.8 | -80.7 |
+| tt | resistor and laser | zero | resistor less laser current | -44.2 | -44.9 | -68.2 | -68.4 |
+| tt | resistor and laser | codes | resistor less laser current | -44.2 | -45.1 | -69.5 | -69.8 |
+| ss_hot | laser | zero | optical output | -38.1 | -31.8 | -46.2 | -45.7 |
+| ss_hot | laser | zero | laser current | -38.1 | -32.2 | -46.2 | -45.7 |
+| ss_hot | laser | codes | optical output | -43.5 | -30.3 | -69.0 | -68.5 |
+| ss_hot | laser | codes | laser current | -43.5 | -30.6 | -70.4 | -71.3 |
+| ss_hot | laser | zero | optical less laser current | -89.9 | -59.0 | -84.5 | -82.1 |
+| ss_hot | laser | codes | optical less laser current | -92.7 | -59.6 | -81.8 | -79.7 |
+| ss_hot | resistor and laser | zero | resistor less laser current | -37.1 | -36.4 | -53.1 | -53.1 |
+| ss_hot | resistor and laser | codes | resistor less laser current | -36.9 | -36.6 | -52.8 | -52.8 |
 
-The IM3 in the optical output is the driver's. At weights zero it equals the IM3 of the laser current within 0.1 dB at both corners, and the laser's own IM3 lies near -95 dBc, 50 dB further down, in line with the laser alone above. The codes take the optical IM3 from -45.4 to -67.8 dBc at tt and from -46.1 to -69.1 dBc at ss_hot (22.4 and 23.0 dB, as in trim/report.md). Everything they remove is the driver's IM3. The laser's own IM3 rises to about -90 dBc with the codes but stays 18 dB or more below the residual, so the laser does not yet limit the correction.
+The IM3 in the optical output is the driver's. At weights zero it equals the IM3 of the laser current within 0.1 dB at both corners. The codes take the worse optical IM3 product from -45.2 to -68.3 dBc at tt and from -45.7 to -68.5 dBc at ss_hot (23.1 and 22.8 dB, close to the 23.1 and 22.7 dB of trim/report.md). The laser's own IM3 lies at -85 to -87 dBc at tt and -82 to -85 dBc at ss_hot, 8 to 13 dB higher than on the hand sizing, because the optimiser's sizing biases the laser lower (24.9 mA at tt and 21.0 mA at ss_hot, against 30.1 and 24.6 mA). With the codes it rises to about -80 dBc and stays 11 to 14 dB below the residual, so the laser begins to matter for the correction, though it does not yet limit it.
 
-The IM2 at 10 MHz is also the driver's (the laser adds -94 to -100 dBc). At 410 MHz the laser adds its largest product, -62 to -67 dBc, which moves the optical IM2 by only 0.2 to 0.3 dB. The codes lower the IM2 at 10 MHz by 10.3 dB at tt and 4.9 dB at ss_hot, and raise the IM2 at 410 MHz by 1.4 and 1.3 dB, because on this schematic no W2 code reduces both products at once (trim/report.md). The laser's share at 410 MHz is 30 dB below the driver's, so it is not the laser that holds IM2 up either.
+The IM2 at 10 MHz is the driver's (the laser adds -90 to -93 dBc). At 410 MHz the laser adds its largest product, -59 to -61 dBc, 27 dB below the optical IM2. The codes lower the IM2 at 10 MHz by 5.4 dB at ss_hot and raise it by 1.4 dB at tt, and raise the IM2 at 410 MHz by 1.0 and 1.5 dB, because on this schematic no W2 code reduces both products at once (trim/report.md, doc/sizing.rst). It is the driver, not the laser, that holds IM2 up.
 
-The driver's output depends on its load more than a current source would. At tt the resistor changes the driver's IM3 by a product at -69 dBc, which is 0.5 dB at weights zero but as large as the residual once the codes are set, and its IM2 by a product at -45 dBc. At ss_hot the change reaches -55 dBc in IM3 and -38 dBc in IM2, so the resistor shows 2.5 dB more IM3 at weights zero and a residual of -55.4 dBc against -70.3 dBc with the laser. The codes found on the laser therefore do not carry over to a resistor load. We put the difference down to the 0.48 V swing at OUT acting on MSC, through its output conductance and its drain capacitance, and have not separated the two. The resistor deck also has no pad or bond wire, but these are linear and add no products of their own. For the distortion budget of the block the laser deck is the one to use, and the resistor is only a fair stand-in for the driver's IM3 at tt before correction.
+The driver's output depends on its load more than a current source would. At tt the resistor changes the driver's IM3 by a product near -69 dBc, about as large as the residual once the codes are set, and its IM2 by a product at -44 dBc. At ss_hot the change reaches -53 dBc in IM3 and -36 dBc in IM2, so the resistor shows 3 dB more IM3 at weights zero and a residual of -53.0 dBc against -71.3 dBc in the laser current. The codes found on the laser therefore do not carry over to a resistor load. We put the difference down to the 0.55 V swing at OUT acting on MSC, which is near triode at the peak at ss_hot, and have not separated its output conductance from its drain capacitance. The resistor deck also has no pad or bond wire, but these are linear and add no products of their own. For the distortion budget of the block the laser deck is the one to use, and the resistor is only a fair stand-in for the driver's IM3 at tt before correction (selmora:miss:budget_resistor_swing).
+
+The first run of this command, at commit 796d99a on the hand sizing with its codes and a 20 ps step, gave the same picture with a laser 50 dB below the residual IM3, and the resistor's lowest OUT 0.48 V down.

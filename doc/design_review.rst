@@ -631,3 +631,13 @@ so no fresh review was held.
        bracket, mismatch and fault run. The settling stays 200 ns.
      - The runs in doc/sizing.rst (Bench step), and the bracket at 20 ps
        against 40 ps at tt in doc/bracket.rst.
+   * - E7
+     - In sample 66 of the 300 mismatch samples at tt the twotone pass at the
+       codes settles in the block's off state (laser 0.2 uA, -0.40 dB of IM3
+       suppression), while the op bench finds the same sample on. The off
+       state is still a DC solution, as in S1.
+     - High for a real part, which might not start; medium for the rows,
+       whose 30 samples hold.
+     - Not fixed. The start-up circuit must leave no off state at any
+       sample (selmora:miss:mc_off_state).
+     - ``make mc SAMPLES=300`` (trim/mc.md, doc/sizing.rst).

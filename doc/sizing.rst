@@ -56,9 +56,13 @@ codes are set on it as ``make trim`` sets them (W2 stays at 0 when its line is
 flat, because IM2 gates nothing). The op, ac and ripple benches of the sign-off
 then run at those codes. The trial's IM3 suppression is the line's prediction at
 the codes, and its modulation current is the swing of the pass at weights zero.
-The twotone passes run through spicelib (``NGspiceSimulator``), and op, ac and
-ripple run through selmora.benches, the code that signoff runs, which starts
-ngspice itself. Every ngspice run has one thread, and each corner of a trial has
+The twotone passes run through spicelib (``NGspiceSimulator``, with its
+compatibility flag left off so that the kit's .spiceinit sets ngspice's
+behaviour). Op, ac and ripple run through selmora.benches, which starts
+ngspice directly. spicelib could start those decks as well, but going through
+selmora.benches means a trial measures them with exactly the code that signoff
+runs. ``make trim``, the bracket and ``make mc`` start ngspice directly or
+through signoff. Every ngspice run has one thread, and each corner of a trial has
 a folder of its own under build/size.
 
 The score of a trial is its worst normalised margin over modulation_current,
@@ -104,9 +108,11 @@ worst-product suppression of the straight line), which on a straight line puts
 the code at the same place as the crossing rule used now, except where the
 line is flat (see `Trim`_). sizing/report.md lists every trial.
 
-Every trial but two ended on ripple_rejection at sf_hot, the row that the
-schematic misses. The fold's length did most for it (trials with a fold of 0.9
-or 1.0 um reach 34 to 35 dB at sf_hot against 32 dB for the hand sizing),
+Every trial but four ended on ripple_rejection at sf_hot, the row that the
+schematic misses (two ended on im3_suppression at ss_hot and two on the laser
+bias at sf_hot). The fold's length did most for it (the trials with a fold of 0.9
+or 1.0 um that ended on ripple reach 33.6 to 34.8 dB at sf_hot against 31.8 dB for the hand
+sizing),
 while a fold and helper both at 1.0 um moved the pair's IM3 so far that the
 trimmed suppression fell to 6 dB at ss_hot (trial 3). Trial 18 was kept.
 
@@ -143,10 +149,9 @@ lay above 36 mA at ff_cold and fs_cold. The centring step then tried 130
 fingers. It put the laser bias at 24.8 to 35.4 mA at every corner, which meets
 the row, but it lowered the fitted IM3 suppression at every corner (10.6 dB at
 ss_cold, 12.4 dB at tt) and the ripple by about 1 dB, so its score fell to
--0.174 and the searched 112 fingers were kept. A higher bias moves the laser's
-own operating point and the phase of the IM3 to cancel, and the delay network,
-sized at 112 fingers, no longer matches it. The laser bias row therefore stays
-missed at the low end. Both sizings' figures at every corner are in
+-0.174 and the searched 112 fingers were kept. Why the suppression falls with
+the higher bias was not looked into. The laser bias row therefore stays missed
+at the low end. Both sizings' figures at every corner are in
 sizing/report.md.
 
 The trial's figures are not the sign-off's: the codes come from a straight
@@ -345,3 +350,45 @@ sf_hot came out 0.6 mA lower (20.41 against 21.01 mA) than the trial's fitted
 codes gave, so the bias row now sets the worst margin. Mismatch at tt: 30
 samples with the tt codes gave a mean of 22.23 dB and a spread (one sigma) of
 4.41 dB, against 21.60 and 3.01 dB on the hand sizing.
+
+Mismatch
+========
+
+``make mc SAMPLES=300 MC_JOBS=5`` at 3da0a3e (netlist sha256 4224b2b6171b, tt
+codes W2 = 22, W3 = -17) ran the twotone bench over 300 fixed-seed mismatch
+samples at tt, each with the tt codes and no retrim, and wrote trim/mc.md. It
+took about 90 minutes on five cores beside other runs. Its first 30 samples are
+the sign-off row's 30 and gave the same figures (worst 16.10 dB, mean 22.23 dB,
+one sigma 4.41 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 300 samples
+     - Without sample 66
+   * - Worst sample
+     - sample 66, -0.40 dB
+     - sample 200, 12.63 dB
+   * - Mean
+     - 20.55 dB
+     - 20.62 dB
+   * - Standard deviation
+     - 3.92 dB
+     - 3.73 dB
+   * - Samples below 10 dB
+     - 1
+     - 0
+
+Sample 66 is not a distortion figure. In its pass at the codes the laser
+current is 0.2 uA over the whole record (build/mc/spec/twotone/tt_sample_66),
+so the operating point that ngspice found after the codes were set is the
+block's off state, with the reference not running. The op bench on the same
+sample (``signoff sim signoff/laser_driver.toml op --corner tt --samples 66``)
+found the block on, with 25.05 mA of laser bias at the codes, so both states
+solve the circuit's DC equations in that sample, and which one the bench lands
+in depends on the solver's path. The start-up device is meant to leave the
+off state no solution at all, and this sample shows it does not. It belongs
+with finding S1 (the block also starts without MSU3) and is listed as
+selmora:miss:mc_off_state. Every other sample holds the 10 dB, the least at
+12.63 dB.

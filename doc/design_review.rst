@@ -133,8 +133,11 @@ say so.
        chosen from that measurement.
      - The time of one twotone run on the first extracted layout multiplied
        by the run table, and the wall time of the first whole CI run on a
-       2-core machine. Neither exists yet. Both come with step 5 (block
-       layout and extraction).
+       2-core machine. On the schematic one whole sign-off of the block takes
+       125 transient passes (doc/bracket.rst), and .ci/run on two cores took
+       2911 s at 9379e16 and 2702 s at e762b93 with the twotone step at 40 ps
+       and the bracket row at tt. The extracted layout does not exist yet, so the run table is
+       measured again then (selmora:miss:ci_time_margin).
    * - R8
      - With a 10 degree phase floor the suppression curve is flat near the
        best code. At code 32 one LSB changes the result by 0.004 to 0.12 dB,

@@ -84,8 +84,8 @@ on this schematic) the search is free to let every other row sink towards that
 margin. The first search did exactly that with the laser bias: the kept trial
 lowered the bias source from 120 to 112 fingers and left the bias at 21 mA at
 ss_hot and sf_hot. Its spread over the corners had narrowed at the same time
-(1.43 to 1 against 1.56 to 1 for the hand sizing, because the longer fold
-follows VDD less), which for the first time leaves room to centre it in the
+(1.43 to 1 against 1.56 to 1 for the hand sizing), which for the first time
+leaves room to centre it in the
 24 to 36 mA window. So ``make size`` ends with a second step,
 ``python3 -m selmora.size --centre``. It reads the laser bias of the kept
 sizing from the op bench at weights zero at every corner, sets the bias
@@ -104,9 +104,8 @@ runs, and the finalists (trials 18, 7 and 12, and the hand sizing) ran at the
 other four corners. Together that is 88 corner runs of 4 ngspice decks each,
 352 transient passes, in about 50 minutes of wall time on the shared machine.
 The trial codes in this run came from trim's rule as it stood then (the largest
-worst-product suppression of the straight line), which on a straight line puts
-the code at the same place as the crossing rule used now, except where the
-line is flat (see `Trim`_). sizing/report.md lists every trial.
+worst-product suppression of the straight line), and the committed codes from
+the crossing rule of `Trim`_ below. sizing/report.md lists every trial.
 
 Every trial but four ended on ripple_rejection at sf_hot, the row that the
 schematic misses (two ended on im3_suppression at ss_hot and two on the laser
@@ -157,9 +156,9 @@ sizing/report.md.
 The trial's figures are not the sign-off's: the codes come from a straight
 line through two passes rather than from ``make trim``, IM3 suppression is a
 prediction, and the swing is read at weights zero. For the hand sizing at
-ss_hot the trial gave 32.37 dB of ripple rejection, 22.17 mA of swing and
-24.83 mA of laser bias, where the sign-off run of adba57d, at trim's codes,
-gave 31.97 dB, 21.94 mA and 24.44 mA at its worst corners. The margins before
+ss_hot the trial gave 32.37 dB of ripple rejection and 22.17 mA of swing, where
+the sign-off run of adba57d, at trim's codes, gave 31.97 dB and 21.94 mA at
+ss_hot. The margins before
 and after the optimiser in `Margins before and after`_ come from sign-off runs.
 
 Trim
@@ -174,12 +173,13 @@ the product. Two more passes then step W3 and W2 by 4 LSB from the better
 confirmed pair, and a straight fit through those three passes places the codes
 again. This local step came in with this sizing. On the first sizing the fit
 over the whole range left W2 at -16 at tt while the bracket sweep measured the
-crossing of the residual at -14.2 (doc/bracket.rst), because the IM2 products
-do not move in a straight line over 32 codes. Where a correction moves its
+crossing of the residual at -14.2 (doc/bracket.rst). The IM2 products do not
+follow a fit over 32 codes there: the curved refit still missed its prediction
+by 59 %. Where a correction moves its
 product too little over 4 LSB to be fitted (W2 on the 410 MHz product at
-ff_hot and sf_hot), the fit over the range stands. Each code sits next to where
-the in-phase residual of its pair's worse product turns from negative to
-positive, which is what the bracket checks. A corner uses 7 or 8 of its 12
+ff_hot and sf_hot), the fit over the range stands. In the fit that chose it, each
+code sits next to where the in-phase residual of its pair's worse product turns
+from negative to positive, which is what the bracket checks on the circuit. A corner uses 7 or 8 of its 12
 passes.
 
 The run at commit d1c20fa (netlist sha256 4224b2b6171b) took 5 minutes on

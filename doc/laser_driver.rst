@@ -701,8 +701,9 @@ with other runs at the time, so the times are upper figures.
      - 115
      - 6.3
 
-The twotone bench makes two transient passes of 300 ns at a 20 ps step, which
-is most of its time.
+The twotone bench made two transient passes of 300 ns at a 20 ps step in these
+runs, which is most of its time. The step is now 40 ps (doc/sizing.rst, Bench
+step).
 
 Runs
 ====

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -66,9 +65,6 @@ class Verdict:
     def figure(self):
         spare = -TOLERANCE if self.best is None else REACH_LSB - abs(self.best)
         return spare if self.turns else min(spare, -TOLERANCE)
-
-    def fitted_suppression(self, offset):
-        return min(suppression_db(self.zero[product], line.at(offset)) for product, line in self.lines.items())
 
     def fitted_residual(self, offset):
         """In-phase residual of the worse product from the fit alone, over that product at weights zero."""
@@ -241,31 +237,12 @@ def table(names, results, failures):
 
 
 def prepare(names, netlist, codes_path, work, limits):
-    table_of_corners = corner_table.load_corners(limits)
-    unknown = [name for name in names if name not in table_of_corners]
-    if unknown:
-        raise BracketError(f"no corner {', '.join(unknown)} in {limits}")
     codes = load_codes(codes_path)
+    frozen, folders = trim.stage(names, netlist, work, limits)
     missing = [name for name in names if name not in codes]
     if missing:
         raise BracketError(f"{codes_path} has no codes for corner {', '.join(missing)}")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BracketError(f"{netlist} is not there; build it with `python3 -m selmora.build --out build/cells "
-                           f"laser_driver`")
-
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    frozen = work / netlist.name
-    shutil.copyfile(netlist, frozen)
-    prepared = []
-    for name in names:
-        folder = work / name
-        header = corner_table.write_header(folder, name, limits=limits)
-        prepared.append(Corner(name, folder, header, frozen, codes[name]))
-    return prepared
+    return [Corner(name, folder, header, frozen, codes[name]) for name, (folder, header) in folders.items()]
 
 
 def main(arguments=None):

@@ -4,7 +4,6 @@ import argparse
 import cmath
 import math
 import os
-import shutil
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,7 @@ from . import figures, fft_check
 from .bench import CODES, DECKS, ROOT, BenchError, alter_codes, echoed, fill, load_codes, run_ngspice
 from .benches import TRANSIENTS
 from .fft import FftError, read_wrdata
-from .trim import NETLIST, TrimError, phasors, provenance, source_line
+from .trim import NETLIST, TrimError, phasors, provenance, source_line, stage
 
 CASES = [
     (30e-3, 6.5e-3),
@@ -241,22 +240,8 @@ def prepare(names, netlist, work, codes_path=CODES, limits=corner_table.LIMITS):
     """Per-corner folders with their headers, and a frozen copy of the netlist."""
     table = load_codes(codes_path)
     codes = {name: corner_codes(name, table) for name in names}
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BudgetError(f"{netlist} is not there; build it with `python3 -m selmora.build --out build/cells "
-                          f"laser_driver`")
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    frozen = work / netlist.name
-    shutil.copyfile(netlist, frozen)
-    corners = []
-    for name in names:
-        folder = work / name
-        header = corner_table.write_header(folder, name, limits=limits)
-        corners.append(Corner(name, folder, header, frozen, codes[name]))
-    return corners
+    frozen, folders = stage(names, netlist, work, limits)
+    return [Corner(name, folder, header, frozen, codes[name]) for name, (folder, header) in folders.items()]
 
 
 # tables

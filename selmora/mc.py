@@ -6,14 +6,13 @@ import hashlib
 import json
 import math
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import trim
 from .bench import CODES, ROOT, TYPICAL, BenchError, load_codes
 
 NETLIST = ROOT / "build" / "cells" / "laser_driver.spice"
@@ -86,20 +85,15 @@ def digest(netlist):
 
 
 def provenance(netlist, codes_path, samples):
-    if shutil.which("git") is None:
-        raise McError("git is not on PATH, so the commit cannot be named")
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
-                                 text=True, check=True).stdout
-    except subprocess.CalledProcessError as error:
-        raise McError(f"git failed: {error.stderr.strip()}") from None
+        origin = trim.provenance(netlist, SOURCES)
+    except trim.TrimError as error:
+        raise McError(str(error)) from None
     return {
         "netlist": shown(netlist),
-        "digest": digest(netlist),
-        "commit": commit,
-        "dirty": sorted(line[3:] for line in changed.splitlines() if line.strip()),
+        "digest": origin["digest"],
+        "commit": origin["commit"],
+        "dirty": origin["dirty"],
         "codes_file": shown(codes_path),
         "codes": typical_codes(codes_path),
         "samples": samples,
@@ -108,11 +102,10 @@ def provenance(netlist, codes_path, samples):
 
 def read_start(path, netlist, codes_path):
     """What the run started from, after checking that the netlist and tt codes are still the same."""
+    text = read_text(path, "; `python3 -m selmora.mc start` writes it before the samples run")
     try:
-        start = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise McError(f"{path} is not there; `python3 -m selmora.mc start` writes it before the samples run") from None
-    except (OSError, json.JSONDecodeError) as error:
+        start = json.loads(text)
+    except json.JSONDecodeError as error:
         raise McError(f"cannot read {path}: {error}") from None
     wanted = ("netlist", "digest", "commit", "dirty", "codes_file", "codes", "samples")
     missing = [key for key in wanted if key not in start]
@@ -138,14 +131,18 @@ def sample_folder(run, name):
     return Path(run) / "spec" / BENCH / re.sub(r"[^\w.+-]", "_", name)
 
 
-def read_values(path):
-    """{sample name: (seed, value, netlist kind)} of the mismatch row in signoff's values.csv."""
+def read_text(path, hint=""):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
-        raise McError(f"{path} is not there; signoff sim writes it at the end of a run") from None
+        raise McError(f"{path} is not there{hint}") from None
     except OSError as error:
         raise McError(f"cannot read {path}: {error}") from None
+
+
+def read_values(path):
+    """{sample name: (seed, value, netlist kind)} of the mismatch row in signoff's values.csv."""
+    text = read_text(path, "; signoff sim writes it at the end of a run")
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != COLUMNS:
         raise McError(f"{path} does not begin with the columns {','.join(COLUMNS)}")
@@ -178,12 +175,7 @@ def read_values(path):
 
 def read_log(path):
     """The im3 and modulation figures that a sample printed, as {name: value}."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise McError(f"{path} is not there") from None
-    except OSError as error:
-        raise McError(f"cannot read {path}: {error}") from None
+    text = read_text(path)
     figures = {}
     for line in text.splitlines():
         match = re.fullmatch(rf"\s*({FIGURE}|{CURRENT})\s*=\s*(.*?)\s*", line)

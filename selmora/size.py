@@ -130,9 +130,14 @@ def hand_values(tables, variables=VARIABLES):
     return values
 
 
+def copy_tables(tables):
+    """A copy whose tables can be changed without touching the original's."""
+    return {name: dict(table) if isinstance(table, dict) else table for name, table in tables.items()}
+
+
 def sized(hand_tables, values, variables=VARIABLES):
     """A copy of the hand sizing with the variables set."""
-    tables = {name: dict(table) if isinstance(table, dict) else table for name, table in hand_tables.items()}
+    tables = copy_tables(hand_tables)
     for variable in variables:
         if variable.name not in values:
             raise SizeError(f"no value for {variable.name}")
@@ -227,12 +232,19 @@ def spicelib_run(folder, name, text):
     return said
 
 
-def evaluate_corner(name, netlist, folder, limits_path=corner_table.LIMITS):
-    """Trial figures at one corner: codes from a straight fit of three twotone passes, then op, ac and ripple."""
+def corner_setting(name, netlist, folder, limits_path):
+    """A fresh folder with the corner's header, as the setting that selmora.benches reads."""
     folder, netlist = Path(folder).resolve(), Path(netlist).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     header = corner_table.write_header(folder, name, limits=limits_path)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
+
+
+def evaluate_corner(name, netlist, folder, limits_path=corner_table.LIMITS):
+    """Trial figures at one corner: codes from a straight fit of two twotone passes, then op, ac and ripple."""
+    setting = corner_setting(name, netlist, folder, limits_path)
+    folder, header, netlist = Path(setting["SIGNOFF_DIR"]), setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"]
     transient = benches.TRANSIENTS["twotone"]
     spicelib_run(folder, "passes.sp", trim.deck(header, netlist, TRIAL_PASSES, transient, f"size passes at {name}"))
     runs = [trim.read_run(folder / f"pass{number}.txt", codes, transient)
@@ -244,7 +256,6 @@ def evaluate_corner(name, netlist, folder, limits_path=corner_table.LIMITS):
     for number in range(1, len(TRIAL_PASSES) + 1):
         (folder / f"pass{number}.txt").unlink()
 
-    setting = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
     op = benches.op(setting, codes)
     ac = benches.ac(setting, codes)
     ripple = benches.ripple(setting, codes)
@@ -447,7 +458,7 @@ def centre_fingers(biases, fingers, bounds, spread=0.25):
 
 def with_fingers(tables, fingers):
     """A copy of the sizing with the bias source at this many fingers and its cascode in proportion."""
-    changed = {name: dict(table) if isinstance(table, dict) else table for name, table in tables.items()}
+    changed = copy_tables(tables)
     linear = changed["linear"]
     width, length, present = linear["bias_source"]
     linear["bias_source"] = [width, length, fingers]
@@ -458,11 +469,7 @@ def with_fingers(tables, fingers):
 
 def zero_bias(name, netlist, folder, limits_path=corner_table.LIMITS):
     """Laser bias at weights zero from the op bench."""
-    folder, netlist = Path(folder).resolve(), Path(netlist).resolve()
-    if folder.exists():
-        shutil.rmtree(folder)
-    header = corner_table.write_header(folder, name, limits=limits_path)
-    setting = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
+    setting = corner_setting(name, netlist, folder, limits_path)
     return benches.op(setting, {"w2": 0, "w3": 0})["zero_laser_ma"]
 
 

@@ -325,7 +325,6 @@ class Result:
     local_codes: dict | None
     runs: int
     settling_pct: float
-    local_note: str = ""
 
 
 def trim_corner(corner):
@@ -358,11 +357,10 @@ def trim_corner(corner):
     local = {weight: fit_weight([run, *stepped], weight) for weight in TRIMS}
     try:
         local_codes = solve(local)
-    except TrimError as error:
+    except TrimError:
         # Over 4 LSB a weak correction can look flat; the fit over the range then stands.
-        local_codes, local_note = None, str(error)
+        local_codes = None
     else:
-        local_note = ""
         local_run = run if local_codes == codes else corner.simulate([local_codes])[0]
         kept.append((local_codes, local, dict.fromkeys(TRIMS, "local"), local_run))
         scored.append((measured_suppression(zero, local_run, transient), kept[-1]))
@@ -377,7 +375,7 @@ def trim_corner(corner):
         predicted=predicted_suppression(models, codes), confirmed=confirmed,
         phase_deg=phases(zero, run, codes),
         miss=misses(models, codes, run.phasors), first_codes=kept[0][0], first_miss=first_miss,
-        refit_codes=refit_codes, local_codes=local_codes, local_note=local_note, runs=len(corner.runs),
+        refit_codes=refit_codes, local_codes=local_codes, runs=len(corner.runs),
         settling_pct=100 * settling)
 
 
@@ -391,15 +389,18 @@ def local_passes(codes):
 
 
 # provenance
-def provenance(netlist):
-    """Digest of the netlist, the commit, and the files of the block that differ from it."""
-    digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:12]
+def provenance(netlist, sources=SOURCES):
+    """Digest of the netlist, the commit, and the files among sources that differ from it."""
+    try:
+        digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:12]
+    except OSError as error:
+        raise TrimError(f"cannot read the netlist: {error}") from None
     if shutil.which("git") is None:
         raise TrimError("git is not on PATH, so the commit cannot be named")
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *sources], cwd=ROOT, capture_output=True,
                                  text=True, check=True).stdout
     except subprocess.CalledProcessError as error:
         raise TrimError(f"git failed: {error.stderr.strip()}") from None
@@ -599,8 +600,9 @@ def write_report(path, results, netlist, origin, started, minutes, jobs=MOST_JOB
 
 
 # command
-def prepare(names, netlist, work, limits):
-    """Per-corner folders with their headers, and a copy of the netlist that no rebuild can change mid-run."""
+def stage(names, netlist, work, limits):
+    """A fresh work folder: a copy of the netlist that no rebuild can change mid-run, and a folder with
+    its header for every corner, as (copy, {name: (folder, header)})."""
     table = corner_table.load_corners(limits)
     unknown = [name for name in names if name not in table]
     if unknown:
@@ -615,12 +617,13 @@ def prepare(names, netlist, work, limits):
     work.mkdir(parents=True)
     frozen = work / netlist.name
     shutil.copyfile(netlist, frozen)
-    corners = []
-    for name in names:
-        folder = work / name
-        header = corner_table.write_header(folder, name, limits=limits)
-        corners.append(Corner(name, folder, header, frozen, TRANSIENTS["twotone"]))
-    return corners
+    folders = {name: (work / name, corner_table.write_header(work / name, name, limits=limits)) for name in names}
+    return frozen, folders
+
+
+def prepare(names, netlist, work, limits):
+    frozen, folders = stage(names, netlist, work, limits)
+    return [Corner(name, folder, header, frozen, TRANSIENTS["twotone"]) for name, (folder, header) in folders.items()]
 
 
 def main(arguments=None):

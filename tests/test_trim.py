@@ -527,3 +527,21 @@ def test_a_flat_local_fit_leaves_the_codes_of_the_fit_over_the_range(monkeypatch
     assert result.codes == result.first_codes == solve(model)
     assert result.kinds == dict.fromkeys(TRIMS, "straight")
     assert result.runs == 6
+
+
+def test_stage_freezes_the_netlist_and_writes_a_header_per_corner(tmp_path):
+    netlist = tmp_path / "laser_driver.spice"
+    netlist.write_text("* stand-in\n")
+    frozen, folders = trim.stage(["tt", "ss_hot"], netlist, tmp_path / "work", trim.corner_table.LIMITS)
+    assert frozen.read_text() == "* stand-in\n" and frozen.parent == tmp_path / "work"
+    assert list(folders) == ["tt", "ss_hot"]
+    assert all(header.is_file() and header.parent == folder for folder, header in folders.values())
+
+
+def test_stage_fails_on_a_missing_netlist_or_an_unknown_corner(tmp_path):
+    with pytest.raises(TrimError, match="is not there"):
+        trim.stage(["tt"], tmp_path / "none.spice", tmp_path / "work", trim.corner_table.LIMITS)
+    netlist = tmp_path / "laser_driver.spice"
+    netlist.write_text("* stand-in\n")
+    with pytest.raises(TrimError, match="no corner nocorner"):
+        trim.stage(["nocorner"], netlist, tmp_path / "work", trim.corner_table.LIMITS)

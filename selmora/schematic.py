@@ -129,6 +129,9 @@ class Schematic:
             raise ValueError(f"instance {name} of {cell.name}: missing ports {missing}, unknown ports {extra}")
         return self._add(Instance(name, cell, nets))
 
+    def device_table(self):
+        return {element.name: element for element in self.elements if isinstance(element, Mos)}
+
     def devices(self):
         return [element for element in self.elements if isinstance(element, Mos)]
 

@@ -1,5 +1,6 @@
 """Bias: a threshold-referenced current with its start-up, and the block's bias lines."""
 
+from ..place import Group, pattern, place, whole
 from ..schematic import Schematic
 
 PORTS = ["VDD", "VSS", "VSSA", "VBP", "VBPC", "VBN", "VBNC", "VCASC", "VCI"]
@@ -72,3 +73,23 @@ def bias(sizing):
                              ("CCS", "VCASC", "VSS"), ("CCI", "VCI", "VSS")):
         cell.capacitor(name, line, rail, bypass.width, bypass.length, bypass.fingers)
     return cell
+
+
+def bias_layout(sizing):
+    """The reference pair MRN1, MRN2 ABBA, the NMOS copies beside it, the PMOS copies with
+    each line's cascode next to its source, and MR2 in an n-well of its own on RA."""
+    schematic = bias(sizing)
+    devices = schematic.device_table()
+    groups = [
+        Group("n", "VSSA", [
+            pattern(devices, "ABBA", A="MRN1", B="MRN2") + whole(devices, "MBN2", "MBN0", "MBN0C"),
+            whole(devices, "MSU2", "MSU3", "MBN", "MBNC"),
+            whole(devices, "MBCS", "MBCI"),
+        ], "bias nmos"),
+        Group("p", "VDD", [
+            whole(devices, "MR1", "MBA", "MBP", "MBPD", "MBP0", "MBP0C", "MBP1", "MBP1C", "MBP2", "MBP2C", "MBPC"),
+            whole(devices, "MSU1"),
+        ], "bias pmos"),
+        Group("p", "RA", [whole(devices, "MR2")], "reference follower"),
+    ]
+    return place(schematic, groups)

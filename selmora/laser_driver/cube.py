@@ -2,6 +2,7 @@
 
 from ..schematic import Schematic
 from .common import add, inverter, pmos_mirror, pmos_source, transmission_gate
+from ..place import Group, pattern, place, rows_of, whole
 
 PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VCI", "VDD", "VSSA"]
 
@@ -45,3 +46,26 @@ def cube_path(sizing):
     pmos_source(cell, table, "MO", "Y", "offset")
     pmos_source(cell, table, "MOR", "YR", "balance_offset")
     return cell
+
+
+def cube_layout(sizing):
+    """The signal pair and its common-mode device in common centroid, the cross pair ABBA,
+    the tails, cascode and sign switches, and the PMOS mirror and offsets in their n-well."""
+    schematic = cube_path(sizing)
+    devices = schematic.device_table()
+    groups = [
+        Group("n", "VSSA", [
+            pattern(devices, "CABCCBAC", A="MC1", B="MC2", C="MC5"),
+            pattern(devices, "ABBA", A="MC3", B="MC4") + whole(devices, "MCC"),
+            pattern(devices, "ABA", A="MT1", B="MT2"),
+            pattern(devices, "ADBC", A="MSAN", D="MSDN", B="MSBN", C="MSCN"),
+            whole(devices, "MIN"),
+        ], "cube nmos"),
+        Group("p", "VDD", [
+            pattern(devices, "ABBA", A="MPCI", B="MPCO0") + whole(devices, "MO", "MOC"),
+            whole(devices, "MOR", "MORC"),
+            *rows_of(pattern(devices, "ADBC", A="MSAP", D="MSDP", B="MSBP", C="MSCP"), devices),
+            whole(devices, "MIP"),
+        ], "cube pmos"),
+    ]
+    return place(schematic, groups)

@@ -2,6 +2,7 @@
 
 from ..schematic import Schematic
 from .common import add, pmos_mirror
+from ..place import Group, pattern, place, rows_of, whole
 
 PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
 
@@ -48,3 +49,20 @@ def linear_transconductor(sizing):
     add(cell, table, "MB", "p", "MB_X", "VBP", "VDD", "bias_source")
     add(cell, table, "MBC", "p", "X", "VBPC", "MB_X", "bias_cascode")
     return cell
+
+
+def linear_layout(sizing):
+    """The pair and the tails ABBA over BAAB, the delay switches (each PMOS in the
+    n-well of its input), the fold interleaved, and the bias source with its cascode."""
+    schematic = linear_transconductor(sizing)
+    devices = schematic.device_table()
+    pair = pattern(devices, "ABBABAAB", A="ML1", B="ML2")
+    tails = pattern(devices, "ABBABAAB", A="MT1", B="MT2")
+    source = rows_of(whole(devices, "MB", "MBC"), devices)
+    groups = [
+        Group("n", "VSSA", [pair[:4], pair[4:], tails[:4], tails[4:], whole(devices, "MDNP", "MDNN")], "linear nmos"),
+        Group("p", "VDD", [pattern(devices, "ABBAABBA", A="MFI", B="MFO0"), *source], "linear pmos"),
+        Group("p", "INP", [whole(devices, "MDPP")], "delay switch INP"),
+        Group("p", "INN", [whole(devices, "MDPN")], "delay switch INN"),
+    ]
+    return place(schematic, groups)

@@ -2,6 +2,7 @@
 
 from ..schematic import Schematic
 from .common import add, inverter, pmos_source, sign_fold
+from ..place import Group, pattern, place, whole
 
 PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VCI", "VDD", "VSSA"]
 
@@ -37,3 +38,27 @@ def square_path(sizing):
     pmos_source(cell, table, "MO", "Y", "offset")
     pmos_source(cell, table, "MOR", "YR", "balance_offset")
     return cell
+
+
+def square_layout(sizing):
+    """The squarer in common centroid (MQ3 outside, MQ1 and MQ2 mirrored inside), the
+    cascodes ABBA, the tail and the switches, and the PMOS fold and offsets in their n-well."""
+    schematic = square_path(sizing)
+    devices = schematic.device_table()
+    switches = pattern(devices, "ADBC", A="MSAN", D="MSDN", B="MSBN", C="MSCN")
+    groups = [
+        Group("n", "VSSA", [
+            pattern(devices, "CABCCBAC", A="MQ1", B="MQ2", C="MQ3"),
+            pattern(devices, "ABBA", A="MQAC", B="MQBC"),
+            whole(devices, "MQT"),
+            switches,
+            whole(devices, "MIN"),
+        ], "square nmos"),
+        Group("p", "VDD", [
+            pattern(devices, "ABBA", A="MSMI", B="MSMO0") + whole(devices, "MO", "MOC"),
+            whole(devices, "MOR", "MORC"),
+            pattern(devices, "ADBC", A="MSAP", D="MSDP", B="MSBP", C="MSCP"),
+            whole(devices, "MIP"),
+        ], "square pmos"),
+    ]
+    return place(schematic, groups)

@@ -1,6 +1,7 @@
 """Weight DAC: a 6-bit binary array of always-biased unit mirrors, each steered to X or the dump."""
 
 from ..schematic import Schematic
+from ..place import Group, pattern, place, whole
 from .common import add, inverter
 
 BITS = 6
@@ -49,3 +50,51 @@ def weight_dac(sizing, name):
     # the dump sits at the level of X
     add(cell, table, "MDC", "n", "VDD", "VCI", "DUMP", "dump_cascode", body=rail)
     return cell
+
+
+def unit_row(devices, prefix):
+    """The array's units in common centroid between the two halves of its input device.
+
+    Every bit from 2 up is made of two-finger elements in pairs placed point-symmetric about
+    the middle, handed out along the ruler sequence so that each bit spreads evenly. Bit 1
+    and the pair of bit 0 with the spare take the two middle places.
+    """
+    unit = devices[f"{prefix}U0"].fingers
+    if devices[f"{prefix}US"].fingers != unit:
+        raise ValueError(f"the spare of {prefix} must have the unit's {unit} fingers")
+    pairs = 2 ** (BITS - 2) - 1
+    slots = [None] * (2 * pairs + 2)
+    for index in range(pairs):
+        zeros = ((index + 1) & -(index + 1)).bit_length() - 1
+        bit = BITS - 1 - zeros
+        slots[index] = slots[-1 - index] = [(f"{prefix}U{bit}", 2 * unit)]
+    slots[pairs] = [(f"{prefix}U1", 2 * unit)]
+    slots[pairs + 1] = [(f"{prefix}U0", unit), (f"{prefix}US", unit)]
+    input_name = "MI" if prefix == "M" else "RI"
+    half = devices[input_name].fingers // 2
+    chunks = [(input_name, half)] + [chunk for slot in slots for chunk in slot]
+    return chunks + [(input_name, devices[input_name].fingers - half)]
+
+
+def switch_row(devices, prefix):
+    """Each element's on and off switches side by side on its own drain."""
+    chunks = pattern(devices, "AB", A=f"{prefix}ONS", B=f"{prefix}OFFS")
+    for bit in range(BITS):
+        letters = "AB" if bit == 0 else "ABBA" * 2 ** (bit - 1)
+        chunks += pattern(devices, letters, A=f"{prefix}ON{bit}", B=f"{prefix}OFF{bit}")
+    return chunks
+
+
+def weight_dac_layout(sizing, name):
+    schematic = weight_dac(sizing, name)
+    devices = schematic.device_table()
+    groups = [
+        Group("n", "VSSA", [
+            unit_row(devices, "M"), unit_row(devices, "R"),
+            switch_row(devices, "M"), switch_row(devices, "R"),
+            whole(devices, *[f"MI{bit}N" for bit in range(BITS)]),
+            whole(devices, "MDC"),
+        ], "dac nmos"),
+        Group("p", "VDD", [whole(devices, *[f"MI{bit}P" for bit in range(BITS)])], "dac pmos"),
+    ]
+    return place(schematic, groups)

@@ -1,0 +1,369 @@
+"""Places a schematic's devices in guarded rows and joins its nets with met2 tracks and met3 straps.
+
+Devices of one kind and body share a group inside one guard ring, one row per finger width and
+length or more. Groups and passives are stacked in one column; every net that lands on more than
+one track, or on a track and a ring, runs out on its tracks to two met3 straps, one on each side
+of the column.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from .cell import Cell
+from .mos import (HEAD_TOP, REGION, TRACK, VIA, VIA2, add_devices, channel_reach, draw_row, finish_tracks, nm,
+                  rule_nm)
+from .ring import CLEARANCE, TAP_WIDTH, nwell_ring, ptap_ring, tap_strips
+from .schematic import Capacitor, Mos, Resistor
+
+ROW_GAP = 1200          # facing channels of two rows, with a tap strip between them
+GROUP_GAP = 2500        # between the outer shapes of two groups or passives
+ISOLATION_GAP = 5000    # around a deep n-well, which other n-well must clear by 4.5 um
+STRAP = 330
+STRAP_PITCH = 700
+STRAP_MARGIN = 1500     # column to the first strap, past capm.2b_a's 1.2 um
+
+# what a ring adds outside its inner box: tap, then hvi, n-well or the isolation band
+RING_MARGIN = {"ptap": TAP_WIDTH + rule_nm("hvdifftap.22"), "nwell": TAP_WIDTH + rule_nm("hvdifftap.19"),
+               "isolated": TAP_WIDTH + rule_nm("hvdifftap.20") + 1030 + 400}
+
+
+@dataclass
+class Group:
+    """Devices that share one guard ring: rows of (device, fingers) chunks, left to right."""
+    kind: str
+    body: str
+    rows: list
+    guards: str
+    ring: str = ""              # "ptap", "nwell" or "isolated"; default from the kind
+    dummies: int = 1
+    well: str = "VDD"           # n-well net of an isolated group
+
+    def ring_kind(self):
+        return self.ring or ("ptap" if self.kind == "n" else "nwell")
+
+
+@dataclass
+class Placed:
+    """A placed item: its tracks, outer box and rings."""
+    tracks: list
+    box: kdb.Box
+    rings: list = field(default_factory=list)
+    isolated: bool = False
+
+
+def chunk_regions(chunks, devices):
+    """Gates and regions of one row of chunks, with breaks where neighbours share no net.
+
+    Each chunk may start on its source or its drain; the orientation is chosen so that as many
+    neighbours as possible share a region.
+    """
+    options = []
+    for name, count in chunks:
+        device = devices[name]
+        if count < 1:
+            raise ValueError(f"chunk of {name} has {count} fingers")
+        ends = []
+        for start, other in ((device.source, device.drain), (device.drain, device.source)):
+            ends.append((start, start if count % 2 == 0 else other))
+        options.append(ends)
+
+    # fewest breaks, by dynamic programming over the two orientations of each chunk
+    cost = [(0, [0]), (0, [1])]
+    for index in range(1, len(chunks)):
+        step = []
+        for choice in range(2):
+            start = options[index][choice][0]
+            best = min(((total + (options[index - 1][path[-1]][1] != start), path) for total, path in cost),
+                       key=lambda item: item[0])
+            step.append((best[0], best[1] + [choice]))
+        cost = step
+    _, path = min(cost, key=lambda item: item[0])
+
+    gates, regions = [], []
+    for index, ((name, count), choice) in enumerate(zip(chunks, path)):
+        device = devices[name]
+        start, _ = options[index][choice]
+        other = device.drain if start == device.source else device.source
+        if regions and regions[-1] != start:
+            gates.append(None)
+            regions.append(start)
+        elif not regions:
+            regions.append(start)
+        for finger in range(count):
+            gates.append((name, device.gate))
+            regions.append(other if finger % 2 == 0 else start)
+    return gates, regions
+
+
+def row_plan(chunks, devices, body, dummies, tag):
+    """Gates, regions, the device table for add_devices, and the tracks of each side."""
+    gates, regions = chunk_regions(chunks, devices)
+    table = {name: (devices[name].drain, devices[name].gate, devices[name].source) for name, _ in chunks}
+    if dummies:
+        left, right = f"MDUM{tag}L", f"MDUM{tag}R"
+        gates = [(left, regions[0])] * dummies + gates + [(right, regions[-1])] * dummies
+        regions = [regions[0]] * dummies + regions + [regions[-1]] * dummies
+        table[left] = (regions[0], regions[0], regions[0])
+        table[right] = (regions[-1], regions[-1], regions[-1])
+    gate_nets = []
+    for gate in gates:
+        if gate and gate[1] not in gate_nets:
+            gate_nets.append(gate[1])
+    region_nets = [net for net in dict.fromkeys(regions) if net not in gate_nets]
+    sides = {net: ("top",) for net in gate_nets}
+    sides.update({net: ("bottom",) for net in region_nets})
+    return gates, regions, table, sides, {"top": gate_nets, "bottom": region_nets}
+
+
+def _row_box(row):
+    tip = rule_nm("hvntm.3")
+    box = row.core.enlarged(tip, tip)
+    for track in row.tracks.values():
+        start, end = track.extent()
+        box += kdb.Box(start, track.y - TRACK // 2, end, track.y + TRACK // 2)
+    return box
+
+
+def draw_group(cell, group, devices, y_top, x0=0):
+    """Draws a group with the outer edge of its ring at y_top and its rows downward; returns Placed."""
+    for name in {name for chunks in group.rows for name, _ in chunks}:
+        if devices[name].body != group.body or devices[name].kind != group.kind:
+            raise ValueError(f"device {name} ({devices[name].kind}fet on {devices[name].body}) is not of group "
+                             f"{group.guards} ({group.kind}fet on {group.body})")
+    kind = group.ring_kind()
+    margin = RING_MARGIN[kind]
+    rows, strips = [], []
+    y_channel = y_top - margin - CLEARANCE      # top edge of the next row's top channel
+    for index, chunks in enumerate(group.rows):
+        sizes = {(devices[name].width, devices[name].length) for name, _ in chunks}
+        if len(sizes) != 1:
+            raise ValueError(f"row {index} of group {group.guards} mixes finger sizes {sorted(sizes)}")
+        width, length = sizes.pop()
+        tag = "".join(part[:1].upper() for part in group.guards.split()) + str(index)
+        gates, regions, table, sides, order = row_plan(chunks, devices, group.body, group.dummies, tag)
+        if rows:
+            gap_top = rows[-1].core.bottom + HEAD_TOP - rows[-1].reach("bottom")
+            strips.append(gap_top - ROW_GAP // 2)
+            y_channel = gap_top - ROW_GAP
+        y0 = y_channel - channel_reach(len(order["top"])) - nm(width)
+        y0 -= y0 % 5
+        row = draw_row(cell, group.kind, width, length, gates, regions, sides, order, x0=x0, y0=y0)
+        add_devices(cell, group.kind, width, length, [row], table, group.body)
+        rows.append(row)
+
+    content = kdb.Box()
+    for row in rows:
+        content += _row_box(row)
+    inner = content.enlarged(CLEARANCE, CLEARANCE)
+    inner = kdb.Box(inner.left, inner.bottom, inner.right, y_top - margin)
+    if kind == "ptap":
+        rings = [ptap_ring(cell, group.body, group.guards, inner)]
+    elif kind == "nwell":
+        rings = [nwell_ring(cell, group.body, group.guards, inner, filled=True)]
+    elif kind == "isolated":
+        from .isolation import deep_nwell
+        inner_ring, outer_ring, _ = deep_nwell(cell, group.body, group.well, group.guards, inner)
+        rings = [inner_ring, outer_ring]
+    else:
+        raise ValueError(f"ring kind {kind!r} is not ptap, nwell or isolated")
+    finish_tracks(cell, rows, rings[0], group.body)
+    if strips:
+        tap_strips(cell, rings[0], strips, "ntap" if kind == "nwell" else "ptap")
+    tracks = [track for row in rows for track in row.tracks.values()]
+    return Placed(tracks, inner.enlarged(margin, margin), rings)
+
+
+def draw_passive(cell, element, y_top, x0=0):
+    """A resistor or capacitor with its top edge at y_top; returns Placed."""
+    from .passive import draw_capacitor, draw_resistor
+
+    def draw(target, y0):
+        if isinstance(element, Resistor):
+            return draw_resistor(target, element.kind, element.width, element.length, element.first,
+                                 element.second, x0=x0, y0=y0)
+        return draw_capacitor(target, element.width, element.length, element.count, element.top, element.bottom,
+                              x0=x0, y0=y0)
+
+    trial = draw(Cell("measure"), 0)
+    top = _extent(trial).top
+    drawn = draw(cell, y_top - top)
+    return Placed(list(drawn.tracks.values()), _extent(drawn))
+
+
+def _extent(drawn):
+    box = kdb.Box(drawn.core)
+    for track in drawn.tracks.values():
+        start, end = track.extent()
+        box += kdb.Box(start, track.y - TRACK // 2, end, track.y + TRACK // 2)
+    return box
+
+
+def join(cell, items):
+    """Runs every net with two or more tracks or rings out to a met3 strap on each side."""
+    members = {}
+    for item in items:
+        for track in item.tracks:
+            members.setdefault(track.net, ([], []))[0].append(track)
+        for ring in item.rings:
+            members.setdefault(ring.net, ([], []))[1].append(ring)
+    joined = [net for net, (tracks, rings) in members.items() if len(tracks) + len(rings) > 1]
+    left = min(item.box.left for item in items) - STRAP_MARGIN
+    right = max(item.box.right for item in items) + STRAP_MARGIN
+    reach = VIA2 // 2 + rule_nm("via2.4a")
+    for index, net in enumerate(joined):
+        tracks, rings = members[net]
+        xs = (left - index * STRAP_PITCH, right + index * STRAP_PITCH)
+        ys = []
+        for track in tracks:
+            cell.box("met2", xs[0] - reach, track.y - TRACK // 2, xs[1] + reach, track.y + TRACK // 2)
+            ys.append(track.y)
+        for ring in rings:
+            y = ring.outer.bottom + ring.width // 2
+            y -= y % 5
+            sides = (ring.outer.left + ring.width // 2, ring.outer.right - ring.width // 2)
+            cell.box("met2", xs[0] - reach, y - TRACK // 2, sides[0] + VIA // 2 + rule_nm("m2.5"), y + TRACK // 2)
+            cell.box("met2", sides[1] - VIA // 2 - rule_nm("m2.5"), y - TRACK // 2, xs[1] + reach, y + TRACK // 2)
+            for x in sides:
+                cell.square("via", x, y, VIA)
+            ys.append(y)
+        via = VIA2 // 2 + rule_nm("m3.4")
+        for x in xs:
+            cell.box("met3", x - STRAP // 2, min(ys) - via, x + STRAP // 2, max(ys) + via)
+            for y in ys:
+                cell.square("via2", x, y, VIA2)
+    return joined
+
+
+def place(schematic, groups, passives=None, name=None):
+    """Draws every element of `schematic` from the groups and the passives (default: all of them).
+
+    Returns the cell, whose devices are then checked against the schematic's.
+    """
+    devices = {element.name: element for element in schematic.elements if isinstance(element, Mos)}
+    placed_names = [name for group in groups for chunks in group.rows for name, _ in chunks]
+    counted = {}
+    for group in groups:
+        for chunks in group.rows:
+            for device, count in chunks:
+                if device not in devices:
+                    raise ValueError(f"{schematic.name} has no device {device}")
+                counted[device] = counted.get(device, 0) + count
+    missing = sorted(set(devices) - set(placed_names))
+    wrong = sorted(name for name, count in counted.items() if count != devices[name].fingers)
+    if missing or wrong:
+        raise ValueError(f"{schematic.name}: devices not placed {missing}, finger counts that differ from the "
+                         f"schematic {[(name, counted[name], devices[name].fingers) for name in wrong]}")
+    if passives is None:
+        passives = [element for element in schematic.elements if isinstance(element, (Resistor, Capacitor))]
+
+    cell = Cell(name or schematic.name)
+    items = []
+    y_top = 0
+    for group in groups:
+        gap = ISOLATION_GAP if group.ring_kind() == "isolated" or (items and items[-1].isolated) else GROUP_GAP
+        if items:
+            y_top = items[-1].box.bottom - gap
+        item = draw_group(cell, group, devices, y_top)
+        item.isolated = group.ring_kind() == "isolated"
+        items.append(item)
+    for element in passives:
+        gap = ISOLATION_GAP if items and items[-1].isolated else GROUP_GAP
+        if items:
+            y_top = items[-1].box.bottom - gap
+        item = draw_passive(cell, element, y_top)
+        item.isolated = False
+        items.append(item)
+    join(cell, items)
+
+    # pins: on a track of the net, or the ring's own label
+    tracked = {track.net: track for item in items for track in item.tracks}
+    ringed = {ring.net for item in items for ring in item.rings}
+    for port in schematic.ports:
+        if port in tracked:
+            track = tracked[port]
+            start, end = track.extent()
+            x = (start + end) // 2
+            x -= x % 5
+            cell.pin(port, "met2", kdb.Box(x - 80, track.y - 80, x + 80, track.y + 80))
+        elif port not in ringed:
+            raise ValueError(f"port {port} of {schematic.name} reaches no track and no ring")
+    cell.ports = list(schematic.ports)
+    check_devices(cell, devices)
+    return cell
+
+
+def check_devices(cell, devices):
+    """The drawn devices, shorted dummies left out, must be the schematic's, finger for finger."""
+    drawn = {}
+    for device in cell.devices:
+        if device.drain == device.source and device.name not in devices:
+            continue
+        key = (device.drain, device.gate, device.source, device.body, device.width, device.length)
+        entry = drawn.setdefault(device.name, [key, 0])
+        if entry[0] != key:
+            raise ValueError(f"device {device.name} is drawn with two sets of nets or sizes")
+        entry[1] += device.fingers
+    for name, device in devices.items():
+        expected = (device.drain, device.gate, device.source, device.body, device.width, device.length)
+        if name not in drawn or drawn[name][0] != expected or drawn[name][1] != device.fingers:
+            raise ValueError(f"device {name} is drawn as {drawn.get(name)}, not {expected} with {device.fingers} "
+                             f"fingers")
+    extra = sorted(set(drawn) - set(devices))
+    if extra:
+        raise ValueError(f"devices drawn that the schematic lacks: {extra}")
+
+
+# plans
+
+MAX_ROW = 100.0         # um of fingers in one row
+
+
+def pieces(total, parts):
+    """`total` fingers in `parts` chunks that differ by at most one, larger ones outside."""
+    if parts < 1 or total < parts:
+        raise ValueError(f"{total} fingers do not make {parts} chunks")
+    base, extra = divmod(total, parts)
+    sizes = [base] * parts
+    order = sorted(range(parts), key=lambda index: min(index, parts - 1 - index))
+    for index in order[:extra]:
+        sizes[index] += 1
+    return sizes
+
+
+def pattern(devices, letters, **names):
+    """Chunks for a pattern such as "CABCCBAC": each letter is one chunk of its device's fingers,
+    split evenly over the letter's count in the pattern."""
+    counts = {letter: letters.count(letter) for letter in names}
+    sizes = {letter: pieces(devices[name].fingers, counts[letter]) for letter, name in names.items()}
+    used = {letter: 0 for letter in names}
+    chunks = []
+    for letter in letters:
+        chunks.append((names[letter], sizes[letter][used[letter]]))
+        used[letter] += 1
+    return chunks
+
+
+def rows_of(chunks, devices, most=None):
+    """Splits a chunk list into rows of at most `most` fingers (default: MAX_ROW of fingers)."""
+    if most is None:
+        name = chunks[0][0]
+        most = max(1, int(MAX_ROW / (devices[name].length + REGION / 1000)))
+    rows, row, used = [], [], 0
+    for name, count in chunks:
+        while count:
+            take = min(count, most - used)
+            row.append((name, take))
+            used += take
+            count -= take
+            if used == most:
+                rows.append(row)
+                row, used = [], 0
+    if row:
+        rows.append(row)
+    return rows
+
+
+def whole(devices, *names):
+    """Each device as one chunk."""
+    return [(name, devices[name].fingers) for name in names]

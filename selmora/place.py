@@ -235,13 +235,16 @@ def join(cell, items):
     return joined
 
 
-def place(schematic, groups, passives=None, name=None):
+def place(schematic, groups, passives=None, name=None, first=None):
     """Draws every element of `schematic` from the groups and the passives (default: all of them).
 
-    Returns the cell, whose devices are then checked against the schematic's.
+    `first` is (device names, drawer) for devices drawn by a drawer of their own at the top of
+    the column: drawer(cell, devices, y_top) returns a Placed. Returns the cell, whose devices
+    are then checked against the schematic's.
     """
     devices = {element.name: element for element in schematic.elements if isinstance(element, Mos)}
     placed_names = [name for group in groups for chunks in group.rows for name, _ in chunks]
+    placed_names += list(first[0]) if first else []
     counted = {}
     for group in groups:
         for chunks in group.rows:
@@ -260,6 +263,11 @@ def place(schematic, groups, passives=None, name=None):
     cell = Cell(name or schematic.name)
     items = []
     y_top = 0
+    pinned = set()
+    if first:
+        item = first[1](cell, devices, y_top)
+        items.append(Placed(list(item.tracks), item.box, list(item.rings)))
+        pinned.update(item.pinned)
     for group in groups:
         gap = ISOLATION_GAP if group.ring_kind() == "isolated" or (items and items[-1].isolated) else GROUP_GAP
         if items:
@@ -286,7 +294,7 @@ def place(schematic, groups, passives=None, name=None):
             x = (start + end) // 2
             x -= x % 5
             cell.pin(port, "met2", kdb.Box(x - 80, track.y - 80, x + 80, track.y + 80))
-        elif port not in ringed:
+        elif port not in ringed and port not in pinned:
             raise ValueError(f"port {port} of {schematic.name} reaches no track and no ring")
     cell.ports = list(schematic.ports)
     check_devices(cell, devices)

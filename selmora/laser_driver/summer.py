@@ -1,5 +1,7 @@
 """Current summer: the linear leg, the summing node and the summer cascode."""
 
+from ..place import Group, place, rows_of, whole
+from ..power import draw_legs
 from ..schematic import Schematic
 from .common import add
 
@@ -30,3 +32,24 @@ def current_summer(sizing):
     add(cell, table, "MLEG", "n", "SUM", "G", "VSS", "leg", body="VSS", factor=ratio)
     add(cell, table, "MSC", "n", "OUT", "VCASC", "SUM", "cascode", body="VSS")
     return cell
+
+
+LEG_ROWS = 6
+
+
+def summer_layout(sizing):
+    """The legs and the summer cascode in row pairs at the top, in a double p-tap ring on VSS;
+    the input cascode and the follower's sink beside them, the follower on an isolated p-well
+    of its own (its body is G), and the helper source in its n-well."""
+    schematic = current_summer(sizing)
+    devices = schematic.device_table()
+
+    def legs(cell, table, y_top):
+        return draw_legs(cell, table, LEG_ROWS, y_top)
+
+    groups = [
+        Group("n", "VSS", [whole(devices, "MGIC"), *rows_of(whole(devices, "MFS"), devices)], "summer nmos"),
+        Group("n", "G", [whole(devices, "MF")], "follower", ring="isolated"),
+        Group("p", "VDD", [whole(devices, "MHX")], "helper source"),
+    ]
+    return place(schematic, groups, first=(("MSC", "MLEG", "MGI"), legs))

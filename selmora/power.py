@@ -1,0 +1,337 @@
+"""The output legs and the summer cascode: the rows that carry the laser current, with their plates.
+
+Each row pair holds cascode fingers (MSC) right above leg fingers (MLEG) of the same pitch, so the
+summing node is a short vertical strap from each cascode source to the leg drain under it, joined by
+a met1 and met2 bar between the rows. Drains of the cascode rise through via stacks to a met3 plate
+and a met4 stripe per row, and the stripes meet in two met4 spines and a bar, which carry the laser
+current to OUT. Leg sources rise to met3 plates and met4 islands under one met5 sheet on VSS.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from .cell import Device
+from .mos import (CHANNEL_GAP, DEVICES, HEAD_LICON, HEAD_TOP, MCON, REGION, STUB, TRACK, TRACK_PITCH, Track,
+                  _licon_column, check_size)
+from .rules import CONTACT, CONTACT_PITCH, LI_END, MCON_PITCH, VIA, VIA2, nm, rule_nm
+from .ring import CLEARANCE, ptap_ring, tap_strips
+
+STRIP = 550             # met1 and met2 over each source or drain region
+BAR_GAP = 2000          # cascode diffusion to leg diffusion, with the summing bar between
+BAR_MARGIN = 300        # bar to the diffusion edges
+PAIR_GAP = 1600         # one pair's last track to the next pair's first, with a tap strip between
+PLATE_MARGIN = 500      # plate past the last track of its channel
+SPINE_GAP = 1500        # widest row to the spines, and the islands to the spines
+RING_GAP = 1000         # between the two rings, for psdm.1 between their implants
+VIA3 = 200
+VIA3_SPACE = 200
+VIA4 = 800
+VIA4_SPACE = 800
+VIA4_IN_MET4 = 190
+VIA4_IN_MET5 = 310
+VIA2_SPACE = 200
+VIA_SPACE = 170
+
+
+@dataclass
+class Leg:
+    """What the placer needs from the drawn legs: tracks, extent, rings and the segment widths."""
+    tracks: list
+    box: kdb.Box
+    rings: list
+    segments: list = field(default_factory=list)    # (segment, layer, width um, current share)
+    pinned: tuple = ()
+
+
+def via_array(cell, layer, box, size, space):
+    """Squares of `size` at `size + space` pitch, centred in `box`; returns the count."""
+    pitch = size + space
+    columns = (box.width() - size) // pitch + 1
+    rows = (box.height() - size) // pitch + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a {layer} cut in {box}")
+    left = box.left + (box.width() - size - (columns - 1) * pitch) // 2
+    bottom = box.bottom + (box.height() - size - (rows - 1) * pitch) // 2
+    left -= left % 5
+    bottom -= bottom % 5
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            cell.box(layer, x, y, x + size, y + size)
+    return columns * rows
+
+
+def split_rows(total, rows):
+    base, extra = divmod(total, rows)
+    return [base + (1 if index < extra else 0) for index in range(rows)]
+
+
+def leg_rows(cascode, leg, mirror_input, rows):
+    """Finger counts of each row pair: (cascode, leg left, input, leg right).
+
+    The input device sits in the middle of each leg row and is spread from the middle row
+    outward, so the mirror's centroid is the array's.
+    """
+    cascodes = split_rows(cascode, rows)
+    legs = split_rows(leg, rows)
+    inputs = [0] * rows
+    order = sorted(range(rows), key=lambda index: (abs(index - (rows - 1) / 2), index))
+    for step in range(mirror_input):
+        inputs[order[step % rows]] += 1
+    plan = []
+    for index in range(rows):
+        if cascodes[index] > legs[index]:
+            raise ValueError(f"row {index} has {cascodes[index]} cascode fingers over {legs[index]} leg fingers")
+        left = legs[index] // 2
+        plan.append((cascodes[index], left, inputs[index], legs[index] - left))
+    return plan
+
+
+def leg_slots(left, inputs, right, leg, mirror_input):
+    """Fingers of one leg row, with None for a break, and the net of every region.
+
+    The row starts on the summing node; a break is put in wherever the next finger cannot share
+    the region before it, as after an odd count of input fingers.
+    """
+    out_of = {leg.name: (leg.drain, leg.source), mirror_input.name: (mirror_input.source, mirror_input.drain)}
+    slots, regions = [], [leg.drain]
+    for name in [leg.name] * left + [mirror_input.name] * inputs + [leg.name] * right:
+        ends = out_of[name]
+        if regions[-1] not in ends:
+            slots.append(None)
+            regions.append(leg.source)
+        slots.append(name)
+        regions.append(ends[1] if regions[-1] == ends[0] else ends[0])
+    return slots, regions
+
+
+def draw_legs(cell, devices, rows, y_top, x0=0):
+    """Draws MSC, MLEG and MGI of `devices` in `rows` row pairs under y_top; returns a Leg.
+
+    devices: name -> schematic Mos for MSC (OUT, VCASC, SUM), MLEG (SUM, G, VSS) and MGI (X, G, VSS).
+    """
+    cascode, leg, mirror_input = devices["MSC"], devices["MLEG"], devices["MGI"]
+    for device in (cascode, leg, mirror_input):
+        check_size("n", device.width, device.length)
+    if len({(device.width, device.length) for device in (cascode, leg, mirror_input)}) != 1:
+        raise ValueError("the cascode, the leg and its input must share one finger size")
+    if cascode.source != leg.drain or leg.source != mirror_input.source or leg.gate != mirror_input.gate:
+        raise ValueError("the legs must run from the cascode through the leg to ground, the input beside the leg")
+    out, total, ground = cascode.drain, leg.drain, leg.source
+    w, l = nm(cascode.width), nm(cascode.length)
+    pitch = l + REGION
+    plan = leg_rows(cascode.fingers, leg.fingers, mirror_input.fingers, rows)
+    half = CONTACT // 2
+    licon_ys = _licon_column(w, CONTACT, CONTACT_PITCH, rule_nm("licon.5c"))
+    li_low, li_high = licon_ys[0] - half - LI_END, licon_ys[-1] + half + LI_END
+    mcon_ys = _licon_column(li_high - li_low, MCON, MCON_PITCH, 0)
+    strip_low = li_low + mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
+    strip_high = li_low + mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
+
+    bottom_nets = [leg.gate, mirror_input.drain, ground]
+    top_reach = HEAD_TOP + CHANNEL_GAP + TRACK
+    layouts = [leg_slots(left, inputs, right, leg, mirror_input) for _, left, inputs, right in plan]
+    widest = max(len(slots) for slots, _ in layouts) * pitch + REGION
+    tracks, plates, strips = [], [], []
+    counted = {cascode.name: 0, leg.name: 0, mirror_input.name: 0}
+    y = y_top
+    content = kdb.Box()
+
+    def contacts(x, y0):
+        for licon_y in licon_ys:
+            cell.square("licon", x, y0 + licon_y, CONTACT)
+        cell.box("li", x - half, y0 + li_low, x + half, y0 + li_high)
+        for mcon_y in mcon_ys:
+            cell.square("mcon", x, y0 + li_low + mcon_y, MCON)
+
+    def gate(x_left, y0, side, track_y):
+        x = x_left + l // 2
+        if side == "top":
+            cell.box("poly", x_left, y0 - rule_nm("poly.8"), x_left + l, y0 + w + HEAD_TOP)
+            licon_y = y0 + w + HEAD_LICON + half
+        else:
+            cell.box("poly", x_left, y0 - HEAD_TOP, x_left + l, y0 + w + rule_nm("poly.8"))
+            licon_y = y0 - HEAD_LICON - half
+        cell.square("licon", x, licon_y, CONTACT)
+        cell.square("npc", x, licon_y, CONTACT + 2 * rule_nm("licon.15"))
+        cell.box("li", x - half, licon_y - half - LI_END, x + half, licon_y + half + LI_END)
+        cell.square("mcon", x, licon_y, MCON)
+        landing = MCON // 2 + rule_nm("m1.5")
+        reach = VIA // 2 + rule_nm("via.5a")
+        if side == "top":
+            cell.box("met1", x - STUB // 2, licon_y - landing, x + STUB // 2, track_y + reach)
+        else:
+            cell.box("met1", x - STUB // 2, track_y - reach, x + STUB // 2, licon_y + landing)
+        cell.square("via", x, track_y, VIA)
+        return x
+
+    def diffusion(x_left, x_right, y0):
+        cell.box("diff", x_left, y0, x_right, y0 + w)
+
+    def implants(x_left, x_right, y0):
+        # one implant over the whole row, so that breaks and gaps between runs leave no notch
+        enclose = rule_nm("nsd.5a")
+        tip = rule_nm("hvntm.3")
+        cell.box("nsdm", x_left - enclose, y0 - enclose, x_right + enclose, y0 + w + enclose)
+        cell.box("hvntm", x_left - tip, y0 - tip, x_right + tip, y0 + w + tip)
+
+    def strip(x, y0, low, high, top_via):
+        for layer in ("met1", "met2"):
+            cell.box(layer, x - STRIP // 2, low, x + STRIP // 2, high)
+        inset = rule_nm("via.5a")
+        cuts = kdb.Box(x - STRIP // 2 + inset, y0 + strip_low + inset, x + STRIP // 2 - inset, y0 + strip_high - inset)
+        via_array(cell, "via", cuts, VIA, VIA_SPACE)
+        if top_via:
+            via_array(cell, "via2", cuts, VIA2, VIA2_SPACE)
+
+    pair_gaps = []
+    for number, ((cascodes, _, _, _), (slots, regions)) in enumerate(zip(plan, layouts)):
+        # heights, top down: cascode gate track, cascode row, bar, leg row, leg tracks
+        cascode_track = y - TRACK // 2
+        cascode_y0 = y - top_reach - w
+        cascode_y0 -= cascode_y0 % 5
+        leg_y0 = cascode_y0 - BAR_GAP - w
+        leg_tracks = [leg_y0 - HEAD_TOP - CHANNEL_GAP - TRACK // 2 - index * TRACK_PITCH
+                      for index in range(len(bottom_nets))]
+        row_bottom = leg_tracks[-1] - TRACK // 2
+        row_left = x0 + (widest - (len(slots) * pitch + REGION)) // 2
+        row_left -= row_left % 5
+        finger_x = [row_left + index * pitch + REGION for index in range(len(slots))]
+        region_x = [row_left + index * pitch + REGION // 2 for index in range(len(regions))]
+
+        # leg row, split at breaks
+        start = row_left
+        for index, name in enumerate(slots):
+            if name is None:
+                diffusion(start, finger_x[index], leg_y0)
+                start = finger_x[index] + l
+            else:
+                gate(finger_x[index], leg_y0, "bottom", leg_tracks[0])
+                counted[name] += 1
+        diffusion(start, finger_x[-1] + l + REGION, leg_y0)
+        implants(row_left, finger_x[-1] + l + REGION, leg_y0)
+
+        # cascode fingers over the middle leg fingers, in runs of one diffusion each
+        positions = [index for index, name in enumerate(slots) if name == leg.name]
+        skip = len(positions) - cascodes
+        chosen = positions[skip // 2: skip // 2 + cascodes]
+        runs = []
+        for position in chosen:
+            if runs and position == runs[-1][-1] + 1:
+                runs[-1].append(position)
+            else:
+                runs.append([position])
+        cascode_regions = {}
+        implants(finger_x[runs[0][0]] - REGION, finger_x[runs[-1][-1]] + l + REGION, cascode_y0)
+        for run in runs:
+            diffusion(finger_x[run[0]] - REGION, finger_x[run[-1]] + l + REGION, cascode_y0)
+            for position in run:
+                gate(finger_x[position], cascode_y0, "top", cascode_track)
+                counted[cascode.name] += 1
+                for side in (position, position + 1):
+                    cascode_regions[side] = total if regions[side] == total else out
+
+        # region metal: the summing node through the bar, OUT and VSS up to their plates
+        bar_top = cascode_y0 - BAR_MARGIN
+        bar_bottom = leg_y0 + w + BAR_MARGIN
+        for index, net in enumerate(regions):
+            x = region_x[index]
+            contacts(x, leg_y0)
+            low, high = leg_y0 + strip_low, leg_y0 + strip_high
+            strip(x, leg_y0, low, bar_bottom + 5 if net == total else high, net == ground)
+            if net in (ground, mirror_input.drain):
+                track_y = leg_tracks[bottom_nets.index(net)]
+                cell.box("met1", x - STUB // 2, track_y - VIA // 2 - rule_nm("via.5a"), x + STUB // 2, low + 5)
+                cell.square("via", x, track_y, VIA)
+        for index, net in cascode_regions.items():
+            x = region_x[index]
+            contacts(x, cascode_y0)
+            low, high = cascode_y0 + strip_low, cascode_y0 + strip_high
+            strip(x, cascode_y0, bar_top - 5 if net == total else low, high, net == out)
+        bar = kdb.Box(region_x[0] - STRIP // 2, bar_bottom, region_x[-1] + STRIP // 2, bar_top)
+        for layer in ("met1", "met2"):
+            cell.box(layer, bar.left, bar.bottom, bar.right, bar.top)
+        strips.append(bar)
+        tracks.append(Track(total, "bar", (bar.bottom + bar.top) // 2 // 5 * 5, [bar.left + 200, bar.right - 200]))
+
+        # tracks
+        tracks.append(_track(cell, cascode.gate, "top", cascode_track,
+                             [finger_x[position] + l // 2 for position in chosen]))
+        xs = {net: [] for net in bottom_nets}
+        xs[leg.gate] = [finger_x[index] + l // 2 for index, name in enumerate(slots) if name]
+        for index, net in enumerate(regions):
+            if net in (ground, mirror_input.drain):
+                xs[net].append(region_x[index])
+        for net, track_y in zip(bottom_nets, leg_tracks):
+            if xs[net]:
+                tracks.append(_track(cell, net, "bottom", track_y, xs[net]))
+
+        # plates: OUT over the cascode row and its channel, VSS over the leg row and its channels
+        span = (region_x[0] - STRIP // 2, region_x[-1] + STRIP // 2)
+        plates.append(("out", kdb.Box(span[0], cascode_y0 + strip_low - 100, span[1], y + PLATE_MARGIN - TRACK)))
+        plates.append(("ground", kdb.Box(span[0], row_bottom - PLATE_MARGIN + TRACK, span[1],
+                                         leg_y0 + strip_high + 100)))
+        tip = rule_nm("hvntm.3")
+        content += kdb.Box(row_left - tip, row_bottom, finger_x[-1] + l + REGION + tip, y)
+        y = row_bottom - PAIR_GAP
+        pair_gaps.append(row_bottom - PAIR_GAP // 2)
+
+    for name, count in counted.items():
+        if count != devices[name].fingers:
+            raise ValueError(f"{name}: {count} fingers drawn against {devices[name].fingers}")
+        device = devices[name]
+        cell.devices.append(Device(name=name, model=DEVICES["n"]["model"], drain=device.drain, gate=device.gate,
+                                   source=device.source, body=device.body, width=device.width,
+                                   length=device.length, fingers=count))
+    cell.pin(total, "met2", strips[0])
+    return _finish(cell, tracks, plates, content, pair_gaps[:-1], out, ground, total)
+
+
+def _track(cell, net, side, y, xs):
+    track = Track(net, side, y, list(xs))
+    start, end = track.extent()
+    cell.box("met2", start, y - TRACK // 2, end, y + TRACK // 2)
+    return track
+
+
+def _finish(cell, tracks, plates, content, gaps, out, ground, total):
+    for kind, plate in plates:
+        cell.box("met3", plate.left, plate.bottom, plate.right, plate.top)
+        via_array(cell, "via3", plate.enlarged(-200, -200), VIA3, VIA3_SPACE)
+
+    # met4: OUT stripes joined by spines and a bar; VSS islands with via4 up to the met5 sheet
+    spine = nm(SPINE_WIDTH)
+    left_spine, right_spine = content.left - SPINE_GAP, content.right + SPINE_GAP
+    stripes = [plate for kind, plate in plates if kind == "out"]
+    for plate in stripes:
+        cell.box("met4", left_spine, plate.bottom, right_spine, plate.top)
+    for kind, plate in plates:
+        if kind == "ground":
+            cell.box("met4", plate.left, plate.bottom, plate.right, plate.top)
+            via_array(cell, "via4", plate.enlarged(-VIA4_IN_MET5, -VIA4_IN_MET5), VIA4, VIA4_SPACE)
+    top = max(plate.top for plate in stripes)
+    bottom = min(plate.bottom for _, plate in plates)
+    bar = kdb.Box(left_spine - spine, top, right_spine + spine, top + spine)
+    for box in (kdb.Box(left_spine - spine, bottom, left_spine, top), kdb.Box(right_spine, bottom, right_spine + spine,
+                                                                             top), bar):
+        cell.box("met4", box.left, box.bottom, box.right, box.top)
+    sheet = kdb.Box(content.left, bottom, content.right, top)
+    cell.box("met5", sheet.left, sheet.bottom, sheet.right, sheet.top)
+    cell.pin(out, "met4", bar)
+    cell.pin(ground, "met5", sheet)
+
+    # two p-tap rings on VSS, with tap strips between the row pairs
+    ring = ptap_ring(cell, ground, "output legs", content.enlarged(CLEARANCE, CLEARANCE))
+    outer = ptap_ring(cell, ground, "output legs outer", ring.outer.enlarged(RING_GAP, RING_GAP))
+    if gaps:
+        tap_strips(cell, ring, gaps)
+    segments = [
+        ("cascode drain strip", "met1 + met2", STRIP / 1000, "two fingers"),
+        ("summing bar", "met1 + met2", None, "row"),
+    ]
+    return Leg(tracks, outer.outer.enlarged(rule_nm("hvdifftap.22"), rule_nm("hvdifftap.22")) + bar, [ring, outer],
+               segments, (out, ground, total))
+
+
+SPINE_WIDTH = 17.0      # um of met4 on each side, and the OUT bar's height

@@ -25,8 +25,9 @@ CELLS = {
 
 
 def block_netlists(folder):
-    """The block and each of its cells as a netlist that stands alone, NAME.spice."""
-    from .laser_driver import cells
+    """The block and each of its cells as a netlist that stands alone, NAME.spice, and each
+    cell's layout beside it, NAME.gds, drawn from the same device list."""
+    from .laser_driver import cells, layouts
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -34,6 +35,10 @@ def block_netlists(folder):
     for name, cell in cells().items():
         path = folder / f"{name}.spice"
         path.write_text(cell.spice())
+        written.append(path)
+    for name, cell in layouts().items():
+        path = folder / f"{name}.gds"
+        cell.layout.write(str(path))
         written.append(path)
     return written
 

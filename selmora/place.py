@@ -11,9 +11,10 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .cell import Cell
-from .mos import (HEAD_TOP, REGION, TRACK, VIA, VIA2, add_devices, channel_reach, draw_row, finish_tracks, nm,
+from .mos import (HEAD_TOP, REGION, TRACK, VIA, VIA2, add_devices, channel_reach, check_kit, draw_row, finish_tracks, nm,
                   rule_nm)
 from .ring import CLEARANCE, TAP_WIDTH, nwell_ring, ptap_ring, tap_strips
+from .rules import KIT
 from .schematic import Capacitor, Mos, Resistor
 
 ROW_GAP = 1200          # facing channels of two rows, with a tap strip between them
@@ -235,13 +236,14 @@ def join(cell, items):
     return joined
 
 
-def place(schematic, groups, passives=None, name=None, first=None):
+def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
     """Draws every element of `schematic` from the groups and the passives (default: all of them).
 
     `first` is (device names, drawer) for devices drawn by a drawer of their own at the top of
     the column: drawer(cell, devices, y_top) returns a Placed. Returns the cell, whose devices
     are then checked against the schematic's.
     """
+    check_kit(kit)
     devices = {element.name: element for element in schematic.elements if isinstance(element, Mos)}
     placed_names = [name for group in groups for chunks in group.rows for name, _ in chunks]
     placed_names += list(first[0]) if first else []

@@ -31,6 +31,18 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
+    "capm": (89, 44),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -124,6 +136,18 @@ RULES = {
     "m3.1": 0.30,
     "m3.2": 0.30,
     "m3.4": 0.065,          # met3 enclosure of via2
+    # via3 and the MIM capacitor
+    "via3.1": 0.20,
+    "via3.2": 0.20,
+    "capm.2a": 0.84,
+    "capm.2b": 1.2,         # bottom plate to other met3
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.4": 0.14,         # capm enclosure of via3
+    # precision poly resistors
+    "rpm.1a": 1.27,
+    "urpm.1a": 1.27,
+    "licon.1b": 0.19,       # width of a licon slot in a poly resistor
+    "licon.1c": 2.0,        # length of a licon slot in a poly resistor
     # latch-up
     "LU.2": 15.0,           # n diff to p tap
 }

@@ -311,10 +311,9 @@ def block_run(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("block")
     build(folder / "cells", ["laser_driver"])
-    schematic = folder / "cells" / "laser_driver.spice"
     text = (ROOT / "signoff" / "laser_driver.toml").read_text()
-    text, count = re.subn(r'(?m)^schematic = ".*"$', f'schematic = "{schematic}"', text)
-    assert count == 1
+    text, count = re.subn(r'(?m)^(schematic|layout) = "build/cells/', rf'\1 = "{folder}/cells/', text)
+    assert count == 3
     config = folder / "laser_driver.toml"
     config.write_text(text)
     done = subprocess.run(["signoff", "sim", str(config), "op", "ac", "--corner", "tt", "--schematic", "--out",

@@ -28,11 +28,12 @@ def test_every_port_labelled_on_its_metal(written, name):
 
 # build
 def test_build_writes_every_cell(tmp_path):
-    from selmora.laser_driver import cells
+    from selmora.laser_driver import cells, layouts
 
     written = build(tmp_path)
     expected = {tmp_path / f"{name}{suffix}" for name in CELLS for suffix in (".gds", ".spice")}
     expected |= {tmp_path / f"{name}.spice" for name in cells()}
+    expected |= {tmp_path / f"{name}.gds" for name in layouts()}
     assert set(written) == expected
     assert all(path.stat().st_size > 0 for path in expected)
 

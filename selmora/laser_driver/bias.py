@@ -1,6 +1,7 @@
 """Bias: a threshold-referenced current with its start-up, and the block's bias lines."""
 
 from ..place import Group, pattern, place, whole
+from ..rules import KIT
 from ..schematic import Schematic
 
 PORTS = ["VDD", "VSS", "VSSA", "VBP", "VBPC", "VBN", "VBNC", "VCASC", "VCI"]
@@ -75,7 +76,7 @@ def bias(sizing):
     return cell
 
 
-def bias_layout(sizing):
+def bias_layout(sizing, kit=KIT):
     """The reference pair MRN1, MRN2 ABBA, the NMOS copies beside it, the PMOS copies with
     each line's cascode next to its source, and MR2 in an n-well of its own on RA."""
     schematic = bias(sizing)
@@ -92,4 +93,4 @@ def bias_layout(sizing):
         ], "bias pmos"),
         Group("p", "RA", [whole(devices, "MR2")], "reference follower"),
     ]
-    return place(schematic, groups)
+    return place(schematic, groups, kit=kit)

@@ -1,13 +1,14 @@
 """The predistorting laser-driver output stage, assembled from its cells."""
 
+from ..rules import KIT
 from ..schematic import Schematic
-from .bias import bias
-from .cube import cube_path
-from .linear import linear_transconductor
+from .bias import bias, bias_layout
+from .cube import cube_layout, cube_path
+from .linear import linear_layout, linear_transconductor
 from .sizing import load
-from .square import square_path
-from .summer import current_summer
-from .weight_dac import BITS, weight_dac
+from .square import square_layout, square_path
+from .summer import current_summer, summer_layout
+from .weight_dac import BITS, weight_dac, weight_dac_layout
 
 CODE_BITS = BITS + 1
 PORTS = ["VDD", "VSS", "VSSA", "INP", "INN", "OUT",
@@ -44,3 +45,17 @@ def cells(sizing=None):
         top.instance(label, parts[name], Y=y, YR=f"YR{y[1]}", X="X", VCI="VCI", VDD="VDD", VSSA="VSSA", **bits)
     parts["laser_driver"] = top
     return parts
+
+
+def layouts(sizing=None, kit=KIT):
+    """Every cell of the block that has a layout, by name, drawn from the same device lists."""
+    sizing = sizing or load()
+    return {
+        "bias": bias_layout(sizing, kit),
+        "linear_transconductor": linear_layout(sizing, kit),
+        "current_summer": summer_layout(sizing, kit),
+        "square_path": square_layout(sizing, kit),
+        "cube_path": cube_layout(sizing, kit),
+        "square_dac": weight_dac_layout(sizing, "square_dac", kit),
+        "cube_dac": weight_dac_layout(sizing, "cube_dac", kit),
+    }

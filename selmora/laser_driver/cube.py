@@ -3,6 +3,7 @@
 from ..schematic import Schematic
 from .common import add, inverter, pmos_mirror, pmos_source, transmission_gate
 from ..place import Group, pattern, place, rows_of, whole
+from ..rules import KIT
 
 PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VCI", "VDD", "VSSA"]
 
@@ -48,7 +49,7 @@ def cube_path(sizing):
     return cell
 
 
-def cube_layout(sizing):
+def cube_layout(sizing, kit=KIT):
     """The signal pair and its common-mode device in common centroid, the cross pair ABBA,
     the tails, cascode and sign switches, and the PMOS mirror and offsets in their n-well."""
     schematic = cube_path(sizing)
@@ -68,4 +69,4 @@ def cube_layout(sizing):
             whole(devices, "MIP"),
         ], "cube pmos"),
     ]
-    return place(schematic, groups)
+    return place(schematic, groups, kit=kit)

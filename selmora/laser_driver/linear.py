@@ -3,6 +3,7 @@
 from ..schematic import Schematic
 from .common import add, pmos_mirror
 from ..place import Group, pattern, place, rows_of, whole
+from ..rules import KIT
 
 PORTS = ["INP", "INN", "X", "VBN", "VBP", "VBPC", "VDD", "VSSA"]
 
@@ -51,7 +52,7 @@ def linear_transconductor(sizing):
     return cell
 
 
-def linear_layout(sizing):
+def linear_layout(sizing, kit=KIT):
     """The pair and the tails ABBA over BAAB, the delay switches (each PMOS in the
     n-well of its input), the fold interleaved, and the bias source with its cascode."""
     schematic = linear_transconductor(sizing)
@@ -65,4 +66,4 @@ def linear_layout(sizing):
         Group("p", "INP", [whole(devices, "MDPP")], "delay switch INP"),
         Group("p", "INN", [whole(devices, "MDPN")], "delay switch INN"),
     ]
-    return place(schematic, groups)
+    return place(schematic, groups, kit=kit)

@@ -3,6 +3,7 @@
 from ..schematic import Schematic
 from .common import add, inverter, pmos_source, sign_fold
 from ..place import Group, pattern, place, whole
+from ..rules import KIT
 
 PORTS = ["INP", "INN", "SGN", "Y", "YR", "VCM", "VBN", "VBP", "VBPC", "VCI", "VDD", "VSSA"]
 
@@ -40,7 +41,7 @@ def square_path(sizing):
     return cell
 
 
-def square_layout(sizing):
+def square_layout(sizing, kit=KIT):
     """The squarer in common centroid (MQ3 outside, MQ1 and MQ2 mirrored inside), the
     cascodes ABBA, the tail and the switches, and the PMOS fold and offsets in their n-well."""
     schematic = square_path(sizing)
@@ -61,4 +62,4 @@ def square_layout(sizing):
             whole(devices, "MIP"),
         ], "square pmos"),
     ]
-    return place(schematic, groups)
+    return place(schematic, groups, kit=kit)

@@ -2,6 +2,7 @@
 
 from ..place import Group, place, rows_of, whole
 from ..power import draw_legs
+from ..rules import KIT
 from ..schematic import Schematic
 from .common import add
 
@@ -37,7 +38,7 @@ def current_summer(sizing):
 LEG_ROWS = 6
 
 
-def summer_layout(sizing):
+def summer_layout(sizing, kit=KIT):
     """The legs and the summer cascode in row pairs at the top, in a double p-tap ring on VSS;
     the input cascode and the follower's sink beside them, the follower on an isolated p-well
     of its own (its body is G), and the helper source in its n-well."""
@@ -52,4 +53,4 @@ def summer_layout(sizing):
         Group("n", "G", [whole(devices, "MF")], "follower", ring="isolated"),
         Group("p", "VDD", [whole(devices, "MHX")], "helper source"),
     ]
-    return place(schematic, groups, first=(("MSC", "MLEG", "MGI"), legs))
+    return place(schematic, groups, first=(("MSC", "MLEG", "MGI"), legs), kit=kit)

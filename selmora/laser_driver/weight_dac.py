@@ -2,6 +2,7 @@
 
 from ..schematic import Schematic
 from ..place import Group, pattern, place, whole
+from ..rules import KIT
 from .common import add, inverter
 
 BITS = 6
@@ -85,7 +86,7 @@ def switch_row(devices, prefix):
     return chunks
 
 
-def weight_dac_layout(sizing, name):
+def weight_dac_layout(sizing, name, kit=KIT):
     schematic = weight_dac(sizing, name)
     devices = schematic.device_table()
     groups = [
@@ -97,4 +98,4 @@ def weight_dac_layout(sizing, name):
         ], "dac nmos"),
         Group("p", "VDD", [whole(devices, *[f"MI{bit}P" for bit in range(BITS)])], "dac pmos"),
     ]
-    return place(schematic, groups)
+    return place(schematic, groups, kit=kit)

@@ -1,0 +1,475 @@
+"""Floorplan of the laser-driver block: its seven cells around one deep n-well, the ports and a picture."""
+
+import argparse
+import math
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .rules import DBU, LAYERS, RING_LABEL_LAYER
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "laser_driver.limits.toml"
+
+CORE = ("bias", "linear_transconductor", "square_path", "cube_path", "square_dac", "cube_dac")
+SUMMER = "current_summer"
+CELLS = (*CORE, SUMMER)
+
+# isolation, in nm
+DNW_MARGIN = 3000       # deep n-well past the core cells' outer rings
+NWELL_BAND = 1800       # n-well ring on VDD over the deep n-well's edge
+NWELL_OUTSIDE = 400     # of which this much lies outside the deep n-well
+NWELL_TO_DNW = 4500     # dnwell.3
+DNW_TO_DNW = 6300       # dnwell.2
+CHANNEL = 10000         # between core cells
+ISOLATION_GAP = DNW_TO_DNW
+
+ORIENTATIONS = {
+    "R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270,
+    "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "MXR90": kdb.Trans.M45, "MYR90": kdb.Trans.M135,
+}
+SIDES = ("left", "right", "top", "bottom")
+PORT_PITCH = 20000
+
+
+@dataclass(frozen=True)
+class Placement:
+    """A cell with the lower-left corner of its placed outline at (x, y) in um."""
+    cell: str
+    x: float
+    y: float
+    orientation: str = "R0"
+
+
+@dataclass(frozen=True)
+class Port:
+    """A port on one side of the block, next to a cell (or to one of that cell's pins)."""
+    name: str
+    side: str
+    cell: str
+    pin: str = ""
+
+
+PLAN = (
+    Placement("bias", 3.4, 3.4),
+    Placement("cube_path", 124.0, 306.5),
+    Placement("square_path", 161.5, 160.5),
+    Placement("cube_dac", 214.5, 306.5),
+    Placement("square_dac", 214.5, 223.5),
+    Placement("linear_transconductor", 233.5, 3.4),
+    Placement("current_summer", 377.5, 139.0),
+)
+
+PORTS = (
+    Port("VDD", "left", "bias"),
+    Port("VSSA", "left", "bias"),
+    Port("INP", "bottom", "linear_transconductor"),
+    Port("INN", "bottom", "linear_transconductor"),
+    Port("W2[6:0]", "top", "square_dac"),
+    Port("W3[6:0]", "top", "cube_dac"),
+    Port("OUT", "right", SUMMER, "OUT"),
+    Port("VSS", "right", SUMMER, "VSS"),
+)
+
+
+@dataclass
+class Drawn:
+    """A cell's layout and top cell, from its GDS or drawn now."""
+    name: str
+    layout: kdb.Layout
+    top: kdb.Cell
+
+    def box(self):
+        return self.top.bbox()
+
+    def region(self, layer):
+        number, datatype = RING_LABEL_LAYER if layer == "ring_label" else LAYERS[layer]
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def texts(self, layer):
+        number, datatype = RING_LABEL_LAYER if layer == "ring_label" else LAYERS[layer]
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return []
+        return [(shape.text_string, shape.text_pos) for shape in self.top.shapes(index).each(kdb.Shapes.STexts)]
+
+    def pin(self, net):
+        """The first pin box of `net`, on the highest metal that has one."""
+        for metal in ("met5", "met4", "met3", "met2", "met1"):
+            boxes = [polygon.bbox() for polygon in self.region(f"{metal}_pin").each()]
+            for text, point in self.texts(f"{metal}_label"):
+                if text == net:
+                    for box in boxes:
+                        if box.contains(point):
+                            return box
+        raise ValueError(f"cell {self.name} has no pin {net}")
+
+    def ring(self, guards):
+        """Outer box of the tap ring labelled as guarding `guards`."""
+        tap = self.region("tap")
+        for text, point in self.texts("ring_label"):
+            if text.split(" ", 3)[3:] == [guards]:
+                for polygon in tap.each():
+                    if polygon.bbox().p1 == point:
+                        return polygon.bbox()
+        raise ValueError(f"cell {self.name} has no ring around {guards}")
+
+
+def read_cells(folder):
+    """Every cell of the block from FOLDER/NAME.gds."""
+    folder = Path(folder)
+    cells = {}
+    for name in CELLS:
+        path = folder / f"{name}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; build the cells with "
+                                    f"python3 -m selmora.build --out {folder} laser_driver")
+        layout = kdb.Layout()
+        layout.read(str(path))
+        top = layout.cell(name)
+        if top is None:
+            raise ValueError(f"{path} holds no cell named {name}")
+        if abs(layout.dbu - DBU) > 1e-9:
+            raise ValueError(f"{path} has a database unit of {layout.dbu} um, not {DBU}")
+        cells[name] = Drawn(name, layout, top)
+    return cells
+
+
+def draw_cells():
+    """Every cell of the block, drawn now from sizing/laser_driver.toml."""
+    from .laser_driver import layouts
+
+    return {name: Drawn(name, cell.layout, cell.top) for name, cell in layouts().items()}
+
+
+@dataclass
+class Placed:
+    cell: str
+    orientation: str
+    trans: kdb.Trans
+    box: kdb.Box            # nm, block coordinates
+
+
+@dataclass
+class Floorplan:
+    placed: dict
+    core: kdb.Box
+    deep_nwell: kdb.Box
+    band: tuple             # inner and outer edge of the n-well ring
+    outline: kdb.Box
+    ports: dict = field(default_factory=dict)   # name -> (side, point)
+
+    def area_um2(self):
+        return self.outline.width() * DBU * self.outline.height() * DBU
+
+
+def nm(value):
+    return round(value / DBU)
+
+
+def place(placement, drawn):
+    if placement.orientation not in ORIENTATIONS:
+        raise ValueError(f"{placement.cell}: orientation {placement.orientation!r} is not one of "
+                         f"{', '.join(ORIENTATIONS)}")
+    turn = kdb.Trans(ORIENTATIONS[placement.orientation])
+    turned = drawn.box().transformed(turn)
+    shift = kdb.Vector(nm(placement.x) - turned.left, nm(placement.y) - turned.bottom)
+    trans = kdb.Trans(shift) * turn
+    return Placed(placement.cell, placement.orientation, trans, drawn.box().transformed(trans))
+
+
+def floorplan(cells, plan=PLAN, ports=PORTS):
+    names = [placement.cell for placement in plan]
+    stray = sorted({name for name in names if name not in CELLS})
+    if stray:
+        raise ValueError(f"the plan places {', '.join(stray)}, which the block does not have "
+                         f"(its cells are {', '.join(CELLS)})")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    missing = [name for name in CELLS if name not in names]
+    if twice or missing:
+        raise ValueError(f"every cell must be placed exactly once: placed twice {twice}, not placed {missing}")
+    absent = [name for name in CELLS if name not in cells]
+    if absent:
+        raise ValueError(f"no layout for {', '.join(absent)}")
+
+    placed = {placement.cell: place(placement, cells[placement.cell]) for placement in plan}
+    core = kdb.Box()
+    for name in CORE:
+        core += placed[name].box
+    deep_nwell = core.enlarged(DNW_MARGIN, DNW_MARGIN)
+    band = (deep_nwell.enlarged(NWELL_OUTSIDE - NWELL_BAND, NWELL_OUTSIDE - NWELL_BAND),
+            deep_nwell.enlarged(NWELL_OUTSIDE, NWELL_OUTSIDE))
+    outline = band[1] + placed[SUMMER].box
+    plan = Floorplan(placed, core, deep_nwell, band, outline)
+    plan.ports = port_points(plan, cells, ports)
+    return plan
+
+
+def port_points(plan, cells, ports):
+    """Each port's point on the outline, beside its cell; ports that would meet are spread apart."""
+    outline = plan.outline
+    anchors = {}
+    for port in ports:
+        if port.side not in SIDES:
+            raise ValueError(f"port {port.name}: side {port.side!r} is not one of {', '.join(SIDES)}")
+        placed = plan.placed[port.cell]
+        box = cells[port.cell].pin(port.pin).transformed(placed.trans) if port.pin else placed.box
+        centre = box.center()
+        anchors.setdefault((port.side, centre.y if port.side in ("left", "right") else centre.x), []).append(port)
+
+    points = {}
+    for (side, along), group in anchors.items():
+        for index, port in enumerate(group):
+            offset = along + round((index - (len(group) - 1) / 2) * PORT_PITCH)
+            points[port.name] = (side, {
+                "left": kdb.Point(outline.left, offset), "right": kdb.Point(outline.right, offset),
+                "bottom": kdb.Point(offset, outline.bottom), "top": kdb.Point(offset, outline.top),
+            }[side])
+    return points
+
+
+def gap(first, second):
+    """Distance in nm between two boxes, 0 when they touch or overlap."""
+    dx = max(first.left - second.right, second.left - first.right, 0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+    return math.hypot(dx, dy)
+
+
+def crowded(plan):
+    """Pairs of core cells closer than CHANNEL, and the summer if it is closer than ISOLATION_GAP to the deep n-well."""
+    close = []
+    for index, first in enumerate(CORE):
+        for second in CORE[index + 1:]:
+            distance = gap(plan.placed[first].box, plan.placed[second].box)
+            if distance < CHANNEL:
+                close.append((first, second, distance * DBU))
+    summer = plan.placed[SUMMER].box
+    if summer.overlaps(plan.deep_nwell) or gap(summer, plan.deep_nwell) < ISOLATION_GAP:
+        close.append((SUMMER, "deep n-well", gap(summer, plan.deep_nwell) * DBU))
+    return close
+
+
+def well_clearances(plan, cells):
+    """Least distance in um from the summer's own n-well and deep n-well to the core's deep n-well."""
+    trans = plan.placed[SUMMER].trans
+    clearances = {}
+    for layer in ("nwell", "dnwell"):
+        shapes = cells[SUMMER].region(layer).transformed(trans)
+        distances = [gap(polygon.bbox(), plan.deep_nwell) for polygon in shapes.each()]
+        clearances[layer] = min(distances) * DBU if distances else math.inf
+    return clearances
+
+
+def area_limit(path=LIMITS):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    for row in limits.get("spec", []):
+        if row.get("name") == "core_area":
+            return float(row["max"])
+    raise ValueError(f"{path} has no core_area row")
+
+
+def um(value):
+    return value * DBU
+
+
+def report(plan, cells, limit):
+    lines = [f"{'cell':24s} {'x':>8s} {'y':>8s} {'orient':>6s} {'width':>8s} {'height':>8s} {'area':>9s}"]
+    for name in CELLS:
+        placed = plan.placed[name]
+        box = placed.box
+        lines.append(f"{name:24s} {um(box.left):8.2f} {um(box.bottom):8.2f} {placed.orientation:>6s} "
+                     f"{um(box.width()):8.2f} {um(box.height()):8.2f} {um(box.width()) * um(box.height()):9.0f}")
+    cells_area = sum(um(plan.placed[name].box.width()) * um(plan.placed[name].box.height()) for name in CELLS)
+    lines += [
+        "",
+        f"cells together        {cells_area:.0f} um2",
+        f"core cells            {describe(plan.core)}",
+        f"deep n-well           {describe(plan.deep_nwell)}",
+        f"n-well ring outer     {describe(plan.band[1])}",
+        f"outline               {describe(plan.outline)}",
+        f"area                  {plan.area_um2():.0f} um2 against core_area {limit:.0f} um2 at most "
+        f"({plan.area_um2() / limit:.1%})",
+    ]
+    clearances = well_clearances(plan, cells)
+    lines.append(f"summer to deep n-well {um(gap(plan.placed[SUMMER].box, plan.deep_nwell)):.2f} um, "
+                 f"its n-well {clearances['nwell']:.2f} um, its deep n-well {clearances['dnwell']:.2f} um")
+    lines.append("")
+    for name, (side, point) in plan.ports.items():
+        lines.append(f"port {name:9s} {side:6s} at ({um(point.x):.1f}, {um(point.y):.1f})")
+    return "\n".join(lines)
+
+
+def describe(box):
+    return (f"({um(box.left):.2f}, {um(box.bottom):.2f}) to ({um(box.right):.2f}, {um(box.top):.2f}), "
+            f"{um(box.width()):.2f} x {um(box.height()):.2f} um")
+
+
+# picture
+
+STYLE = {
+    # layer: (frame colour, fill colour, dither pattern, frame width)
+    "band": (0x2e8b57, 0x8fd19e, 2, 1),
+    "deep_nwell": (0x1b5e20, 0x1b5e20, 1, 2),
+    "core": (0x1f4e9c, 0xd6e2f5, 0, 2),
+    "summer": (0x8a4b08, 0xf6dfc2, 0, 2),
+    "legs": (0xb23c17, 0xb23c17, 0, 1),
+    "current": (0xd7191c, 0xd7191c, 0, 1),
+    "port": (0x000000, 0x000000, 0, 1),
+    "outline": (0x000000, 0x000000, 1, 1),
+    "text": (0x000000, 0x000000, 0, 1),
+}
+LEGS = ("output legs", "output legs outer")
+CURRENT_WIDTH = 3000
+
+
+def picture_layout(plan, cells):
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("floorplan")
+    layers = {name: layout.layer(index + 1, 0) for index, name in enumerate(STYLE)}
+
+    def shapes(name):
+        return top.shapes(layers[name])
+
+    def text(string, x, y, size, halign=kdb.HAlign.HAlignCenter, valign=kdb.VAlign.VAlignCenter):
+        label = kdb.DText(string, kdb.DTrans(kdb.DVector(x, y)))
+        label.size = size
+        label.halign = halign
+        label.valign = valign
+        shapes("text").insert(label)
+
+    # isolation
+    shapes("band").insert(kdb.Region(plan.band[1]) - kdb.Region(plan.band[0]))
+    shapes("deep_nwell").insert(kdb.Region(plan.deep_nwell) - kdb.Region(plan.deep_nwell.enlarged(-500, -500)))
+    text("deep n-well (VSSA p-well), n-well ring on VDD", um(plan.deep_nwell.left) + 4,
+         um(plan.deep_nwell.top) + 5, 6, kdb.HAlign.HAlignLeft)
+
+    # cells
+    for name, placed in plan.placed.items():
+        box = placed.box
+        shapes("summer" if name == SUMMER else "core").insert(box)
+        x, y = um(box.center().x), um(box.center().y)
+        if name == SUMMER:
+            y = um(box.bottom) + 22
+        text(name, x, y + 5, 7)
+        text(f"{um(box.width()):.0f} x {um(box.height()):.0f} um", x, y - 5, 6)
+
+    # output legs: the double ring and the path of the peak current
+    summer = cells[SUMMER]
+    trans = plan.placed[SUMMER].trans
+    for guards in LEGS:
+        outer = summer.ring(guards).transformed(trans)
+        shapes("legs").insert(kdb.Region(outer) - kdb.Region(outer.enlarged(-1000, -1000)))
+    legs = summer.ring(LEGS[0]).transformed(trans)
+    out_y = plan.ports["OUT"][1].y
+    vss_y = plan.ports["VSS"][1].y
+    middle = legs.center().x
+    path = [kdb.Point(plan.outline.right + 12000, out_y), kdb.Point(middle, out_y), kdb.Point(middle, vss_y),
+            kdb.Point(plan.outline.right + 12000, vss_y)]
+    shapes("current").insert(kdb.Path(path, CURRENT_WIDTH))
+    for tip, pointing in ((kdb.Point(middle, (out_y + vss_y) // 2), (0, -1)),
+                          (kdb.Point(plan.outline.right + 14000, vss_y), (1, 0))):
+        shapes("current").insert(arrow(tip, pointing))
+    text("peak laser current:", um(plan.outline.right) + 4, um(out_y) + 12, 6, kdb.HAlign.HAlignLeft)
+    text("OUT, MSC, MLEG, VSS", um(plan.outline.right) + 4, um(out_y) + 5, 6, kdb.HAlign.HAlignLeft)
+
+    # ports and outline
+    for name, (side, point) in plan.ports.items():
+        half = 2500
+        shapes("port").insert(kdb.Box(point.x - half, point.y - half, point.x + half, point.y + half))
+        x, y = um(point.x), um(point.y)
+        if side == "left":
+            text(name, x - 5, y, 7, kdb.HAlign.HAlignRight)
+        elif side == "right":
+            text(name, x + 5, y + 8 if name == "OUT" else y - 8, 7, kdb.HAlign.HAlignLeft)
+        elif side == "top":
+            text(name, x, y + 8, 7)
+        else:
+            text(name, x, y - 8, 7)
+    shapes("outline").insert(plan.outline)
+    text(f"outline {um(plan.outline.width()):.1f} x {um(plan.outline.height()):.1f} um, "
+         f"{plan.area_um2():.0f} um2", um(plan.outline.left), um(plan.outline.bottom) - 22, 7, kdb.HAlign.HAlignLeft)
+    return layout, layers
+
+
+def arrow(tip, pointing, length=9000, width=8000):
+    dx, dy = pointing
+    base = kdb.Point(tip.x - dx * length, tip.y - dy * length)
+    side = kdb.Vector(-dy * width // 2, dx * width // 2)
+    return kdb.Polygon([tip, base + side, base - side])
+
+
+def draw_picture(plan, cells, path, width=900):
+    import klayout.lay as lay
+
+    layout, layers = picture_layout(plan, cells)
+    view = lay.LayoutView()
+    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-font", "2"),
+                       ("text-color", "#000000"), ("default-text-size", "6")):
+        view.set_config(key, value)
+    view.show_layout(layout, False)
+    view.max_hier()
+    view.clear_layers()
+    for name, (frame, fill, dither, line) in STYLE.items():
+        info = layout.get_info(layers[name])
+        properties = lay.LayerProperties()
+        properties.source = f"{info.layer}/{info.datatype}@1"
+        properties.frame_color = frame
+        properties.fill_color = fill
+        properties.dither_pattern = dither
+        properties.width = line
+        properties.name = name
+        view.insert_layer(view.end_layers(), properties)
+
+    area = layout.top_cell().dbbox().enlarged(8, 8)
+    height = round(width * area.height() / area.width())
+    view.save_image_with_options(str(path), width, height, 0, 2, 0, area, False)
+    return path
+
+
+def provenance():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m selmora.floorplan", description=__doc__)
+    parser.add_argument("--cells", type=Path, help="folder with NAME.gds of every cell (default: draw them now)")
+    parser.add_argument("--png", type=Path, help="write the picture here")
+    options = parser.parse_args(arguments)
+
+    cells = read_cells(options.cells) if options.cells else draw_cells()
+    plan = floorplan(cells)
+    limit = area_limit()
+    print(f"cells from {options.cells or 'sizing/laser_driver.toml, drawn now'}, {provenance()}")
+    print(report(plan, cells, limit))
+
+    if options.png:
+        options.png.parent.mkdir(parents=True, exist_ok=True)
+        draw_picture(plan, cells, options.png)
+        print(f"wrote {options.png} ({options.png.stat().st_size} bytes)")
+
+    close = crowded(plan)
+    for first, second, distance in close:
+        print(f"too close: {first} and {second}, {distance:.2f} um")
+    if plan.area_um2() > limit:
+        print(f"the outline is over the core_area row by {plan.area_um2() - limit:.0f} um2")
+    return 1 if close or plan.area_um2() > limit else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,4 +1,4 @@
-"""Floorplan of the laser-driver block: its seven cells around one deep n-well, the ports and a picture."""
+"""Floorplan of the laser-driver block, with its seven cells around one deep n-well, its ports and a picture."""
 
 import argparse
 import math
@@ -10,7 +10,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .rules import DBU, LAYERS, RING_LABEL_LAYER
+from .isolation import OVERLAP_OUTSIDE
+from .rules import DBU, LAYERS, RING_LABEL_LAYER, nm
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "laser_driver.limits.toml"
@@ -19,13 +20,16 @@ CORE = ("bias", "linear_transconductor", "square_path", "cube_path", "square_dac
 SUMMER = "current_summer"
 CELLS = (*CORE, SUMMER)
 
-# isolation, in nm
+# isolation and spacing, in nm
 DNW_MARGIN = 3000       # deep n-well past the core cells' outer rings
 NWELL_BAND = 1800       # n-well ring on VDD over the deep n-well's edge
-NWELL_OUTSIDE = 400     # of which this much lies outside the deep n-well
-NWELL_TO_DNW = 4500     # dnwell.3
+NWELL_OUTSIDE = OVERLAP_OUTSIDE
+NWELL_TO_DNW = 4500     # nwell.7
 DNW_TO_DNW = 6300       # dnwell.2
-CHANNEL = 10000         # between core cells
+CHANNEL = 10000         # between core cells, 14 met3 straps at the placer's 0.7 um pitch
+
+# The summer holds a deep n-well and n-well of its own, so it keeps the larger of the two
+# well spacings from the core's deep n-well. That holds however the summer is turned.
 ISOLATION_GAP = DNW_TO_DNW
 
 ORIENTATIONS = {
@@ -33,7 +37,7 @@ ORIENTATIONS = {
     "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "MXR90": kdb.Trans.M45, "MYR90": kdb.Trans.M135,
 }
 SIDES = ("left", "right", "top", "bottom")
-PORT_PITCH = 20000
+PORT_PITCH = 50000
 
 
 @dataclass(frozen=True)
@@ -170,10 +174,6 @@ class Floorplan:
         return self.outline.width() * DBU * self.outline.height() * DBU
 
 
-def nm(value):
-    return round(value / DBU)
-
-
 def place(placement, drawn):
     if placement.orientation not in ORIENTATIONS:
         raise ValueError(f"{placement.cell}: orientation {placement.orientation!r} is not one of "
@@ -185,8 +185,8 @@ def place(placement, drawn):
     return Placed(placement.cell, placement.orientation, trans, drawn.box().transformed(trans))
 
 
-def floorplan(cells, plan=PLAN, ports=PORTS):
-    names = [placement.cell for placement in plan]
+def floorplan(cells, placements=PLAN, ports=PORTS):
+    names = [placement.cell for placement in placements]
     stray = sorted({name for name in names if name not in CELLS})
     if stray:
         raise ValueError(f"the plan places {', '.join(stray)}, which the block does not have "
@@ -199,7 +199,7 @@ def floorplan(cells, plan=PLAN, ports=PORTS):
     if absent:
         raise ValueError(f"no layout for {', '.join(absent)}")
 
-    placed = {placement.cell: place(placement, cells[placement.cell]) for placement in plan}
+    placed = {placement.cell: place(placement, cells[placement.cell]) for placement in placements}
     core = kdb.Box()
     for name in CORE:
         core += placed[name].box
@@ -207,9 +207,9 @@ def floorplan(cells, plan=PLAN, ports=PORTS):
     band = (deep_nwell.enlarged(NWELL_OUTSIDE - NWELL_BAND, NWELL_OUTSIDE - NWELL_BAND),
             deep_nwell.enlarged(NWELL_OUTSIDE, NWELL_OUTSIDE))
     outline = band[1] + placed[SUMMER].box
-    plan = Floorplan(placed, core, deep_nwell, band, outline)
-    plan.ports = port_points(plan, cells, ports)
-    return plan
+    result = Floorplan(placed, core, deep_nwell, band, outline)
+    result.ports = port_points(result, cells, ports)
+    return result
 
 
 def port_points(plan, cells, ports):
@@ -243,7 +243,7 @@ def gap(first, second):
 
 
 def crowded(plan):
-    """Pairs of core cells closer than CHANNEL, and the summer if it is closer than ISOLATION_GAP to the deep n-well."""
+    """Core cells closer than CHANNEL to each other, and the summer if it is inside ISOLATION_GAP."""
     close = []
     for index, first in enumerate(CORE):
         for second in CORE[index + 1:]:
@@ -298,6 +298,10 @@ def report(plan, cells, limit):
         f"area                  {plan.area_um2():.0f} um2 against core_area {limit:.0f} um2 at most "
         f"({plan.area_um2() / limit:.1%})",
     ]
+    pairs = [(gap(plan.placed[first].box, plan.placed[second].box), first, second)
+             for index, first in enumerate(CORE) for second in CORE[index + 1:]]
+    least, first, second = min(pairs)
+    lines.append(f"least core channel    {um(least):.2f} um, {first} to {second}")
     clearances = well_clearances(plan, cells)
     lines.append(f"summer to deep n-well {um(gap(plan.placed[SUMMER].box, plan.deep_nwell)):.2f} um, "
                  f"its n-well {clearances['nwell']:.2f} um, its deep n-well {clearances['dnwell']:.2f} um")
@@ -321,13 +325,15 @@ STYLE = {
     "core": (0x1f4e9c, 0xd6e2f5, 0, 2),
     "summer": (0x8a4b08, 0xf6dfc2, 0, 2),
     "legs": (0xb23c17, 0xb23c17, 0, 1),
+    "x": (0x7b1fa2, 0x7b1fa2, 0, 1),
     "current": (0xd7191c, 0xd7191c, 0, 1),
     "port": (0x000000, 0x000000, 0, 1),
     "outline": (0x000000, 0x000000, 1, 1),
     "text": (0x000000, 0x000000, 0, 1),
 }
 LEGS = ("output legs", "output legs outer")
-CURRENT_WIDTH = 3000
+X_SOURCES = ("linear_transconductor", "square_dac", "cube_dac")
+MARGINS = (40, 30, 45, 24)      # um of picture left, below, right and above the outline
 
 
 def picture_layout(plan, cells):
@@ -339,18 +345,21 @@ def picture_layout(plan, cells):
     def shapes(name):
         return top.shapes(layers[name])
 
-    def text(string, x, y, size, halign=kdb.HAlign.HAlignCenter, valign=kdb.VAlign.VAlignCenter):
-        label = kdb.DText(string, kdb.DTrans(kdb.DVector(x, y)))
+    def text(string, x, y, size, halign=kdb.HAlign.HAlignCenter, valign=kdb.VAlign.VAlignCenter, turn=kdb.DTrans.R0):
+        label = kdb.DText(string, kdb.DTrans(turn, kdb.DVector(x, y)))
         label.size = size
         label.halign = halign
         label.valign = valign
         shapes("text").insert(label)
 
+    def frame(layer, box, width):
+        shapes(layer).insert(kdb.Region(box) - kdb.Region(box.enlarged(-width, -width)))
+
     # isolation
-    shapes("band").insert(kdb.Region(plan.band[1]) - kdb.Region(plan.band[0]))
-    shapes("deep_nwell").insert(kdb.Region(plan.deep_nwell) - kdb.Region(plan.deep_nwell.enlarged(-500, -500)))
-    text("deep n-well (VSSA p-well), n-well ring on VDD", um(plan.deep_nwell.left) + 4,
-         um(plan.deep_nwell.top) + 5, 6, kdb.HAlign.HAlignLeft)
+    frame("band", plan.band[1], plan.band[1].left - plan.band[0].left)
+    frame("deep_nwell", plan.deep_nwell, 500)
+    text("deep n-well, VSSA p-well, VDD n-well ring", um(plan.deep_nwell.left) + 2,
+         um(plan.band[1].top) + 6, 6, kdb.HAlign.HAlignLeft)
 
     # cells
     for name, placed in plan.placed.items():
@@ -358,45 +367,63 @@ def picture_layout(plan, cells):
         shapes("summer" if name == SUMMER else "core").insert(box)
         x, y = um(box.center().x), um(box.center().y)
         if name == SUMMER:
-            y = um(box.bottom) + 22
-        text(name, x, y + 5, 7)
-        text(f"{um(box.width()):.0f} x {um(box.height()):.0f} um", x, y - 5, 6)
+            y = um(box.bottom) + 30
+        size_label = f"{um(box.width()):.0f} x {um(box.height()):.0f} um"
+        if box.width() < 60000 < box.height():
+            size = min(7.0, 0.9 * um(box.height()) / max(len(name), len(size_label)))
+            text(name, x - 5, y, size, turn=kdb.DTrans.R90)
+            text(size_label, x + 5, y, min(6.0, size), turn=kdb.DTrans.R90)
+        else:
+            size = min(7.0, 0.9 * um(box.width()) / max(len(name), len(size_label)))
+            text(name, x, y + 5, size)
+            text(size_label, x, y - 5, min(6.0, size))
 
-    # output legs: the double ring and the path of the peak current
+    # X: every source's right edge to the summer's input
     summer = cells[SUMMER]
     trans = plan.placed[SUMMER].trans
+    lane = (plan.core.right + plan.placed[SUMMER].box.left) // 2
+    target = summer.pin("X").transformed(trans).center()
+    ys = [target.y]
+    for name in X_SOURCES:
+        placed = plan.placed[name]
+        y = cells[name].pin("X").transformed(placed.trans).center().y
+        shapes("x").insert(kdb.Box(placed.box.right, y - 600, lane, y + 600))
+        ys.append(y)
+    shapes("x").insert(kdb.Box(lane - 600, min(ys) - 600, lane + 600, max(ys) + 600))
+    shapes("x").insert(kdb.Box(lane, target.y - 600, target.x, target.y + 600))
+    text("X", um(target.x) + 3, um(target.y) + 4, 6, kdb.HAlign.HAlignLeft)
+
+    # output legs: the double ring and the path of the peak current
     for guards in LEGS:
-        outer = summer.ring(guards).transformed(trans)
-        shapes("legs").insert(kdb.Region(outer) - kdb.Region(outer.enlarged(-1000, -1000)))
+        frame("legs", summer.ring(guards).transformed(trans), 600)
     legs = summer.ring(LEGS[0]).transformed(trans)
     out_y = plan.ports["OUT"][1].y
     vss_y = plan.ports["VSS"][1].y
     middle = legs.center().x
-    path = [kdb.Point(plan.outline.right + 12000, out_y), kdb.Point(middle, out_y), kdb.Point(middle, vss_y),
-            kdb.Point(plan.outline.right + 12000, vss_y)]
-    shapes("current").insert(kdb.Path(path, CURRENT_WIDTH))
-    for tip, pointing in ((kdb.Point(middle, (out_y + vss_y) // 2), (0, -1)),
-                          (kdb.Point(plan.outline.right + 14000, vss_y), (1, 0))):
-        shapes("current").insert(arrow(tip, pointing))
-    text("peak laser current:", um(plan.outline.right) + 4, um(out_y) + 12, 6, kdb.HAlign.HAlignLeft)
-    text("OUT, MSC, MLEG, VSS", um(plan.outline.right) + 4, um(out_y) + 5, 6, kdb.HAlign.HAlignLeft)
+    right = plan.outline.right
+    shapes("current").insert(kdb.Path([kdb.Point(right, out_y), kdb.Point(middle, out_y), kdb.Point(middle, vss_y),
+                                       kdb.Point(right, vss_y)], 2500))
+    shapes("current").insert(arrow(kdb.Point(middle, (out_y + vss_y) // 2 - 4000), (0, -1)))
+    shapes("current").insert(arrow(kdb.Point(right - 4000, vss_y), (1, 0)))
+    box = plan.placed[SUMMER].box
+    for index, line in enumerate(("red: peak laser current", "brown: double p-tap ring", "purple: X")):
+        text(line, um(box.left) + 1, um(box.bottom) - 10 - 7 * index, 4.5, kdb.HAlign.HAlignLeft)
 
     # ports and outline
     for name, (side, point) in plan.ports.items():
-        half = 2500
-        shapes("port").insert(kdb.Box(point.x - half, point.y - half, point.x + half, point.y + half))
+        shapes("port").insert(kdb.Box(point.x - 2500, point.y - 2500, point.x + 2500, point.y + 2500))
         x, y = um(point.x), um(point.y)
         if side == "left":
             text(name, x - 5, y, 7, kdb.HAlign.HAlignRight)
         elif side == "right":
-            text(name, x + 5, y + 8 if name == "OUT" else y - 8, 7, kdb.HAlign.HAlignLeft)
+            text(name, x + 5, y + 7, 7, kdb.HAlign.HAlignLeft)
         elif side == "top":
             text(name, x, y + 8, 7)
         else:
             text(name, x, y - 8, 7)
     shapes("outline").insert(plan.outline)
     text(f"outline {um(plan.outline.width()):.1f} x {um(plan.outline.height()):.1f} um, "
-         f"{plan.area_um2():.0f} um2", um(plan.outline.left), um(plan.outline.bottom) - 22, 7, kdb.HAlign.HAlignLeft)
+         f"{plan.area_um2():.0f} um2", um(plan.outline.left), um(plan.outline.bottom) - 20, 7, kdb.HAlign.HAlignLeft)
     return layout, layers
 
 
@@ -429,7 +456,9 @@ def draw_picture(plan, cells, path, width=900):
         properties.name = name
         view.insert_layer(view.end_layers(), properties)
 
-    area = layout.top_cell().dbbox().enlarged(8, 8)
+    left, below, right, above = MARGINS
+    outline = plan.outline.to_dtype(DBU)
+    area = kdb.DBox(outline.left - left, outline.bottom - below, outline.right + right, outline.top + above)
     height = round(width * area.height() / area.width())
     view.save_image_with_options(str(path), width, height, 0, 2, 0, area, False)
     return path

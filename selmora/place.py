@@ -270,6 +270,7 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
         item = first[1](cell, devices, y_top)
         items.append(Placed(list(item.tracks), item.box, list(item.rings)))
         pinned.update(item.pinned)
+        cell.current_paths = getattr(item, "segments", [])
     for group in groups:
         gap = ISOLATION_GAP if group.ring_kind() == "isolated" or (items and items[-1].isolated) else GROUP_GAP
         if items:
@@ -355,20 +356,28 @@ def pattern(devices, letters, **names):
 
 
 def rows_of(chunks, devices, most=None):
-    """Splits a chunk list into rows of at most `most` fingers (default: MAX_ROW of fingers)."""
-    if most is None:
-        name = chunks[0][0]
-        most = max(1, int(MAX_ROW / (devices[name].length + REGION / 1000)))
+    """Splits a chunk list into rows of at most `most` fingers, or by default of at most MAX_ROW um
+    of fingers, each finger counted at its own pitch."""
+    if most is not None and (type(most) is not int or most < 1):
+        raise ValueError(f"a row must hold at least one finger, not {most!r}")
+
+    def pitch(name):
+        return 1 if most is not None else devices[name].length + REGION / 1000
+
+    limit = most if most is not None else MAX_ROW
     rows, row, used = [], [], 0
     for name, count in chunks:
         while count:
-            take = min(count, most - used)
-            row.append((name, take))
-            used += take
-            count -= take
-            if used == most:
+            take = min(count, max(0, int((limit - used) / pitch(name) + 1e-9)))
+            if take == 0:
+                if not row:
+                    raise ValueError(f"one finger of {name} is longer than a row")
                 rows.append(row)
                 row, used = [], 0
+                continue
+            row.append((name, take))
+            used += take * pitch(name)
+            count -= take
     if row:
         rows.append(row)
     return rows

@@ -31,6 +31,7 @@ VIA4_SPACE = 800
 VIA4_IN_MET4 = 190
 VIA4_IN_MET5 = 310
 VIA2_SPACE = 200
+SPINE_WIDTH = 20.0      # um of met4 on each side, and the OUT bar's height
 VIA_SPACE = 170
 
 
@@ -40,7 +41,7 @@ class Leg:
     tracks: list
     box: kdb.Box
     rings: list
-    segments: list = field(default_factory=list)    # (segment, layer, width um, current share)
+    segments: list = field(default_factory=list)    # (segment, layers, width um, share of the peak)
     pinned: tuple = ()
 
 
@@ -73,6 +74,8 @@ def leg_rows(cascode, leg, mirror_input, rows):
     The input device sits in the middle of each leg row and is spread from the middle row
     outward, so the mirror's centroid is the array's.
     """
+    if type(rows) is not int or rows < 1 or rows > cascode:
+        raise ValueError(f"{rows!r} rows of pairs for {cascode} cascode fingers: each pair needs a cascode finger")
     cascodes = split_rows(cascode, rows)
     legs = split_rows(leg, rows)
     inputs = [0] * rows
@@ -91,12 +94,15 @@ def leg_rows(cascode, leg, mirror_input, rows):
 def leg_slots(left, inputs, right, leg, mirror_input):
     """Fingers of one leg row, with None for a break, and the net of every region.
 
-    The row starts on the summing node; a break is put in wherever the next finger cannot share
+    The row starts on the summing node, or on ground when it starts with an input finger; a break is put in wherever the next finger cannot share
     the region before it, as after an odd count of input fingers.
     """
     out_of = {leg.name: (leg.drain, leg.source), mirror_input.name: (mirror_input.source, mirror_input.drain)}
-    slots, regions = [], [leg.drain]
-    for name in [leg.name] * left + [mirror_input.name] * inputs + [leg.name] * right:
+    names = [leg.name] * left + [mirror_input.name] * inputs + [leg.name] * right
+    if not names:
+        raise ValueError("a leg row needs at least one finger")
+    slots, regions = [], [leg.drain if names[0] == leg.name else mirror_input.source]
+    for name in names:
         ends = out_of[name]
         if regions[-1] not in ends:
             slots.append(None)
@@ -111,6 +117,9 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
 
     devices: name -> schematic Mos for MSC (OUT, VCASC, SUM), MLEG (SUM, G, VSS) and MGI (X, G, VSS).
     """
+    missing = [name for name in ("MSC", "MLEG", "MGI") if name not in devices]
+    if missing:
+        raise ValueError(f"the legs need devices {missing}")
     cascode, leg, mirror_input = devices["MSC"], devices["MLEG"], devices["MGI"]
     for device in (cascode, leg, mirror_input):
         check_size("n", device.width, device.length)
@@ -277,6 +286,31 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
         y = row_bottom - PAIR_GAP
         pair_gaps.append(row_bottom - PAIR_GAP // 2)
 
+    # current paths, as shares of the laser's peak current
+    per_cascode = 1 / cascode.fingers
+    per_leg = 1 / leg.fingers
+    out_plate = plates[0][1].height() / 1000
+    ground_plate = plates[1][1].height() / 1000
+    bar_height = (strips[0].height()) / 1000
+    unshared = max(left + right - cascodes for cascodes, left, _, right in plan)
+    widest_cascode = max(cascodes for cascodes, *_ in plan)
+    widest_leg = max(left + right for _, left, _, right in plan)
+    strip = STRIP / 1000
+    segments = [
+        ("cascode drain strip, one region of two fingers", "met1 + met2", strip, 2 * per_cascode),
+        ("cascode source strip to the summing bar", "met1 + met2", strip, 2 * per_cascode),
+        ("summing bar, leg fingers with no cascode above", "met1 + met2", bar_height, unshared * per_leg),
+        ("leg drain strip from the summing bar", "met1 + met2", strip, 2 * per_leg),
+        ("leg source strip, one region of two fingers", "met1 + met2", strip, 2 * per_leg),
+        ("OUT plate over a cascode row, all of the row to one end", "met3", out_plate, widest_cascode * per_cascode),
+        ("OUT stripe over a cascode row, all of the row to one end", "met4", out_plate, widest_cascode * per_cascode),
+        ("OUT spine, half of the stripes (the array is symmetric)", "met4", SPINE_WIDTH, 0.5),
+        ("OUT bar, from each spine to the middle", "met4", SPINE_WIDTH, 0.5),
+        ("VSS plate over a leg row, all of the row to one end", "met3", ground_plate, widest_leg * per_leg),
+        ("VSS island over a leg row, all of the row to one end", "met4", ground_plate, widest_leg * per_leg),
+        ("VSS sheet over the array, all of the current", "met5", None, 1.0),
+    ]
+
     for name, count in counted.items():
         if count != devices[name].fingers:
             raise ValueError(f"{name}: {count} fingers drawn against {devices[name].fingers}")
@@ -285,7 +319,7 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
                                    source=device.source, body=device.body, width=device.width,
                                    length=device.length, fingers=count))
     cell.pin(total, "met2", strips[0])
-    return _finish(cell, tracks, plates, content, pair_gaps[:-1], out, ground, total)
+    return _finish(cell, tracks, plates, content, pair_gaps[:-1], out, ground, total, segments)
 
 
 def _track(cell, net, side, y, xs):
@@ -295,7 +329,7 @@ def _track(cell, net, side, y, xs):
     return track
 
 
-def _finish(cell, tracks, plates, content, gaps, out, ground, total):
+def _finish(cell, tracks, plates, content, gaps, out, ground, total, segments):
     for kind, plate in plates:
         cell.box("met3", plate.left, plate.bottom, plate.right, plate.top)
         via_array(cell, "via3", plate.enlarged(-200, -200), VIA3, VIA3_SPACE)
@@ -326,12 +360,78 @@ def _finish(cell, tracks, plates, content, gaps, out, ground, total):
     outer = ptap_ring(cell, ground, "output legs outer", ring.outer.enlarged(RING_GAP, RING_GAP))
     if gaps:
         tap_strips(cell, ring, gaps)
-    segments = [
-        ("cascode drain strip", "met1 + met2", STRIP / 1000, "two fingers"),
-        ("summing bar", "met1 + met2", None, "row"),
-    ]
+    segments = [(name, layers, width if width is not None else sheet.width() / 1000, share)
+                for name, layers, width, share in segments]
     return Leg(tracks, outer.outer.enlarged(rule_nm("hvdifftap.22"), rule_nm("hvdifftap.22")) + bar, [ring, outer],
                segments, (out, ground, total))
 
 
-SPINE_WIDTH = 17.0      # um of met4 on each side, and the OUT bar's height
+
+
+# electromigration limits of the kit's aluminium, mA per um of width (Open Circuit Design)
+LIMITS = {"met1": 0.65, "met2": 0.65, "met3": 1.5, "met4": 1.5, "met5": 2.3}
+
+
+def limit_ma(layers, width):
+    """Current that `width` um of each of the stacked layers carries together."""
+    names = [name.strip() for name in layers.split("+")]
+    unknown = [name for name in names if name not in LIMITS]
+    if unknown or width <= 0:
+        raise ValueError(f"no electromigration limit for {layers!r} at {width} um")
+    return sum(LIMITS[name] for name in names) * width
+
+
+def read_peaks(folder):
+    """The laser's peak current of every corner's op run, from laser_peak_ma in its command.log."""
+    import re
+    from pathlib import Path
+
+    folder = Path(folder)
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise ValueError(f"no op run in {folder}")
+    peaks = {}
+    for log in logs:
+        found = re.findall(r"(?m)^laser_peak_ma = (\S+)$", log.read_text())
+        if len(found) != 1:
+            raise ValueError(f"{log} prints laser_peak_ma {len(found)} times, not once")
+        try:
+            peaks[log.parent.name] = float(found[0])
+        except ValueError:
+            raise ValueError(f"{log}: laser_peak_ma {found[0]!r} is not a number") from None
+    return peaks
+
+
+def table(segments, peak):
+    """Markdown rows of each segment: width, peak current, limit and their ratio."""
+    lines = ["| Segment | Metal | Width (um) | Peak current (mA) | Limit (mA) | Ratio |", "|---|---|---|---|---|---|"]
+    worst = 0.0
+    for name, layers, width, share in segments:
+        current = share * peak
+        limit = limit_ma(layers, width)
+        worst = max(worst, current / limit)
+        lines.append(f"| {name} | {layers} | {width:.2f} | {current:.2f} | {limit:.2f} | {current / limit:.2f} |")
+    return lines, worst
+
+
+def main():
+    import argparse
+
+    from .laser_driver.sizing import load
+    from .laser_driver.summer import summer_layout
+
+    parser = argparse.ArgumentParser(description="Metal widths of the output legs against the laser's peak current")
+    parser.add_argument("--op", required=True, help="folder of the op bench's runs, one per corner")
+    arguments = parser.parse_args()
+    peaks = read_peaks(arguments.op)
+    corner = max(peaks, key=peaks.get)
+    cell = summer_layout(load())
+    lines, worst = table(cell.current_paths, peaks[corner])
+    print(f"peak {peaks[corner]:.2f} mA at {corner}; worst ratio {worst:.2f}")
+    print("\n".join(lines))
+    if worst > 1:
+        raise SystemExit(f"a segment carries {worst:.2f} times its limit")
+
+
+if __name__ == "__main__":
+    main()

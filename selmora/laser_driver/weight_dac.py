@@ -8,6 +8,11 @@ from .common import add, inverter
 BITS = 6
 
 
+def check_code_width():
+    if type(BITS) is not int or not 2 <= BITS <= 8:
+        raise ValueError(f"code width {BITS!r} is out of range: the array is drawn for 2 to 8 magnitude bits")
+
+
 def ports():
     return ["Y", "YR", "X", *[f"W{bit}" for bit in range(BITS)], "VCI", "VDD", "VSSA"]
 
@@ -21,6 +26,7 @@ def weight_dac(sizing, name):
     so X always gets 63 units of offset whatever the code and the laser's DC does
     not move with the weight.
     """
+    check_code_width()
     table = sizing.table(name)
     cell = Schematic(name, ports())
     rail = "VSSA"
@@ -60,6 +66,7 @@ def unit_row(devices, prefix):
     the middle, handed out along the ruler sequence so that each bit spreads evenly. Bit 1
     and the pair of bit 0 with the spare take the two middle places.
     """
+    check_code_width()
     unit = devices[f"{prefix}U0"].fingers
     if devices[f"{prefix}US"].fingers != unit:
         raise ValueError(f"the spare of {prefix} must have the unit's {unit} fingers")

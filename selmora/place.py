@@ -20,6 +20,10 @@ from .schematic import Capacitor, Mos, Resistor
 ROW_GAP = 1200          # facing channels of two rows, with a tap strip between them
 GROUP_GAP = 2500        # between the outer shapes of two groups or passives
 ISOLATION_GAP = 5000    # around a deep n-well, which other n-well must clear by 4.5 um
+# An n-well on a net other than VDD would join the core's deep n-well, so such a group is drawn
+# at the cell's lower edge, this far below the rest: the deep n-well's 3 um past the rings and
+# its 4.5 um to other n-well (nwell.7), with room to spare.
+OUTSIDE_GAP = 10000
 STRAP = 330
 STRAP_PITCH = 700
 STRAP_MARGIN = 1500     # column to the first strap, past capm.2b_a's 1.2 um
@@ -39,6 +43,7 @@ class Group:
     ring: str = ""              # "ptap", "nwell" or "isolated"; default from the kind
     dummies: int = 1
     well: str = "VDD"           # n-well net of an isolated group
+    outside: bool = False       # drawn last, to sit outside the core's deep n-well
 
     def ring_kind(self):
         return self.ring or ("ptap" if self.kind == "n" else "nwell")
@@ -271,7 +276,7 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
         items.append(Placed(list(item.tracks), item.box, list(item.rings)))
         pinned.update(item.pinned)
         cell.current_paths = getattr(item, "segments", [])
-    for group in groups:
+    for group in [group for group in groups if not group.outside]:
         gap = ISOLATION_GAP if group.ring_kind() == "isolated" or (items and items[-1].isolated) else GROUP_GAP
         if items:
             y_top = items[-1].box.bottom - gap
@@ -285,6 +290,14 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
         item = draw_passive(cell, element, y_top)
         item.isolated = False
         items.append(item)
+    cell.outside = []
+    for index, group in enumerate([group for group in groups if group.outside]):
+        if group.ring_kind() != "nwell":
+            raise ValueError(f"group {group.guards} is outside the deep n-well, so it must be an n-well group")
+        y_top = items[-1].box.bottom - (OUTSIDE_GAP if index == 0 else GROUP_GAP) if items else 0
+        item = draw_group(cell, group, devices, y_top)
+        items.append(item)
+        cell.outside.append(item.box)
     join(cell, items)
 
     # pins: on a track of the net, or the ring's own label

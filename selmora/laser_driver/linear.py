@@ -53,8 +53,9 @@ def linear_transconductor(sizing):
 
 
 def linear_layout(sizing, kit=KIT):
-    """The pair and the tails ABBA over BAAB, the delay switches (each PMOS in the
-    n-well of its input), the fold interleaved, and the bias source with its cascode."""
+    """The pair and the tails ABBA over BAAB, the fold interleaved, the bias source with its
+    cascode, and at the lower edge the PMOS delay switches, each in the n-well of its input,
+    which must stay outside the core's deep n-well."""
     schematic = linear_transconductor(sizing)
     devices = schematic.device_table()
     pair = pattern(devices, "ABBABAAB", A="ML1", B="ML2")
@@ -63,7 +64,7 @@ def linear_layout(sizing, kit=KIT):
     groups = [
         Group("n", "VSSA", [pair[:4], pair[4:], tails[:4], tails[4:], whole(devices, "MDNP", "MDNN")], "linear nmos"),
         Group("p", "VDD", [pattern(devices, "ABBAABBA", A="MFI", B="MFO0"), *source], "linear pmos"),
-        Group("p", "INP", [whole(devices, "MDPP")], "delay switch INP"),
-        Group("p", "INN", [whole(devices, "MDPN")], "delay switch INN"),
+        Group("p", "INP", [whole(devices, "MDPP")], "delay switch INP", outside=True),
+        Group("p", "INN", [whole(devices, "MDPN")], "delay switch INN", outside=True),
     ]
     return place(schematic, groups, kit=kit)

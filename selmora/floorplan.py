@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .isolation import OVERLAP_OUTSIDE
-from .rules import DBU, LAYERS, RING_LABEL_LAYER, nm
+from .place import OUTSIDE_GAP
+from .rules import DBU, LAYERS, RING_LABEL_LAYER, nm, rule_nm
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "laser_driver.limits.toml"
@@ -25,12 +26,18 @@ DNW_MARGIN = 3000       # deep n-well past the core cells' outer rings
 NWELL_BAND = 1800       # n-well ring on VDD over the deep n-well's edge
 NWELL_OUTSIDE = OVERLAP_OUTSIDE
 NWELL_TO_DNW = 4500     # nwell.7
+NWELL_TO_NWELL = rule_nm("nwell.8")
 DNW_TO_DNW = 6300       # dnwell.2
 CHANNEL = 10000         # between core cells, 14 met3 straps at the placer's 0.7 um pitch
 
 # The summer holds a deep n-well and n-well of its own, so it keeps the larger of the two
 # well spacings from the core's deep n-well. That holds however the summer is turned.
 ISOLATION_GAP = DNW_TO_DNW
+
+# Magic joins any n-well that touches the deep n-well to it, and so to VDD. A core cell's n-well
+# on another net (RA, INP, INN) is therefore left in a notch of the deep n-well.
+SUPPLY = "VDD"
+DEVICE_LAYERS = ("nwell", "dnwell", "diff", "tap", "poly")
 
 ORIENTATIONS = {
     "R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270,
@@ -60,12 +67,12 @@ class Port:
 
 PLAN = (
     Placement("bias", 3.4, 3.4),
-    Placement("cube_path", 124.0, 306.5),
-    Placement("square_path", 161.5, 160.5),
-    Placement("cube_dac", 214.5, 306.5),
-    Placement("square_dac", 214.5, 223.5),
+    Placement("cube_path", 124.0, 314.0),
+    Placement("square_path", 161.5, 168.0),
+    Placement("cube_dac", 214.5, 314.0),
+    Placement("square_dac", 214.5, 231.0),
     Placement("linear_transconductor", 233.5, 3.4),
-    Placement("current_summer", 377.5, 139.0),
+    Placement("current_summer", 377.5, 146.5),
 )
 
 PORTS = (
@@ -80,12 +87,24 @@ PORTS = (
 )
 
 
+@dataclass(frozen=True)
+class Well:
+    """An n-well on a net other than VDD, by the outer edge of its n-well."""
+    net: str
+    box: kdb.Box
+
+
 @dataclass
 class Drawn:
-    """A cell's layout and top cell, from its GDS or drawn now."""
+    """A cell's layout and top cell, from its GDS or drawn now, with its n-wells off VDD."""
     name: str
     layout: kdb.Layout
     top: kdb.Cell
+    outside: list = None
+
+    def __post_init__(self):
+        if self.outside is None:
+            self.outside = self.foreign_wells()
 
     def box(self):
         return self.top.bbox()
@@ -114,6 +133,19 @@ class Drawn:
                         if box.contains(point):
                             return box
         raise ValueError(f"cell {self.name} has no pin {net}")
+
+    def foreign_wells(self):
+        """The n-wells whose n-tap ring is labelled with a net other than VDD.
+
+        The ring label sits on the ring's lower-left corner, which lies inside the group's n-well.
+        """
+        wells = self.region("nwell")
+        found = []
+        for text, point in self.texts("ring_label"):
+            _, kind, net, _ = text.split(" ", 3)
+            if kind == "ntap" and net != SUPPLY:
+                found += [Well(net, polygon.bbox()) for polygon in wells.each() if polygon.inside(point)]
+        return found
 
     def ring(self, guards):
         """Outer box of the tap ring labelled as guarding `guards`."""
@@ -159,16 +191,21 @@ class Placed:
     orientation: str
     trans: kdb.Trans
     box: kdb.Box            # nm, block coordinates
+    outside: list = field(default_factory=list)
+    parts: kdb.Region = None    # what must sit inside the deep n-well, for core cells
 
 
 @dataclass
 class Floorplan:
     placed: dict
     core: kdb.Box
-    deep_nwell: kdb.Box
-    band: tuple             # inner and outer edge of the n-well ring
+    deep_nwell: kdb.Region
+    band: kdb.Region        # the n-well ring on VDD
     outline: kdb.Box
     ports: dict = field(default_factory=dict)   # name -> (side, point)
+
+    def notches(self):
+        return kdb.Region(self.core.enlarged(DNW_MARGIN, DNW_MARGIN)) - self.deep_nwell
 
     def area_um2(self):
         return self.outline.width() * DBU * self.outline.height() * DBU
@@ -182,7 +219,25 @@ def place(placement, drawn):
     turned = drawn.box().transformed(turn)
     shift = kdb.Vector(nm(placement.x) - turned.left, nm(placement.y) - turned.bottom)
     trans = kdb.Trans(shift) * turn
-    return Placed(placement.cell, placement.orientation, trans, drawn.box().transformed(trans))
+    box = drawn.box().transformed(trans)
+    outside = [Well(well.net, well.box.transformed(trans)) for well in drawn.outside]
+    return Placed(placement.cell, placement.orientation, trans, box, outside, core_parts(drawn, trans))
+
+
+def core_parts(drawn, trans):
+    """The cell less its outside wells, as a region in block coordinates.
+
+    That is the bounding box less each outside well and the placer's gap around it, together
+    with every device or well shape that is not inside an outside well. We add the shapes so that
+    a well box reported over the cell's devices is caught, which the bounding box alone would miss.
+    """
+    wells = kdb.Region()
+    for well in drawn.outside:
+        wells.insert(well.box)
+    body = kdb.Region(drawn.box()) - wells.sized(OUTSIDE_GAP)
+    for layer in DEVICE_LAYERS:
+        body += drawn.region(layer).not_inside(wells)
+    return body.merged().transformed(trans)
 
 
 def floorplan(cells, placements=PLAN, ports=PORTS):
@@ -201,12 +256,14 @@ def floorplan(cells, placements=PLAN, ports=PORTS):
 
     placed = {placement.cell: place(placement, cells[placement.cell]) for placement in placements}
     core = kdb.Box()
+    notches = kdb.Region()
     for name in CORE:
         core += placed[name].box
-    deep_nwell = core.enlarged(DNW_MARGIN, DNW_MARGIN)
-    band = (deep_nwell.enlarged(NWELL_OUTSIDE - NWELL_BAND, NWELL_OUTSIDE - NWELL_BAND),
-            deep_nwell.enlarged(NWELL_OUTSIDE, NWELL_OUTSIDE))
-    outline = band[1] + placed[SUMMER].box
+        for well in placed[name].outside:
+            notches.insert(well.box.enlarged(NWELL_TO_DNW, NWELL_TO_DNW))
+    deep_nwell = (kdb.Region(core.enlarged(DNW_MARGIN, DNW_MARGIN)) - notches).merged()
+    band = deep_nwell.sized(NWELL_OUTSIDE) - deep_nwell.sized(NWELL_OUTSIDE - NWELL_BAND)
+    outline = band.bbox() + placed[SUMMER].box
     result = Floorplan(placed, core, deep_nwell, band, outline)
     result.ports = port_points(result, cells, ports)
     return result
@@ -242,18 +299,92 @@ def gap(first, second):
     return math.hypot(dx, dy)
 
 
+def point_to_edge(point, edge):
+    dx, dy = edge.dx(), edge.dy()
+    length = dx * dx + dy * dy
+    share = 0.0 if length == 0 else ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length
+    share = min(max(share, 0.0), 1.0)
+    return math.hypot(point.x - edge.p1.x - share * dx, point.y - edge.p1.y - share * dy)
+
+
+def edge_distance(first, second):
+    """Least distance between the edges of two regions, inf when either is empty."""
+    first = list(first.edges().each())
+    second = list(second.edges().each())
+    least = math.inf
+    for one in first:
+        for other in second:
+            if one.intersects(other):
+                return 0.0
+            least = min(least, point_to_edge(one.p1, other), point_to_edge(one.p2, other),
+                        point_to_edge(other.p1, one), point_to_edge(other.p2, one))
+    return least
+
+
+def region(shape):
+    return shape if isinstance(shape, kdb.Region) else kdb.Region(shape)
+
+
+def distance(first, second):
+    """Distance in nm between two regions (or boxes), 0 when they touch or overlap."""
+    first, second = region(first), region(second)
+    if not first.interacting(second).is_empty():
+        return 0.0
+    return edge_distance(first, second)
+
+
+def inset(inner, outer):
+    """How far `inner` lies inside `outer`, from its edges to the nearest edge of `outer`; 0 when it
+    reaches out of it."""
+    inner, outer = region(inner), region(outer)
+    if not (inner - outer).is_empty():
+        return 0.0
+    return edge_distance(inner, outer)
+
+
 def crowded(plan):
     """Core cells closer than CHANNEL to each other, and the summer if it is inside ISOLATION_GAP."""
     close = []
     for index, first in enumerate(CORE):
         for second in CORE[index + 1:]:
-            distance = gap(plan.placed[first].box, plan.placed[second].box)
-            if distance < CHANNEL:
-                close.append((first, second, distance * DBU))
-    summer = plan.placed[SUMMER].box
-    if summer.overlaps(plan.deep_nwell) or gap(summer, plan.deep_nwell) < ISOLATION_GAP:
-        close.append((SUMMER, "deep n-well", gap(summer, plan.deep_nwell) * DBU))
+            spacing = gap(plan.placed[first].box, plan.placed[second].box)
+            if spacing < CHANNEL:
+                close.append((first, second, spacing * DBU))
+    summer = distance(plan.placed[SUMMER].box, plan.deep_nwell)
+    if summer < ISOLATION_GAP:
+        close.append((SUMMER, "deep n-well", summer * DBU))
     return close
+
+
+def outside_clearances(plan):
+    """Each outside well with its distance in um to the deep n-well and to the n-well ring."""
+    rows = []
+    for name in CORE:
+        for well in plan.placed[name].outside:
+            rows.append((name, well, um(distance(well.box, plan.deep_nwell)), um(distance(well.box, plan.band))))
+    return rows
+
+
+def core_insets(plan):
+    """For each core cell, how far its parts lie inside the deep n-well's edge and from its notches, in um."""
+    notches = plan.notches()
+    return {name: (um(inset(plan.placed[name].parts, plan.deep_nwell)), um(distance(plan.placed[name].parts, notches)))
+            for name in CORE}
+
+
+def isolation_faults(plan):
+    faults = []
+    for name, well, to_deep_nwell, to_band in outside_clearances(plan):
+        if to_deep_nwell < um(NWELL_TO_DNW):
+            faults.append(f"{name}: n-well on {well.net} {to_deep_nwell:.2f} um from the deep n-well, "
+                          f"{um(NWELL_TO_DNW):.1f} um at least (nwell.7)")
+        if to_band < um(NWELL_TO_NWELL):
+            faults.append(f"{name}: n-well on {well.net} {to_band:.2f} um from the n-well ring on {SUPPLY}, "
+                          f"{um(NWELL_TO_NWELL):.1f} um at least (nwell.8)")
+    for name, (inside, _) in core_insets(plan).items():
+        if inside < um(DNW_MARGIN):
+            faults.append(f"{name}: {inside:.2f} um inside the deep n-well's edge, {um(DNW_MARGIN):.1f} um at least")
+    return faults
 
 
 def well_clearances(plan, cells):
@@ -261,9 +392,7 @@ def well_clearances(plan, cells):
     trans = plan.placed[SUMMER].trans
     clearances = {}
     for layer in ("nwell", "dnwell"):
-        shapes = cells[SUMMER].region(layer).transformed(trans)
-        distances = [gap(polygon.bbox(), plan.deep_nwell) for polygon in shapes.each()]
-        clearances[layer] = min(distances) * DBU if distances else math.inf
+        clearances[layer] = um(distance(cells[SUMMER].region(layer).transformed(trans), plan.deep_nwell))
     return clearances
 
 
@@ -292,8 +421,9 @@ def report(plan, cells, limit):
         "",
         f"cells together        {cells_area:.0f} um2",
         f"core cells            {describe(plan.core)}",
-        f"deep n-well           {describe(plan.deep_nwell)}",
-        f"n-well ring outer     {describe(plan.band[1])}",
+        f"deep n-well           {describe(plan.deep_nwell.bbox())}, {plan.deep_nwell.area() * DBU * DBU:.0f} um2, "
+        f"{plan.notches().count()} notches",
+        f"n-well ring outer     {describe(plan.band.bbox())}",
         f"outline               {describe(plan.outline)}",
         f"area                  {plan.area_um2():.0f} um2 against core_area {limit:.0f} um2 at most "
         f"({plan.area_um2() / limit:.1%})",
@@ -303,27 +433,39 @@ def report(plan, cells, limit):
     least, first, second = min(pairs)
     lines.append(f"least core channel    {um(least):.2f} um, {first} to {second}")
     clearances = well_clearances(plan, cells)
-    lines.append(f"summer to deep n-well {um(gap(plan.placed[SUMMER].box, plan.deep_nwell)):.2f} um, "
+    lines.append(f"summer to deep n-well {um(distance(plan.placed[SUMMER].box, plan.deep_nwell)):.2f} um, "
                  f"its n-well {clearances['nwell']:.2f} um, its deep n-well {clearances['dnwell']:.2f} um")
+
+    lines += ["", f"{'outside well':30s} {'box (um)':40s} {'to deep n-well':>14s} {'to ring':>8s}"]
+    for name, well, to_deep_nwell, to_band in outside_clearances(plan):
+        lines.append(f"{name + ' ' + well.net:30s} {corners(well.box):40s} {to_deep_nwell:14.2f} {to_band:8.2f}")
+    lines += ["", f"{'inside the deep n-well':30s} {'to its edge':>11s} {'to a notch':>10s}"]
+    for name, (inside, notch) in core_insets(plan).items():
+        lines.append(f"{name:30s} {inside:11.2f} {notch:10.2f}")
     lines.append("")
     for name, (side, point) in plan.ports.items():
         lines.append(f"port {name:9s} {side:6s} at ({um(point.x):.1f}, {um(point.y):.1f})")
     return "\n".join(lines)
 
 
+def corners(box):
+    return f"({um(box.left):.2f}, {um(box.bottom):.2f}) to ({um(box.right):.2f}, {um(box.top):.2f})"
+
+
 def describe(box):
-    return (f"({um(box.left):.2f}, {um(box.bottom):.2f}) to ({um(box.right):.2f}, {um(box.top):.2f}), "
-            f"{um(box.width()):.2f} x {um(box.height()):.2f} um")
+    return f"{corners(box)}, {um(box.width()):.2f} x {um(box.height()):.2f} um"
 
 
 # picture
 
+# later layers are drawn over earlier ones
 STYLE = {
     # layer: (frame colour, fill colour, dither pattern, frame width)
-    "band": (0x2e8b57, 0x8fd19e, 2, 1),
-    "deep_nwell": (0x1b5e20, 0x1b5e20, 1, 2),
     "core": (0x1f4e9c, 0xd6e2f5, 0, 2),
     "summer": (0x8a4b08, 0xf6dfc2, 0, 2),
+    "band": (0x2e8b57, 0x8fd19e, 2, 1),
+    "deep_nwell": (0x1b5e20, 0x1b5e20, 1, 2),
+    "outside": (0x8a6d00, 0xf2d24b, 0, 1),
     "legs": (0xb23c17, 0xb23c17, 0, 1),
     "x": (0x7b1fa2, 0x7b1fa2, 0, 1),
     "current": (0xd7191c, 0xd7191c, 0, 1),
@@ -356,10 +498,10 @@ def picture_layout(plan, cells):
         shapes(layer).insert(kdb.Region(box) - kdb.Region(box.enlarged(-width, -width)))
 
     # isolation
-    frame("band", plan.band[1], plan.band[1].left - plan.band[0].left)
-    frame("deep_nwell", plan.deep_nwell, 500)
-    text("deep n-well, VSSA p-well, VDD n-well ring", um(plan.deep_nwell.left) + 2,
-         um(plan.band[1].top) + 6, 6, kdb.HAlign.HAlignLeft)
+    shapes("band").insert(plan.band)
+    shapes("deep_nwell").insert(plan.deep_nwell - plan.deep_nwell.sized(-500))
+    text("deep n-well, VSSA p-well, VDD n-well ring", um(plan.deep_nwell.bbox().left) + 2,
+         um(plan.band.bbox().top) + 6, 6, kdb.HAlign.HAlignLeft)
 
     # cells
     for name, placed in plan.placed.items():
@@ -377,6 +519,12 @@ def picture_layout(plan, cells):
             size = min(7.0, 0.9 * um(box.width()) / max(len(name), len(size_label)))
             text(name, x, y + 5, size)
             text(size_label, x, y - 5, min(6.0, size))
+
+    # wells left out of the deep n-well
+    for name in CORE:
+        for well in plan.placed[name].outside:
+            shapes("outside").insert(well.box)
+            text(f"n-well on {well.net}", um(well.box.right) + 9, um(well.box.center().y), 5, kdb.HAlign.HAlignLeft)
 
     # X: every source's right edge to the summer's input
     summer = cells[SUMMER]
@@ -493,11 +641,14 @@ def main(arguments=None):
         print(f"wrote {options.png} ({options.png.stat().st_size} bytes)")
 
     close = crowded(plan)
-    for first, second, distance in close:
-        print(f"too close: {first} and {second}, {distance:.2f} um")
+    for first, second, spacing in close:
+        print(f"too close: {first} and {second}, {spacing:.2f} um")
+    faults = isolation_faults(plan)
+    for fault in faults:
+        print(f"isolation: {fault}")
     if plan.area_um2() > limit:
         print(f"the outline is over the core_area row by {plan.area_um2() - limit:.0f} um2")
-    return 1 if close or plan.area_um2() > limit else 0
+    return 1 if close or faults or plan.area_um2() > limit else 0
 
 
 if __name__ == "__main__":

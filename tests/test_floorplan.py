@@ -1,6 +1,7 @@
 import shutil
 from dataclasses import replace
 
+import klayout.db as kdb
 import pytest
 
 from selmora import floorplan as fp
@@ -9,9 +10,14 @@ from selmora.laser_driver.block import PORTS
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
+def drawn():
+    return layouts()
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory, drawn):
     folder = tmp_path_factory.mktemp("cells")
-    for name, cell in layouts().items():
+    for name, cell in drawn.items():
         cell.layout.write(str(folder / f"{name}.gds"))
     return folder
 
@@ -49,21 +55,75 @@ def test_spacing_just_short_is_caught(cells, plan):
     core = fp.floorplan(cells, moved("cube_path", dx=channel - fp.CHANNEL / 1000 + 0.01))
     assert [pair[:2] for pair in fp.crowded(core)] == [("cube_path", "cube_dac")]
 
-    isolation = fp.gap(plan.placed[fp.SUMMER].box, plan.deep_nwell) / 1000
+    isolation = fp.distance(plan.placed[fp.SUMMER].box, plan.deep_nwell) / 1000
     summer = fp.floorplan(cells, moved(fp.SUMMER, dx=fp.ISOLATION_GAP / 1000 - isolation - 0.01))
     assert [pair[:2] for pair in fp.crowded(summer)] == [(fp.SUMMER, "deep n-well")]
 
 
+def test_distances_between_regions():
+    assert fp.distance(kdb.Box(0, 0, 10, 10), kdb.Box(13, 14, 20, 20)) == 5
+    assert fp.distance(kdb.Box(0, 0, 10, 10), kdb.Box(10, 0, 20, 10)) == 0
+    assert fp.inset(kdb.Box(2, 3, 8, 8), kdb.Box(0, 0, 10, 10)) == 2
+    assert fp.inset(kdb.Box(2, 3, 12, 8), kdb.Box(0, 0, 10, 10)) == 0
+
+
+def test_outside_wells_are_found_in_the_gds(cells, drawn):
+    nets = {name: [well.net for well in cells[name].outside] for name in fp.CORE}
+    assert nets == {"bias": ["RA"], "linear_transconductor": ["INP", "INN"], "square_path": [], "cube_path": [],
+                    "square_dac": [], "cube_dac": []}
+    for name in fp.CORE:
+        assert sorted(well.box for well in cells[name].outside) == sorted(drawn[name].outside)
+
+
+def test_outside_wells_clear_the_deep_nwell(plan):
+    rows = fp.outside_clearances(plan)
+    assert sorted(well.net for _, well, _, _ in rows) == ["INN", "INP", "RA"]
+    for name, well, to_deep_nwell, to_band in rows:
+        assert to_deep_nwell >= fp.NWELL_TO_DNW / 1000
+        assert to_band >= fp.NWELL_TO_NWELL / 1000
+        assert (kdb.Region(well.box).sized(fp.NWELL_TO_DNW - 5) & plan.deep_nwell).is_empty()
+        assert (kdb.Region(well.box).sized(fp.NWELL_TO_NWELL - 5) & plan.band).is_empty()
+    assert fp.isolation_faults(plan) == []
+
+
 def test_deep_nwell_holds_the_core_and_not_the_summer(plan, cells):
     for name in fp.CORE:
-        box = plan.placed[name].box.enlarged(fp.DNW_MARGIN, fp.DNW_MARGIN)
-        assert plan.deep_nwell.contains(box.p1) and plan.deep_nwell.contains(box.p2)
+        placed = plan.placed[name]
+        assert (placed.parts.sized(fp.DNW_MARGIN) - plan.deep_nwell).is_empty()
+        body = kdb.Region(placed.box)
+        for well in placed.outside:
+            body -= kdb.Region(well.box.enlarged(fp.OUTSIDE_GAP, fp.OUTSIDE_GAP))
+        assert (body.sized(fp.DNW_MARGIN) - plan.deep_nwell).is_empty()
+
+        # every n-well of the cell is either inside the deep n-well or one of its outside wells
+        outside = kdb.Region()
+        for well in placed.outside:
+            outside.insert(well.box)
+        wells = cells[name].region("nwell").transformed(placed.trans)
+        assert (wells - outside - plan.deep_nwell).is_empty()
+
     summer = plan.placed[fp.SUMMER].box
-    assert not summer.overlaps(plan.band[1])
-    assert fp.gap(summer, plan.deep_nwell) >= fp.DNW_TO_DNW
+    assert fp.distance(summer, plan.band) > 0
+    assert fp.distance(summer, plan.deep_nwell) >= fp.DNW_TO_DNW
     clearances = fp.well_clearances(plan, cells)
     assert clearances["nwell"] >= fp.NWELL_TO_DNW / 1000
     assert clearances["dnwell"] >= fp.DNW_TO_DNW / 1000
+
+
+def test_deep_nwell_without_notches_fails(plan):
+    whole = kdb.Region(plan.core.enlarged(fp.DNW_MARGIN, fp.DNW_MARGIN))
+    band = whole.sized(fp.NWELL_OUTSIDE) - whole.sized(fp.NWELL_OUTSIDE - fp.NWELL_BAND)
+    faults = fp.isolation_faults(replace(plan, deep_nwell=whole, band=band))
+    assert [fault.split(" um ")[0] for fault in faults if "from the deep n-well" in fault] == [
+        "bias: n-well on RA 0.00", "linear_transconductor: n-well on INP 0.00", "linear_transconductor: n-well on INN 0.00"]
+
+
+def test_outside_well_moved_into_the_cell_fails(cells):
+    well = cells["bias"].outside[0]
+    target = cells["bias"].ring("bias pmos").center()
+    inside = fp.Well(well.net, well.box.moved(target - well.box.center()))
+    faults = fp.isolation_faults(fp.floorplan({**cells, "bias": replace(cells["bias"], outside=[inside])}))
+    assert faults and all(fault.startswith("bias: ") and "inside the deep n-well" in fault for fault in faults)
 
 
 def test_missing_gds_fails(folder, tmp_path):

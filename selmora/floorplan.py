@@ -67,12 +67,12 @@ class Port:
 
 PLAN = (
     Placement("bias", 3.4, 3.4),
-    Placement("cube_path", 124.0, 314.0),
+    Placement("cube_path", 125.0, 316.0),
     Placement("square_path", 161.5, 168.0),
-    Placement("cube_dac", 214.5, 314.0),
-    Placement("square_dac", 214.5, 231.0),
+    Placement("cube_dac", 216.0, 316.0),
+    Placement("square_dac", 216.0, 233.0),
     Placement("linear_transconductor", 233.5, 3.4),
-    Placement("current_summer", 377.5, 146.5),
+    Placement("current_summer", 379.5, 147.5),
 )
 
 PORTS = (

@@ -24,6 +24,7 @@ ISOLATION_GAP = 5000    # around a deep n-well, which other n-well must clear by
 # at the cell's lower edge, this far below the rest: the deep n-well's 3 um past the rings and
 # its 4.5 um to other n-well (nwell.7), with room to spare.
 OUTSIDE_GAP = 10000
+PASSIVE_RING = CLEARANCE + TAP_WIDTH + 180     # what the passives' ring adds above them, with its hvi
 STRAP = 330
 STRAP_PITCH = 700
 STRAP_MARGIN = 1500     # column to the first strap, past capm.2b_a's 1.2 um
@@ -283,13 +284,26 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
         item = draw_group(cell, group, devices, y_top)
         item.isolated = group.ring_kind() == "isolated"
         items.append(item)
-    for element in passives:
+    # passives, then a p-tap ring around them on the ground their resistors sit on
+    drawn = []
+    for index, element in enumerate(passives):
         gap = ISOLATION_GAP if items and items[-1].isolated else GROUP_GAP
         if items:
-            y_top = items[-1].box.bottom - gap
+            y_top = items[-1].box.bottom - gap - (PASSIVE_RING if index == 0 else 0)
         item = draw_passive(cell, element, y_top)
-        item.isolated = False
         items.append(item)
+        drawn.append(item)
+    if drawn:
+        bodies = {element.body for element in passives if isinstance(element, Resistor)}
+        grounds = {group.body for group in groups if group.kind == "n" and group.ring_kind() == "ptap"}
+        net = (bodies or grounds or {""}).pop()
+        if len(bodies) > 1 or not net:
+            raise ValueError(f"{schematic.name}: the passives need one substrate net, not {sorted(bodies)}")
+        inner = kdb.Box()
+        for item in drawn:
+            inner += item.box
+        ring = ptap_ring(cell, net, "passives", inner.enlarged(CLEARANCE, CLEARANCE))
+        items.append(Placed([], ring.outer.enlarged(rule_nm("hvdifftap.22"), rule_nm("hvdifftap.22")), [ring]))
     cell.outside = []
     for index, group in enumerate([group for group in groups if group.outside]):
         if group.ring_kind() != "nwell":

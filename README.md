@@ -24,7 +24,9 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | trim codes | trim/codes.toml, written by `make trim` (selmora/trim.py) with trim/report.md |
 | bracket sweep | the bracket bench (selmora/bracket.py) and its row bracket_margin; doc/bracket.rst |
 | mismatch run | `make mc` (selmora/mc.py), writing trim/mc.md |
-| the block's layout | not drawn yet; until it is, signoff holds the schematic to every row, and every unmet row stands in signoff/pending |
+| the block's cells | each of the seven cells drawn from its device list by the placer (selmora/place.py), the legs and summer cascode by selmora/power.py, poly resistors and MIM capacitors by selmora/passive.py; written as build/cells/NAME.gds beside NAME.spice and held to drc, lvs and pex in signoff/laser_driver.toml; doc/cell_layouts.rst, doc/current_density.md |
+| floorplan | doc/floorplan.md and doc/floorplan.png from `python3 -m selmora.floorplan --png doc/floorplan.png` (selmora/floorplan.py) |
+| the block's layout | not assembled yet; until it is, signoff holds the schematic to every row, and every unmet row stands in signoff/pending |
 
 doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
 
@@ -72,7 +74,7 @@ CI runs .ci/run, which calls `make test` and then `make signoff`, and prints sig
 | Configuration | Signs off |
 |---|---|
 | signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows, the mirrors' ratio and output-change rows, and the array's DNL, INL, monotonicity and phase rows |
-| signoff/laser_driver.toml | the block against the specification table and its own rows laser_bias and bracket_margin (at tt), on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
+| signoff/laser_driver.toml | the block's seven cells through drc, lvs and pex, and the block against the specification table and its own rows laser_bias and bracket_margin (at tt), on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
 
 The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.
 

@@ -67,12 +67,12 @@ class Port:
 
 PLAN = (
     Placement("bias", 3.4, 3.4),
-    Placement("cube_path", 125.0, 316.0),
-    Placement("square_path", 161.5, 168.0),
-    Placement("cube_dac", 216.0, 316.0),
-    Placement("square_dac", 216.0, 233.0),
-    Placement("linear_transconductor", 233.5, 3.4),
-    Placement("current_summer", 379.5, 147.5),
+    Placement("square_path", 111.9, 3.4),
+    Placement("cube_path", 111.9, 151.0),
+    Placement("cube_dac", 111.9, 246.5),
+    Placement("linear_transconductor", 248.1, 3.4),
+    Placement("square_dac", 248.1, 246.5),
+    Placement("current_summer", 385.0, 120.0),
 )
 
 PORTS = (

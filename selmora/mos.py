@@ -45,14 +45,15 @@ class Row:
     core: kdb.Box        # diffusion, poly, li and met1 of the row, without tracks
     finger_boxes: list
     regions: list
+    pitch: int = TRACK_PITCH
 
     def reach(self, side):
-        return channel_reach(sum(1 for (_, track_side) in self.tracks if track_side == side))
+        return channel_reach(sum(1 for (_, track_side) in self.tracks if track_side == side), self.pitch)
 
 
-def channel_reach(tracks):
+def channel_reach(tracks, pitch=TRACK_PITCH):
     """How far a channel of this many tracks extends past the diffusion edge, in dbu."""
-    return HEAD_TOP + CHANNEL_GAP + max(tracks, 1) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+    return HEAD_TOP + CHANNEL_GAP + max(tracks, 1) * pitch - (pitch - TRACK)
 
 
 STRAP = 330           # met3 strap joining tracks of one net
@@ -102,7 +103,8 @@ def _licon_column(count_span, size, pitch, margin):
     return [start + size // 2 + i * pitch for i in range(count)]
 
 
-def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0, y0=0, shielded=()):
+def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0, y0=0, shielded=(),
+             track_pitch=TRACK_PITCH):
     """Draws one row of fingers.
 
     gates: per finger, (device name, gate net), or None for a break in the diffusion;
@@ -110,7 +112,7 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
     net -> sides ("top", "bottom") whose tracks it reaches, and for a gate net the side
     of its heads; track_order: per side, the nets from the row outward; shielded: gate
     nets whose li1 and met1 run on over the whole finger, to screen each source/drain
-    region from the next.
+    region from the next; track_pitch: of the tracks in both channels.
     """
     check_size(kind, width, length)
     if len(regions) != len(gates) + 1:
@@ -141,7 +143,7 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
     tracks = {}
     for side in ("top", "bottom"):
         for index, net in enumerate(track_order.get(side, [])):
-            offset = HEAD_TOP + CHANNEL_GAP + TRACK // 2 + index * TRACK_PITCH
+            offset = HEAD_TOP + CHANNEL_GAP + TRACK // 2 + index * track_pitch
             y = y0 + w + offset if side == "top" else y0 - offset
             tracks[(net, side)] = Track(net, side, y)
 
@@ -213,7 +215,7 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
         cell.box("met2", start, track.y - TRACK // 2, end, track.y + TRACK // 2)
 
     core = kdb.Box(x0, y0 - HEAD_TOP, right, y0 + w + HEAD_TOP)
-    return Row(tracks, core, finger_boxes, list(regions))
+    return Row(tracks, core, finger_boxes, list(regions), track_pitch)
 
 
 def add_devices(cell, kind, width, length, rows, devices, body):

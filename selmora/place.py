@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .cell import Cell
-from .mos import (HEAD_TOP, REGION, TRACK, VIA, VIA2, add_devices, channel_reach, check_kit, draw_row, finish_tracks, nm,
+from .mos import (HEAD_TOP, REGION, TRACK, TRACK_PITCH, VIA, VIA2, add_devices, channel_reach, check_kit, draw_row, finish_tracks, nm,
                   rule_nm)
 from .ring import CLEARANCE, TAP_WIDTH, nwell_ring, ptap_ring, tap_strips
 from .rules import KIT
@@ -21,12 +21,14 @@ ROW_GAP = 1200          # facing channels of two rows, with a tap strip between 
 GROUP_GAP = 2500        # between the outer shapes of two groups or passives
 ISOLATION_GAP = 5000    # around a deep n-well, which other n-well must clear by 4.5 um
 # An n-well on a net other than VDD would join the core's deep n-well, so such a group is drawn
-# at the cell's lower edge, this far below the rest: the deep n-well's 3 um past the rings and
-# its 4.5 um to other n-well (nwell.7), with room to spare.
+# at the cell's upper or lower edge, this far from the rest: the deep n-well's 3 um past the
+# rings and its 4.5 um to other n-well (nwell.7), with room to spare.
 OUTSIDE_GAP = 10000
 PASSIVE_RING = CLEARANCE + TAP_WIDTH + 180     # what the passives' ring adds above them, with its hvi
 STRAP = 330
+SHIELD_PITCH = 1000     # track pitch of a shielded row: track, shield, track with 0.18 um between
 STRAP_PITCH = 700
+LOCAL_PITCH = 1400      # between straps over a group, which run beside each other for the group's height
 STRAP_MARGIN = 1500     # column to the first strap, past capm.2b_a's 1.2 um
 
 # what a ring adds outside its inner box: tap, then hvi, n-well or the isolation band
@@ -44,7 +46,8 @@ class Group:
     ring: str = ""              # "ptap", "nwell" or "isolated"; default from the kind
     dummies: int = 1
     well: str = "VDD"           # n-well net of an isolated group
-    outside: bool = False       # drawn last, to sit outside the core's deep n-well
+    outside: str = ""           # "top" or "bottom": at that edge of the cell, outside the core's deep n-well
+    shields: bool = False       # a met2 line on the body between neighbouring tracks below each row
 
     def ring_kind(self):
         return self.ring or ("ptap" if self.kind == "n" else "nwell")
@@ -57,6 +60,8 @@ class Placed:
     box: kdb.Box
     rings: list = field(default_factory=list)
     isolated: bool = False
+    local: bool = False         # a device group, over which a net may be strapped
+    outside: bool = False       # a group outside the core's deep n-well
 
 
 def chunk_regions(chunks, devices):
@@ -147,15 +152,17 @@ def draw_group(cell, group, devices, y_top, x0=0):
         if len(sizes) != 1:
             raise ValueError(f"row {index} of group {group.guards} mixes finger sizes {sorted(sizes)}")
         width, length = sizes.pop()
-        tag = "".join(part[:1].upper() for part in group.guards.split()) + str(index)
+        tag = "".join(part[:1].upper() for part in group.guards.split()) + f"{len(cell.devices)}R{index}"
         gates, regions, table, sides, order = row_plan(chunks, devices, group.body, group.dummies, tag)
+        pitch = SHIELD_PITCH if group.shields else TRACK_PITCH
         if rows:
             gap_top = rows[-1].core.bottom + HEAD_TOP - rows[-1].reach("bottom")
             strips.append(gap_top - ROW_GAP // 2)
             y_channel = gap_top - ROW_GAP
-        y0 = y_channel - channel_reach(len(order["top"])) - nm(width)
+        y0 = y_channel - channel_reach(len(order["top"]), pitch) - nm(width)
         y0 -= y0 % 5
-        row = draw_row(cell, group.kind, width, length, gates, regions, sides, order, x0=x0, y0=y0)
+        row = draw_row(cell, group.kind, width, length, gates, regions, sides, order, x0=x0, y0=y0,
+                       track_pitch=pitch)
         add_devices(cell, group.kind, width, length, [row], table, group.body)
         rows.append(row)
 
@@ -175,10 +182,31 @@ def draw_group(cell, group, devices, y_top, x0=0):
     else:
         raise ValueError(f"ring kind {kind!r} is not ptap, nwell or isolated")
     finish_tracks(cell, rows, rings[0], group.body)
+    if group.shields:
+        shield_tracks(cell, rows, rings[0])
     if strips:
         tap_strips(cell, rings[0], strips, "ntap" if kind == "nwell" else "ptap")
     tracks = [track for row in rows for track in row.tracks.values()]
-    return Placed(tracks, inner.enlarged(margin, margin), rings)
+    return Placed(tracks, inner.enlarged(margin, margin), rings, local=True)
+
+
+def shield_tracks(cell, rows, ring):
+    """Met2 lines on the ring's net between neighbouring tracks below each row, tied to the ring.
+
+    A DAC's bit nodes each reach a track below their rows. Neighbouring tracks of an on and an
+    off bit would couple the dump's swing into the bit that is on, so each pair is split by a
+    quiet line.
+    """
+    left, right = ring.inner.left - ring.width // 2, ring.inner.right + ring.width // 2
+    edge = VIA // 2 + rule_nm("m2.5")
+    for row in rows:
+        ys = sorted(track.y for (_, side), track in row.tracks.items() if side == "bottom")
+        for upper, lower in zip(ys[1:], ys):
+            y = (upper + lower) // 2
+            y -= y % 5
+            cell.box("met2", left - edge, y - TRACK // 2, right + edge, y + TRACK // 2)
+            for x in (left, right):
+                cell.square("via", x, y, VIA)
 
 
 def draw_passive(cell, element, y_top, x0=0):
@@ -207,39 +235,76 @@ def _extent(drawn):
 
 
 def join(cell, items):
-    """Runs every net with two or more tracks or rings out to a met3 strap on each side."""
+    """Joins every net that has two or more tracks or rings with met3 straps.
+
+    A net whose tracks all lie in one device group and overlap gets one strap over that group,
+    at an x that clears the tracks' vias and the other straps, so its tracks need no extension.
+    Every other net runs out on its tracks to one strap beside the column, on the side nearer
+    to its tracks, and only as far as that strap.
+    """
     members = {}
-    for item in items:
+    for number, item in enumerate(items):
         for track in item.tracks:
-            members.setdefault(track.net, ([], []))[0].append(track)
+            members.setdefault(track.net, ([], [], set()))[0].append(track)
+            members[track.net][2].add(number)
         for ring in item.rings:
-            members.setdefault(ring.net, ([], []))[1].append(ring)
-    joined = [net for net, (tracks, rings) in members.items() if len(tracks) + len(rings) > 1]
+            members.setdefault(ring.net, ([], [], set()))[1].append(ring)
+            members[ring.net][2].add(number)
+    joined = [net for net, (tracks, rings, _) in members.items() if len(tracks) + len(rings) > 1]
     left = min(item.box.left for item in items) - STRAP_MARGIN
     right = max(item.box.right for item in items) + STRAP_MARGIN
+    middle = (left + right) // 2
     reach = VIA2 // 2 + rule_nm("via2.4a")
-    for index, net in enumerate(joined):
-        tracks, rings = members[net]
-        xs = (left - index * STRAP_PITCH, right + index * STRAP_PITCH)
-        ys = []
-        for track in tracks:
-            cell.box("met2", xs[0] - reach, track.y - TRACK // 2, xs[1] + reach, track.y + TRACK // 2)
-            ys.append(track.y)
-        for ring in rings:
-            y = ring.outer.bottom + ring.width // 2
-            y -= y % 5
-            sides = (ring.outer.left + ring.width // 2, ring.outer.right - ring.width // 2)
-            cell.box("met2", xs[0] - reach, y - TRACK // 2, sides[0] + VIA // 2 + rule_nm("m2.5"), y + TRACK // 2)
-            cell.box("met2", sides[1] - VIA // 2 - rule_nm("m2.5"), y - TRACK // 2, xs[1] + reach, y + TRACK // 2)
-            for x in sides:
-                cell.square("via", x, y, VIA)
-            ys.append(y)
-        via = VIA2 // 2 + rule_nm("m3.4")
-        for x in xs:
+    via = VIA2 // 2 + rule_nm("m3.4")
+    straps = []
+    sides = {"left": 0, "right": 0}
+    for net in joined:
+        tracks, rings, owners = members[net]
+        ys = [track.y for track in tracks]
+        x = None
+        if not rings and len(owners) == 1 and items[next(iter(owners))].local:
+            x = _free_x(tracks, straps, min(ys) - via, max(ys) + via)
+        if x is not None:
+            straps.append((x, min(ys) - via, max(ys) + via))
             cell.box("met3", x - STRAP // 2, min(ys) - via, x + STRAP // 2, max(ys) + via)
             for y in ys:
                 cell.square("via2", x, y, VIA2)
+            continue
+
+        centres = [sum(track.extent()) // 2 for track in tracks] + [ring.outer.center().x for ring in rings]
+        side = "left" if sum(centres) / len(centres) < middle else "right"
+        x = left - sides[side] * STRAP_PITCH if side == "left" else right + sides[side] * STRAP_PITCH
+        sides[side] += 1
+        for track in tracks:
+            start, end = track.extent()
+            cell.box("met2", min(x - reach, start), track.y - TRACK // 2, max(x + reach, end), track.y + TRACK // 2)
+        for ring in rings:
+            y = ring.outer.bottom + ring.width // 2
+            y -= y % 5
+            ring_x = ring.outer.left + ring.width // 2 if side == "left" else ring.outer.right - ring.width // 2
+            edge = VIA // 2 + rule_nm("m2.5")
+            cell.box("met2", min(x - reach, ring_x - edge), y - TRACK // 2, max(x + reach, ring_x + edge), y + TRACK // 2)
+            cell.square("via", ring_x, y, VIA)
+            ys.append(y)
+        cell.box("met3", x - STRAP // 2, min(ys) - via, x + STRAP // 2, max(ys) + via)
+        for y in ys:
+            cell.square("via2", x, y, VIA2)
     return joined
+
+
+def _free_x(tracks, straps, low, high):
+    """An x inside every track, 0.2 um from their vias and LOCAL_PITCH from other straps."""
+    margin = VIA2 // 2 + rule_nm("via2.4a") + 100
+    start = max(track.extent()[0] for track in tracks) + margin
+    end = min(track.extent()[1] for track in tracks) - margin
+    vias = [x for track in tracks for x in track.xs]
+    for x in range(start - start % 5, end + 1, 25):
+        if any(abs(x - via) < 200 for via in vias):
+            continue
+        if any(abs(x - other) < LOCAL_PITCH and top > low and bottom < high for other, bottom, top in straps):
+            continue
+        return x
+    return None
 
 
 def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
@@ -277,20 +342,45 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
         items.append(Placed(list(item.tracks), item.box, list(item.rings)))
         pinned.update(item.pinned)
         cell.current_paths = getattr(item, "segments", [])
+    for group in groups:
+        if group.outside not in ("", "top", "bottom"):
+            raise ValueError(f"group {group.guards}: outside must be top, bottom or empty, not {group.outside!r}")
+        if group.outside and group.ring_kind() != "nwell":
+            raise ValueError(f"group {group.guards} is outside the deep n-well, so it must be an n-well group")
+    cell.outside = []
+
+    def below(gap):
+        return items[-1].box.bottom - gap if items else 0
+
+    def outside(group, gap):
+        item = draw_group(cell, group, devices, below(gap))
+        item.outside = True
+        items.append(item)
+        cell.outside.append(item.box)
+
+    for group in [group for group in groups if group.outside == "top"]:
+        outside(group, GROUP_GAP)
     for group in [group for group in groups if not group.outside]:
-        gap = ISOLATION_GAP if group.ring_kind() == "isolated" or (items and items[-1].isolated) else GROUP_GAP
-        if items:
-            y_top = items[-1].box.bottom - gap
-        item = draw_group(cell, group, devices, y_top)
+        if items and items[-1].outside:
+            gap = OUTSIDE_GAP
+        elif group.ring_kind() == "isolated" or (items and items[-1].isolated):
+            gap = ISOLATION_GAP
+        else:
+            gap = GROUP_GAP
+        item = draw_group(cell, group, devices, below(gap))
         item.isolated = group.ring_kind() == "isolated"
         items.append(item)
+
     # passives, then a p-tap ring around them on the ground their resistors sit on
     drawn = []
     for index, element in enumerate(passives):
-        gap = ISOLATION_GAP if items and items[-1].isolated else GROUP_GAP
-        if items:
-            y_top = items[-1].box.bottom - gap - (PASSIVE_RING if index == 0 else 0)
-        item = draw_passive(cell, element, y_top)
+        if items and items[-1].outside:
+            gap = OUTSIDE_GAP
+        elif items and items[-1].isolated:
+            gap = ISOLATION_GAP
+        else:
+            gap = GROUP_GAP
+        item = draw_passive(cell, element, below(gap + (PASSIVE_RING if index == 0 else 0)))
         items.append(item)
         drawn.append(item)
     if drawn:
@@ -304,14 +394,8 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
             inner += item.box
         ring = ptap_ring(cell, net, "passives", inner.enlarged(CLEARANCE, CLEARANCE))
         items.append(Placed([], ring.outer.enlarged(rule_nm("hvdifftap.22"), rule_nm("hvdifftap.22")), [ring]))
-    cell.outside = []
-    for index, group in enumerate([group for group in groups if group.outside]):
-        if group.ring_kind() != "nwell":
-            raise ValueError(f"group {group.guards} is outside the deep n-well, so it must be an n-well group")
-        y_top = items[-1].box.bottom - (OUTSIDE_GAP if index == 0 else GROUP_GAP) if items else 0
-        item = draw_group(cell, group, devices, y_top)
-        items.append(item)
-        cell.outside.append(item.box)
+    for index, group in enumerate([group for group in groups if group.outside == "bottom"]):
+        outside(group, OUTSIDE_GAP if index == 0 else GROUP_GAP)
     join(cell, items)
 
     # pins: on a track of the net, or the ring's own label
@@ -369,11 +453,26 @@ def pieces(total, parts):
     return sizes
 
 
-def pattern(devices, letters, **names):
+def pattern(devices, letters, uneven=False, **names):
     """Chunks for a pattern such as "CABCCBAC": each letter is one chunk of its device's fingers,
-    split evenly over the letter's count in the pattern."""
-    counts = {letter: letters.count(letter) for letter in names}
-    sizes = {letter: pieces(devices[name].fingers, counts[letter]) for letter, name in names.items()}
+    split evenly over the letter's count in the pattern.
+
+    A count that does not split evenly is refused, since the pattern would then lose its common
+    centroid. With uneven set it is split as evenly as it goes, the larger chunks outside, for a
+    device whose count the sizing sets odd and whose centroid may then sit a fraction of a pitch
+    off.
+    """
+    missing = sorted(set(letters) - set(names))
+    if missing:
+        raise ValueError(f"pattern {letters} has letters {missing} with no device")
+    sizes = {}
+    for letter, name in names.items():
+        count = letters.count(letter)
+        fingers = devices[name].fingers
+        if count == 0 or (fingers % count and not uneven):
+            raise ValueError(f"{name}'s {fingers} fingers do not split evenly into the {count} places of "
+                             f"{letter} in {letters}, so the pattern would lose its common centroid")
+        sizes[letter] = pieces(fingers, count)
     used = {letter: 0 for letter in names}
     chunks = []
     for letter in letters:

@@ -31,7 +31,7 @@ VIA4_SPACE = 800
 VIA4_IN_MET4 = 190
 VIA4_IN_MET5 = 310
 VIA2_SPACE = 200
-SPINE_WIDTH = 20.0      # um of met4 on each side, and the OUT bar's height
+SPINE_WIDTH = 34.0      # um of met4 on each side and of the OUT bar, for the whole peak on either
 VIA_SPACE = 170
 
 
@@ -138,7 +138,8 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
     strip_low = li_low + mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
     strip_high = li_low + mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
 
-    bottom_nets = [leg.gate, mirror_input.drain, ground]
+    # ground between the gate line and the input's drain, to keep X off G
+    bottom_nets = [leg.gate, ground, mirror_input.drain]
     top_reach = HEAD_TOP + CHANNEL_GAP + TRACK
     layouts = [leg_slots(left, inputs, right, leg, mirror_input) for _, left, inputs, right in plan]
     widest = max(len(slots) for slots, _ in layouts) * pitch + REGION
@@ -261,6 +262,8 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
         bar = kdb.Box(region_x[0] - STRIP // 2, bar_bottom, region_x[-1] + STRIP // 2, bar_top)
         for layer in ("met1", "met2"):
             cell.box(layer, bar.left, bar.bottom, bar.right, bar.top)
+        inset = rule_nm("via.5a")
+        via_array(cell, "via", bar.enlarged(-inset, -inset), VIA, VIA_SPACE)
         strips.append(bar)
         tracks.append(Track(total, "bar", (bar.bottom + bar.top) // 2 // 5 * 5, [bar.left + 200, bar.right - 200]))
 
@@ -304,8 +307,8 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
         ("leg source strip, one region of two fingers", "met1 + met2", strip, 2 * per_leg),
         ("OUT plate over a cascode row, all of the row to one end", "met3", out_plate, widest_cascode * per_cascode),
         ("OUT stripe over a cascode row, all of the row to one end", "met4", out_plate, widest_cascode * per_cascode),
-        ("OUT spine, half of the stripes (the array is symmetric)", "met4", SPINE_WIDTH, 0.5),
-        ("OUT bar, from each spine to the middle", "met4", SPINE_WIDTH, 0.5),
+        ("OUT spine, all of the current (the exit may be on either side)", "met4", SPINE_WIDTH, 1.0),
+        ("OUT bar, all of the current", "met4", SPINE_WIDTH, 1.0),
         ("VSS plate over a leg row, all of the row to one end", "met3", ground_plate, widest_leg * per_leg),
         ("VSS island over a leg row, all of the row to one end", "met4", ground_plate, widest_leg * per_leg),
         ("VSS sheet over the array, all of the current", "met5", None, 1.0),

@@ -38,17 +38,28 @@ SIZE_KEYS = [
 ]
 
 # a count of the other parity than the sizing's, and a device that carries it
+# another finger count of one device in each cell, and the count drawn as a result
 OTHER_COUNT = {
-    "bias": ("reference_nmos", 5, "MRN2", 5),
-    "linear_transconductor": ("pair", 81, "ML1", 81),
+    "bias": ("reference_nmos", 6, "MRN2", 6),
+    "linear_transconductor": ("pair", 84, "ML1", 84),
     "current_summer": ("leg", 18, "MLEG", 216),
-    "square_path": ("pair", 3, "MQ3", 6),
-    "cube_path": ("pair", 13, "MC5", 26),
-    "square_dac": ("input", 33, "MI", 33),
-    "cube_dac": ("input", 33, "RI", 33),
+    "square_path": ("pair", 4, "MQ3", 8),
+    "cube_path": ("pair", 14, "MC5", 28),
+    "square_dac": ("input", 34, "MI", 34),
+    "cube_dac": ("input", 34, "RI", 34),
 }
 FINGERS = [(cell, key, count) for cell, (key, other, _, _) in OTHER_COUNT.items()
            for count in (SIZING.tables[CELLS[cell][0]][key][2], other)]
+
+# a count of a matched device that cannot keep the common centroid, and the device named
+ODD_MATCHED = [
+    ("bias", "reference_nmos", 5, "MRN1"),
+    ("linear_transconductor", "pair", 81, "ML1"),
+    ("square_path", "pair", 3, "MQ1"),
+    ("cube_path", "pair", 13, "MC1"),
+    ("square_dac", "input", 33, "MI"),
+    ("cube_dac", "input", 33, "MI"),
+]
 
 
 def changed(cell, key=None, position=None, value=None):
@@ -126,9 +137,17 @@ def test_other_count_reaches_the_drawing(build, cell):
     assert sum(entry.fingers for entry in drawn.devices if entry.name == device) == fingers
 
 
-def test_sizing_counts_have_both_parities():
-    for cell, key, count in FINGERS[::2]:
-        assert count % 2 != OTHER_COUNT[cell][1] % 2, cell
+@pytest.mark.parametrize("cell, key, count, device", ODD_MATCHED)
+def test_odd_matched_count_fails(cell, key, count, device):
+    with pytest.raises(ValueError, match=f"{device}'s {count} fingers do not split evenly"):
+        CELLS[cell][2](changed(cell, key, 2, count))
+
+
+def test_odd_leg_input_builds(build):
+    schematic, drawn = build("current_summer", "leg", 17)
+
+    drawn_as_schematic(drawn, schematic)
+    assert sum(entry.fingers for entry in drawn.devices if entry.name == "MGI") == 17
 
 
 # ratios

@@ -52,7 +52,7 @@ def test_cells_keep_the_claimed_spacing(plan):
 
 def test_spacing_just_short_is_caught(cells, plan):
     channel = fp.gap(plan.placed["cube_path"].box, plan.placed["cube_dac"].box) / 1000
-    core = fp.floorplan(cells, moved("cube_path", dx=channel - fp.CHANNEL / 1000 + 0.01))
+    core = fp.floorplan(cells, moved("cube_path", dy=channel - fp.CHANNEL / 1000 + 0.01))
     assert [pair[:2] for pair in fp.crowded(core)] == [("cube_path", "cube_dac")]
 
     isolation = fp.distance(plan.placed[fp.SUMMER].box, plan.deep_nwell) / 1000

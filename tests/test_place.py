@@ -115,36 +115,49 @@ def test_too_few_fingers_for_pieces(total, parts):
         pieces(total, parts)
 
 
-@pytest.mark.parametrize("letters, names", [
-    ("ABBA", {"A": "MA", "B": "MC"}),
-    ("ABBA", {"A": "MC", "B": "MA"}),
-    ("CABCCBAC", {"A": "MA", "B": "MB", "C": "MC"}),
-    ("ADBC", {"A": "MA", "D": "MB", "B": "MC", "C": "MD"}),
+@pytest.mark.parametrize("letters, names, uneven", [
+    ("ABBA", {"A": "MA", "B": "MB"}, False),
+    ("ABBA", {"A": "MB", "B": "MA"}, False),
+    ("CABCCBAC", {"A": "MA", "B": "MB", "C": "MC"}, False),
+    ("ABBA", {"A": "MA", "B": "ME"}, True),
+    ("ADBC", {"A": "MA", "D": "MB", "B": "MC", "C": "MD"}, False),
 ])
-def test_pattern_fingers_add_up(letters, names):
-    cell = pairs(PORTS + ["DD"], MA=5, MB=4, MC=7)
+def test_pattern_fingers_add_up(letters, names, uneven):
+    cell = pairs(PORTS + ["DD", "DE"], MA=4, MB=4, MC=8)
     cell.mos("MD", "n", "DD", "G", "S", "VSSA", 2.0, 0.5, 1)
+    cell.mos("ME", "n", "DE", "G", "S", "VSSA", 2.0, 0.5, 7)
     devices = cell.device_table()
 
-    chunks = pattern(devices, letters, **names)
+    chunks = pattern(devices, letters, uneven=uneven, **names)
 
     assert [name for name, _ in chunks] == [names[letter] for letter in letters]
     for name in names.values():
         assert sum(count for chunk, count in chunks if chunk == name) == devices[name].fingers
 
 
+@pytest.mark.parametrize("fingers, fails", [(8, False), (7, True), (9, True)])
+def test_pattern_split_just_past_even(fingers, fails):
+    devices = pairs(PORTS, MA=4, MB=4, MC=fingers).device_table()
+
+    if fails:
+        with pytest.raises(ValueError, match=f"MC's {fingers} fingers do not split evenly into the 4 places"):
+            pattern(devices, "CABCCBAC", A="MA", B="MB", C="MC")
+    else:
+        assert pattern(devices, "CABCCBAC", A="MA", B="MB", C="MC")[0] == ("MC", 2)
+
+
 def test_pattern_too_few_fingers(devices):
     with pytest.raises(ValueError, match="3 fingers do not make 4 chunks"):
-        pattern(devices, "CABCCBAC", A="MA", B="MB", C="MC")
+        pattern(devices, "CABCCBAC", uneven=True, A="MA", B="MB", C="MC")
 
 
 def test_pattern_letter_without_device(devices):
-    with pytest.raises(KeyError, match="D"):
+    with pytest.raises(ValueError, match=r"letters \['D'\] with no device"):
         pattern(devices, "ABDA", A="MA", B="MB")
 
 
 def test_pattern_device_missing_from_letters(devices):
-    with pytest.raises(ValueError, match="do not make 0 chunks"):
+    with pytest.raises(ValueError, match="the 0 places of B"):
         pattern(devices, "AA", A="MA", B="MB")
 
 

@@ -273,6 +273,6 @@ def test_summer_widths_against_a_hand_calculation():
     assert share * peak == pytest.approx(2 * 49.80 / 190)
     assert share * peak / limit_ma(layers, width) == pytest.approx(0.524 / 0.715, abs=0.01)
 
-    # each 20 um met4 spine takes half of 49.80 mA against 30 mA
-    layers, width, share = segments["OUT spine, half of the stripes (the array is symmetric)"]
-    assert share * peak / limit_ma(layers, width) == pytest.approx(24.90 / 30.0, abs=0.001)
+    # either 34 um met4 spine may take all of 49.80 mA, against 51 mA
+    layers, width, share = segments["OUT spine, all of the current (the exit may be on either side)"]
+    assert share * peak / limit_ma(layers, width) == pytest.approx(49.80 / 51.0, abs=0.001)

@@ -78,8 +78,8 @@ def bias(sizing):
 
 def bias_layout(sizing, kit=KIT):
     """The reference pair MRN1, MRN2 ABBA, the NMOS copies beside it, the PMOS copies with
-    each line's cascode next to its source, and MR2 in an n-well of its own on RA at the lower
-    edge, outside the core's deep n-well."""
+    each line's cascode next to its source, and MR2 in an n-well of its own on RA at the upper
+    edge, next to the reference and outside the core's deep n-well."""
     schematic = bias(sizing)
     devices = schematic.device_table()
     groups = [
@@ -92,6 +92,6 @@ def bias_layout(sizing, kit=KIT):
             whole(devices, "MR1", "MBA", "MBP", "MBPD", "MBP0", "MBP0C", "MBP1", "MBP1C", "MBP2", "MBP2C", "MBPC"),
             whole(devices, "MSU1"),
         ], "bias pmos"),
-        Group("p", "RA", [whole(devices, "MR2")], "reference follower", outside=True),
+        Group("p", "RA", [whole(devices, "MR2")], "reference follower", outside="top"),
     ]
     return place(schematic, groups, kit=kit)

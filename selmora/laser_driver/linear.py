@@ -63,8 +63,8 @@ def linear_layout(sizing, kit=KIT):
     source = rows_of(whole(devices, "MB", "MBC"), devices)
     groups = [
         Group("n", "VSSA", [pair[:4], pair[4:], tails[:4], tails[4:], whole(devices, "MDNP", "MDNN")], "linear nmos"),
-        Group("p", "VDD", [pattern(devices, "ABBAABBA", A="MFI", B="MFO0"), *source], "linear pmos"),
-        Group("p", "INP", [whole(devices, "MDPP")], "delay switch INP", outside=True),
-        Group("p", "INN", [whole(devices, "MDPN")], "delay switch INN", outside=True),
+        Group("p", "VDD", [pattern(devices, "ABBAABBA", uneven=True, A="MFI", B="MFO0"), *source], "linear pmos"),
+        Group("p", "INP", [whole(devices, "MDPP")], "delay switch INP", outside="bottom"),
+        Group("p", "INN", [whole(devices, "MDPN")], "delay switch INN", outside="bottom"),
     ]
     return place(schematic, groups, kit=kit)

@@ -79,6 +79,9 @@ def unit_row(devices, prefix):
     slots[pairs] = [(f"{prefix}U1", 2 * unit)]
     slots[pairs + 1] = [(f"{prefix}U0", unit), (f"{prefix}US", unit)]
     input_name = "MI" if prefix == "M" else "RI"
+    if devices[input_name].fingers % 2:
+        raise ValueError(f"{input_name}'s {devices[input_name].fingers} fingers do not split evenly over the "
+                         "two ends of the array, so the input would lose the units' centroid")
     half = devices[input_name].fingers // 2
     chunks = [(input_name, half)] + [chunk for slot in slots for chunk in slot]
     return chunks + [(input_name, devices[input_name].fingers - half)]
@@ -102,7 +105,7 @@ def weight_dac_layout(sizing, name, kit=KIT):
             switch_row(devices, "M"), switch_row(devices, "R"),
             whole(devices, *[f"MI{bit}N" for bit in range(BITS)]),
             whole(devices, "MDC"),
-        ], "dac nmos"),
+        ], "dac nmos", shields=True),
         Group("p", "VDD", [whole(devices, *[f"MI{bit}P" for bit in range(BITS)])], "dac pmos"),
     ]
     return place(schematic, groups, kit=kit)

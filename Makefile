@@ -96,3 +96,13 @@ mc: deps
 	signoff sim signoff/laser_driver.toml twotone --corner tt --samples $(SAMPLES) -j $(MC_JOBS) --out $(MC_OUT) \
 		|| echo "mc: signoff sim exited with $$?, reading what it left"
 	$(PYTHON) -m selmora.mc report --run $(MC_OUT)
+
+# Step and phase of each weight-DAC code at 205 MHz, each DAC cell's schematic against its
+# extracted layout. No row reads it, so it runs here and not in signoff.
+.PHONY: dac-ac
+dac-ac: cells
+	signoff extract signoff/laser_driver.toml square_dac cube_dac
+	@for cell in square_dac cube_dac; do \
+		$(PYTHON) -m selmora.dac_ac $(CELLS)/$$cell.spice $$cell || exit 1; \
+		$(PYTHON) -m selmora.dac_ac build/extracted/$$cell.spice $$cell || exit 1; \
+	done

@@ -66,6 +66,7 @@ Other targets, each run on its own and recorded where its figures are used:
 | make mc SAMPLES=300 | the twotone bench over SAMPLES mismatch samples at tt with the tt codes, writing trim/mc.md |
 | make review | the runs of the design review's findings R1 to R4 (doc/review_runs.rst) |
 | make startup-slow | the 1 ms supply ramp at every corner; fails when a corner prints no settle_us |
+| make dac-ac | the step and phase of each weight-DAC code at 205 MHz, schematic against extracted cell (selmora/dac_ac.py) |
 
 CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
 

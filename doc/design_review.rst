@@ -644,3 +644,202 @@ so no fresh review was held.
      - Not fixed. The start-up circuit must leave no off state at any
        sample (selmora:miss:mc_off_state).
      - ``make mc SAMPLES=300`` (trim/mc.md, doc/sizing.rst).
+
+Findings of the cell layout work
+================================
+
+These came up while the seven cells were drawn and checked. They were found by
+the checks, the tests and the runs named in the last column. The cells follow
+the plan's block, isolation and budgets, so the architecture did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - F1
+     - The degeneration resistor RDEG of the linear transconductor is 10 um by
+       0.5 um. Magic counts 80 nm at each end of a poly resistor's body as
+       contact, so the body it checks is 0.34 um long and fails P+ poly.1a
+       (0.35 um). The kit's own 0.35 by 0.5 um resistor fails the same rule,
+       and 0.51 um passes.
+     - Medium. DRC of linear_transconductor.
+     - Not fixed here, because the block's schematic figures must stay as they
+       are. The sizing must move to at least 0.51 um (10.2 by 0.51 um keeps the
+       resistance within 1.4 %) with a new trim
+       (laser_driver:drc:linear_transconductor/P+poly.1a in signoff/pending).
+     - The drc check of signoff/laser_driver.toml (run of 2d90420); the scratch
+       runs of 10 x 0.51 and 0.35 x 0.51 um resistors, which pass.
+   * - F2
+     - Resistors over 40 um are folded into three segments in series, and each
+       segment brings its own head resistance in the kit's model. RCS and RCI
+       (78 um) simulate 25.88 against 25.12 kOhm at tt (+3.0 %), which moves
+       the summing node's and the input cascodes' levels by about 30 mV by
+       hand (3 % of the 1.1 V across each).
+     - Low. The extracted block's levels.
+     - Not fixed (selmora:miss:folded_resistors). Straight bodies would make
+       the bias cell about 40 um taller.
+     - The ngspice comparison of the folded and straight 78 um resistor at tt.
+   * - F3
+     - The n-wells of MR2 (on RA) and of the PMOS delay switches (on INP and
+       INN) would be joined to the core's deep n-well, and so to VDD, if their
+       cells sat inside it (design review C5).
+     - High. The block's LVS and the reference.
+     - The placer draws such groups at the cell's upper or lower edge, 10 um
+       from the rest (MR2 at the top of the bias, the switches at the bottom of
+       the linear transconductor), and the floorplan's deep n-well leaves a
+       notch around each with 4.5 um to spare. The p-tap on VSS around them
+       comes with the block assembly (selmora:miss:switch_wells).
+     - tests/test_floorplan.py (the wells outside the deep n-well, the VDD
+       band clear of them, every other part inside); per-cell LVS.
+   * - F4
+     - With an even input count in a leg row the left half of the leg ends on
+       the summing node, so the row needs a break before the input where an
+       odd half would need none.
+     - Low. One finger pitch a row.
+     - Not fixed (selmora:miss:leg_even_input_break). The sizing's 17 input
+       fingers give odd counts in five of the six rows.
+     - tests/test_power.py (an even input count, a listed miss).
+   * - F5
+     - The first fault build on the drawn cells failed: the no_startup patch
+       removed MSU3 from the schematic, and the bias cell's layout plan still
+       named it, so the fault copy could not build and the fault was not
+       simulated.
+     - Medium. A planted fault goes unjudged.
+     - The patch now removes MSU3 from the layout plan too, so the fault copy
+       is a bias without its kick device in schematic and layout.
+     - The faults check of signoff/laser_driver.toml; the patch applied and
+       built on a copy of 890e45e.
+
+Review of the cell layouts
+==========================
+
+The cell layouts were reviewed by one reviewer who had no part in them, at the
+first drawing (every joined track then ran across the whole cell to straps on
+both sides). The reviewer read the plan, the work order and the code, built
+and rendered the cells, ran ``signoff extract`` on them and small ngspice
+decks on the extracted DACs and bias, and solved the OUT spines and the strips
+as resistor networks. DRC, LVS and block-level simulation were not part of
+the review. The last column gives the run at 541d9e6 after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - G1
+     - Once extracted, the weight DACs' low codes are not binary and their
+       phase moves with the code: the square DAC's code 1 gave 6.3 LSB and
+       the zero code 6.8 LSB, with +4 to +18 degrees over codes 1 to 32,
+       against 0.97 LSB and -1.6 to -4.6 degrees on the schematic. Each bit
+       node carried 68 to 86 fF, mostly to its neighbours, and the dump,
+       held by one small cascode, swings about 2.7 times Y, so an off bit
+       couples the dump into one that is on.
+     - High. The phase rule of the correction and the meaning of weight
+       zero.
+     - Partly fixed. Bit nodes are strapped over their own group instead of
+       across the cell, and their tracks are laid at 1 um with a VSSA line
+       between every two. Code 1 is now 1.66 LSB at +6.3 degrees and code 2
+       1.82 LSB at +9.0 degrees (square DAC), 1.20 and 1.27 LSB (cube DAC),
+       and from code 8 up within 1 %. The rest needs the schematic: each
+       element with its own drain node (as in the binary_array primitive), or
+       a quieter dump (selmora:miss:dac_low_code_coupling).
+     - ``make dac-ac`` (selmora/dac_ac.py, tests/test_dac_ac.py).
+   * - G2
+     - The OUT spines were sized for half of the laser current each, but the
+       floorplan takes OUT off one end of the bar, where the review's
+       resistor solve put 29.97 mA of 49.80 mA in one 20 um spine (1.00 of
+       its limit).
+     - Medium. Electromigration at OUT.
+     - Spines and bar are 34 um, each sized for the whole peak (0.98 of the
+       met4 limit), so the exit may be anywhere on the bar.
+     - doc/current_density.md; tests/test_power.py (the spine against the
+       hand calculation).
+   * - G3
+     - X carried 218 fF of wiring in the summer and 210 fF in the linear
+       transconductor, with 78 fF from X to G across the loop that CC and RZ
+       compensate, and G carried 398 fF, because every joined track ran
+       across the whole cell.
+     - Medium. The leg loop and the leg pole.
+     - Tracks run only to one strap beside the cell, and a ground track
+       lies between G and X below the legs: X 108.5 fF in the summer (27.1 fF
+       to G), 173 fF in the linear transconductor, G 341 fF. The loop's phase
+       margin on the extracted summer is still to be checked
+       (selmora:miss:leg_loop_extracted).
+     - ``signoff extract`` at 541d9e6 (doc/cell_layouts.rst).
+   * - G4
+     - In the extracted bias the ripple on VBN rose from -41.4 to -34.8 dB,
+       through 42 fF from VBP, because the bias lines run as long straps to
+       the bypass capacitors 250 to 400 um below the devices.
+     - Medium. ripple_rejection, already missed on the schematic.
+     - Partly fixed: VBN to VBP is 21.1 fF with straps on one side. The
+       capacitors still sit below the devices, and the extracted bias
+       ripple was not rerun (selmora:miss:bias_line_coupling).
+     - ``signoff extract`` at 541d9e6.
+   * - G5
+     - A finger count that does not split evenly over a pattern's letters
+       was drawn without error and lost the common centroid (the square pair
+       at 3 fingers, 0.81 um between the centroids; the linear pair at 82
+       fingers, 1.35 um).
+     - Medium. Matching for another sizing.
+     - Patterns refuse such a count. The fold's 29 fingers are split on
+       purpose as evenly as they go, 0.33 um apart, and say so.
+     - tests/test_place.py (a split just past even), tests/test_cells.py
+       (odd counts of every matched set fail).
+   * - G6
+     - The linear pair's extracted parasitics were unequal (GP to S1 73.6 fF
+       against GN to S2 53.9 fF, INN to VDDF 36.3 fF against 0.4 fF), which
+       unbalances the delay network and the pair.
+     - Low to medium. IM2 and the delay of the correction.
+     - Partly fixed by the shorter tracks (56.0 against 46.1 fF, 12.8 against
+       0.3 fF). RDEG and the delay capacitors still sit below the devices
+       (selmora:miss:linear_pair_wiring).
+     - ``signoff extract`` at 541d9e6.
+   * - G7
+     - The met1 and met2 strips and the summing bar had vias only over the
+       diffusion, so the current does not share evenly between the layers; the
+       review's ladder solve put 62 % on met1 (0.91 of its limit).
+     - Low to medium. Electromigration in the strips.
+     - Vias now run along the whole summing bar. The split with them was not
+       solved again, and doc/current_density.md says so.
+     - doc/current_density.md.
+   * - G8
+     - MR2's well on RA sat 370 um from MR1, so RA, RD1 and RN carried about
+       200 fF each; the wells on INP, INN and RA sit in untapped substrate; the
+       follower's isolated p-well is a junction from G to VDD that the
+       schematic lacks; nothing refuses a core cell's p-tap ring on a net
+       other than VSSA.
+     - Low.
+     - MR2's well is at the top of the bias, next to the reference (RA 41.1 fF
+       in all). The p-tap around the outside wells comes with the block
+       (selmora:miss:switch_wells), the follower's junction is listed
+       (selmora:miss:follower_well_junction), and the ring-net check is not
+       written (named in this issue's closing note).
+     - ``signoff extract`` at 541d9e6; tests/test_floorplan.py.
+   * - G9
+     - Dummies tie gate, drain and source to the row's end net, which loads
+       that net and which LVS cannot see if wrong; diffusion breaks next to
+       matched fingers have no dummy poly; matched sets share rows with other
+       devices; the leg rows have no dummies; MGI's rows give it a centroid
+       about 2.5 um off in y; MU1 sits 1.2 um off the array's middle.
+     - Low. Matching and small loads.
+     - Not fixed. Dummies tied to the rail would need dummy lines in the
+       schematic, which would change the block netlist.
+     - None yet.
+   * - G10
+     - VSS is also labelled on the legs' rings and on a met2 track, so the
+       block could land the laser's return on them; two groups of the linear
+       transconductor gave their dummies one name; the draft note had a
+       placeholder and stale claims.
+     - Low.
+     - doc/cell_layouts.rst names the met5 sheet as the return; dummy names
+       carry the count of devices before them; the note was rewritten.
+     - doc/cell_layouts.rst.

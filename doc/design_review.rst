@@ -821,9 +821,10 @@ the review. The last column gives the run at 541d9e6 after the fixes.
      - MR2's well is at the top of the bias, next to the reference (RA 41.1 fF
        in all). The p-tap around the outside wells comes with the block
        (selmora:miss:switch_wells), the follower's junction is listed
-       (selmora:miss:follower_well_junction), and the ring-net check is not
-       written (named in this issue's closing note).
-     - ``signoff extract`` at 541d9e6; tests/test_floorplan.py.
+       (selmora:miss:follower_well_junction), and the floorplan now refuses a
+       core cell's p-tap ring on any net but VSSA.
+     - ``signoff extract`` at 541d9e6; tests/test_floorplan.py (the rings of
+       the core cells, and a stray ring on VSS that fails).
    * - G9
      - Dummies tie gate, drain and source to the row's end net, which loads
        that net and which LVS cannot see if wrong; diffusion breaks next to

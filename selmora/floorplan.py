@@ -37,6 +37,7 @@ ISOLATION_GAP = DNW_TO_DNW
 # Magic joins any n-well that touches the deep n-well to it, and so to VDD. A core cell's n-well
 # on another net (RA, INP, INN) is therefore left in a notch of the deep n-well.
 SUPPLY = "VDD"
+WELL_GROUND = "VSSA"
 DEVICE_LAYERS = ("nwell", "dnwell", "diff", "tap", "poly")
 
 ORIENTATIONS = {
@@ -387,6 +388,21 @@ def isolation_faults(plan):
     return faults
 
 
+def ring_faults(cells):
+    """Core cells whose p-tap rings are on a net other than the isolated p-well's.
+
+    Every p-tap inside the core's deep n-well lands on its one isolated p-well, so a p-tap ring
+    on another net there would short that net to VSSA.
+    """
+    faults = []
+    for name in CORE:
+        for text, _ in cells[name].texts("ring_label"):
+            _, kind, net, guards = text.split(" ", 3)
+            if kind == "ptap" and net != WELL_GROUND:
+                faults.append(f"{name}: p-tap ring on {net} around {guards}, inside the deep n-well on {WELL_GROUND}")
+    return faults
+
+
 def well_clearances(plan, cells):
     """Least distance in um from the summer's own n-well and deep n-well to the core's deep n-well."""
     trans = plan.placed[SUMMER].trans
@@ -643,7 +659,7 @@ def main(arguments=None):
     close = crowded(plan)
     for first, second, spacing in close:
         print(f"too close: {first} and {second}, {spacing:.2f} um")
-    faults = isolation_faults(plan)
+    faults = isolation_faults(plan) + ring_faults(cells)
     for fault in faults:
         print(f"isolation: {fault}")
     if plan.area_um2() > limit:

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .cell import Cell
+from .isolation import _row_box, deep_nwell
 from .mos import (HEAD_TOP, REGION, TRACK, TRACK_PITCH, VIA, VIA2, add_devices, channel_reach, check_kit, draw_row, finish_tracks, nm,
                   rule_nm)
 from .ring import CLEARANCE, TAP_WIDTH, nwell_ring, ptap_ring, tap_strips
@@ -128,15 +129,6 @@ def row_plan(chunks, devices, body, dummies, tag):
     return gates, regions, table, sides, {"top": gate_nets, "bottom": region_nets}
 
 
-def _row_box(row):
-    tip = rule_nm("hvntm.3")
-    box = row.core.enlarged(tip, tip)
-    for track in row.tracks.values():
-        start, end = track.extent()
-        box += kdb.Box(start, track.y - TRACK // 2, end, track.y + TRACK // 2)
-    return box
-
-
 def draw_group(cell, group, devices, y_top, x0=0):
     """Draws a group with the outer edge of its ring at y_top and its rows downward; returns Placed."""
     for name in {name for chunks in group.rows for name, _ in chunks}:
@@ -176,7 +168,6 @@ def draw_group(cell, group, devices, y_top, x0=0):
     elif kind == "nwell":
         rings = [nwell_ring(cell, group.body, group.guards, inner, filled=True)]
     elif kind == "isolated":
-        from .isolation import deep_nwell
         inner_ring, outer_ring, _ = deep_nwell(cell, group.body, group.well, group.guards, inner)
         rings = [inner_ring, outer_ring]
     else:

@@ -167,3 +167,18 @@ def test_picture_is_written(plan, cells, tmp_path):
     path = fp.draw_picture(plan, cells, tmp_path / "floorplan.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert path.stat().st_size < 150_000
+
+
+# p-tap rings inside the deep n-well
+def test_core_rings_are_on_the_isolated_well(cells):
+    assert fp.ring_faults(cells) == []
+
+
+def test_core_ring_on_another_ground_fails(folder):
+    from selmora.cell import RingLabel
+
+    cells = fp.read_cells(folder)
+    label = RingLabel("ptap", "VSS", "stray group", kdb.Box(0, 0, 100, 100))
+    cells["bias"].top.shapes(cells["bias"].layout.layer(236, 0)).insert(kdb.Text(label.text, kdb.Trans(0, 0)))
+
+    assert fp.ring_faults(cells) == ["bias: p-tap ring on VSS around stray group, inside the deep n-well on VSSA"]

@@ -85,6 +85,6 @@ The metal widths of the output legs are given in doc/current_density.md.
 
 ## Checking the plan
 
-tests/test_floorplan.py builds the cells, reads them back from GDS and checks that every cell is placed exactly once, that no two core cells come closer than 10 um and the summer no closer than 6.3 um to the deep n-well, and that the area is the outline's width times its height. For the isolation it checks that the wells on RA, INP and INN lie at least 4.5 um outside the deep n-well and 2.0 um from the ring, and that every other part of every core cell lies at least 3 um inside it. Those parts are the cell's bounding box less each outside well with 10 um around it, together with every well, diffusion and poly shape that is not in an outside well. A deep n-well without its notches fails, and so does a cell whose outside well is reported over its own devices.
+tests/test_floorplan.py builds the cells, reads them back from GDS and checks that every cell is placed exactly once, that no two core cells come closer than 10 um and the summer no closer than 6.3 um to the deep n-well, and that the area is the outline's width times its height. For the isolation it checks that the wells on RA, INP and INN lie at least 4.5 um outside the deep n-well and 2.0 um from the ring, and that every other part of every core cell lies at least 3 um inside it. Those parts are the cell's bounding box less each outside well with 10 um around it, together with every well, diffusion and poly shape that is not in an outside well. A deep n-well without its notches fails, and so does a cell whose outside well is reported over its own devices. Every p-tap ring of a core cell must be on VSSA, since any p-tap inside the deep n-well lands on the one isolated p-well; a ring labelled with another net fails.
 
 A missing GDS file or a cell that the block does not have stops the plan with an error that names it. When a cell grows into a channel, the spacing test fails and `python3 -m selmora.floorplan` prints the pairs that came too close, so the positions in `PLAN` must then be moved. An isolation fault is printed the same way, and either makes the command exit with 1.

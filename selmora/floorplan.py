@@ -12,6 +12,7 @@ import klayout.db as kdb
 
 from .isolation import OVERLAP_OUTSIDE
 from .place import OUTSIDE_GAP
+from .power import SPINE_WIDTH, STRIP
 from .rules import DBU, LAYERS, RING_LABEL_LAYER, nm, rule_nm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -491,7 +492,7 @@ STYLE = {
 }
 LEGS = ("output legs", "output legs outer")
 X_SOURCES = ("linear_transconductor", "square_dac", "cube_dac")
-MARGINS = (40, 30, 45, 24)      # um of picture left, below, right and above the outline
+MARGINS = (40, 58, 45, 24)      # um of picture left, below, right and above the outline
 
 
 def picture_layout(plan, cells):
@@ -569,9 +570,11 @@ def picture_layout(plan, cells):
                                        kdb.Point(right, vss_y)], 2500))
     shapes("current").insert(arrow(kdb.Point(middle, (out_y + vss_y) // 2 - 4000), (0, -1)))
     shapes("current").insert(arrow(kdb.Point(right - 4000, vss_y), (1, 0)))
-    box = plan.placed[SUMMER].box
-    for index, line in enumerate(("red: peak laser current", "brown: double p-tap ring", "purple: X")):
-        text(line, um(box.left) + 1, um(box.bottom) - 10 - 7 * index, 4.5, kdb.HAlign.HAlignLeft)
+    legend = (f"red: peak laser current, OUT on the {SPINE_WIDTH:g} um met4 bar and spines,",
+              f"{STRIP / 1000:g} um met1 + met2 strips, met3 and met4 over each row, VSS on the met5 sheet",
+              "brown: double p-tap ring; purple: X")
+    for index, line in enumerate(legend):
+        text(line, um(plan.outline.left), um(plan.outline.bottom) - 32 - 9 * index, 6, kdb.HAlign.HAlignLeft)
 
     # ports and outline
     for name, (side, point) in plan.ports.items():

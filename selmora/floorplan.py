@@ -26,9 +26,9 @@ CELLS = (*CORE, SUMMER)
 DNW_MARGIN = 3000       # deep n-well past the core cells' outer rings
 NWELL_BAND = 1800       # n-well ring on VDD over the deep n-well's edge
 NWELL_OUTSIDE = OVERLAP_OUTSIDE
-NWELL_TO_DNW = 4500     # nwell.7
+NWELL_TO_DNW = rule_nm("nwell.7")
 NWELL_TO_NWELL = rule_nm("nwell.8")
-DNW_TO_DNW = 6300       # dnwell.2
+DNW_TO_DNW = rule_nm("dnwell.2")
 CHANNEL = 10000         # between core cells, 14 met3 straps at the placer's 0.7 um pitch
 
 # The summer holds a deep n-well and n-well of its own, so it keeps the larger of the two

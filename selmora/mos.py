@@ -103,6 +103,54 @@ def _licon_column(count_span, size, pitch, margin):
     return [start + size // 2 + i * pitch for i in range(count)]
 
 
+class ContactColumn:
+    """The licon, li1 and mcon over one source or drain region of a finger `width` dbu wide.
+
+    Heights are from the diffusion's lower edge; metal_low and metal_high bound the met1 that
+    lands on the mcon.
+    """
+
+    def __init__(self, width):
+        half = CONTACT // 2
+        self.licon_ys = _licon_column(width, CONTACT, CONTACT_PITCH, rule_nm("licon.5c"))
+        self.li_low = self.licon_ys[0] - half - LI_END
+        self.li_high = self.licon_ys[-1] + half + LI_END
+        self.mcon_ys = [self.li_low + y for y in _licon_column(self.li_high - self.li_low, MCON, MCON_PITCH, 0)]
+        self.metal_low = self.mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
+        self.metal_high = self.mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
+
+    def draw(self, cell, x, y0):
+        half = CONTACT // 2
+        for y in self.licon_ys:
+            cell.square("licon", x, y0 + y, CONTACT)
+        cell.box("li", x - half, y0 + self.li_low, x + half, y0 + self.li_high)
+        for y in self.mcon_ys:
+            cell.square("mcon", x, y0 + y, MCON)
+
+
+def gate_head(cell, left, length, y0, width, side):
+    """A finger's poly with its contacted head on `side` of the diffusion; returns the licon's y."""
+    half = CONTACT // 2
+    x = left + length // 2
+    if side == "top":
+        cell.box("poly", left, y0 - rule_nm("poly.8"), left + length, y0 + width + HEAD_TOP)
+        licon_y = y0 + width + HEAD_LICON + half
+    else:
+        cell.box("poly", left, y0 - HEAD_TOP, left + length, y0 + width + rule_nm("poly.8"))
+        licon_y = y0 - HEAD_LICON - half
+    cell.square("licon", x, licon_y, CONTACT)
+    cell.square("npc", x, licon_y, CONTACT + 2 * rule_nm("licon.15"))
+    cell.box("li", x - half, licon_y - half - LI_END, x + half, licon_y + half + LI_END)
+    cell.square("mcon", x, licon_y, MCON)
+    return licon_y
+
+
+def track_metal(cell, track):
+    start, end = track.extent()
+    cell.box("met2", start, track.y - TRACK // 2, end, track.y + TRACK // 2)
+    return track
+
+
 def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0, y0=0, shielded=(),
              track_pitch=TRACK_PITCH):
     """Draws one row of fingers.
@@ -163,22 +211,12 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
         cell.box("met1", x - STUB // 2, low, x + STUB // 2, high)
 
     # source and drain regions
-    half = CONTACT // 2
-    licon_ys = _licon_column(w, CONTACT, CONTACT_PITCH, rule_nm("licon.5c"))
-    li_low = licon_ys[0] - half - LI_END
-    li_high = licon_ys[-1] + half + LI_END
-    mcon_ys = _licon_column(li_high - li_low, MCON, MCON_PITCH, 0)
+    column = ContactColumn(w)
     for index, net in enumerate(regions):
         x = x0 + index * pitch + REGION // 2
-        for y in licon_ys:
-            cell.square("licon", x, y0 + y, CONTACT)
-        cell.box("li", x - half, y0 + li_low, x + half, y0 + li_high)
-        for y in mcon_ys:
-            cell.square("mcon", x, y0 + li_low + y, MCON)
+        column.draw(cell, x, y0)
         reach = [side for side in ("top", "bottom") if (net, side) in tracks]
-        top = y0 + li_low + mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
-        bottom = y0 + li_low + mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
-        stub(x, (bottom, top), net, reach)
+        stub(x, (y0 + column.metal_low, y0 + column.metal_high), net, reach)
 
     # gates
     finger_boxes = []
@@ -189,21 +227,11 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
         left = x0 + index * pitch + REGION
         x = left + l // 2
         side = sides[net][0]
-        if side == "top":
-            poly = (left, y0 - rule_nm("poly.8"), left + l, y0 + w + HEAD_TOP)
-            licon_y = y0 + w + HEAD_LICON + half
-        else:
-            poly = (left, y0 - HEAD_TOP, left + l, y0 + w + rule_nm("poly.8"))
-            licon_y = y0 - HEAD_LICON - half
-        cell.box("poly", *poly)
-        cell.square("licon", x, licon_y, CONTACT)
-        cell.square("npc", x, licon_y, CONTACT + 2 * rule_nm("licon.15"))
+        licon_y = gate_head(cell, left, l, y0, w, side)
         low, high = licon_y - MCON // 2 - rule_nm("m1.5"), licon_y + MCON // 2 + rule_nm("m1.5")
         if net in shielded:
             low, high = (y0, high) if side == "top" else (low, y0 + w)
-            cell.box("li", x - half, low, x + half, high)
-        cell.box("li", x - half, licon_y - half - LI_END, x + half, licon_y + half + LI_END)
-        cell.square("mcon", x, licon_y, MCON)
+            cell.box("li", x - CONTACT // 2, low, x + CONTACT // 2, high)
         stub(x, (low, high), net, (side,))
         finger_boxes.append((device, kdb.Box(left, y0, left + l, y0 + w), index))
 
@@ -211,8 +239,7 @@ def draw_row(cell, kind, width, length, gates, regions, sides, track_order, x0=0
     for track in tracks.values():
         if not track.xs:
             raise ValueError(f"track {track.net} ({track.side}) has nothing on it")
-        start, end = track.extent()
-        cell.box("met2", start, track.y - TRACK // 2, end, track.y + TRACK // 2)
+        track_metal(cell, track)
 
     core = kdb.Box(x0, y0 - HEAD_TOP, right, y0 + w + HEAD_TOP)
     return Row(tracks, core, finger_boxes, list(regions), track_pitch)

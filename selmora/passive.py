@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .mos import TRACK, Track, whole_number
+from .mos import TRACK, Track, track_metal, whole_number
+from .ring import _corners
 from .rules import MCON, MCON_PITCH, VIA, VIA2, nm, rule_nm
 from .schematic import (CAPACITOR, LEAST_CAPACITOR_SIDE, LEAST_RESISTOR_LENGTH, LEAST_RESISTOR_WIDTH,
                         RESISTORS)
@@ -148,10 +149,7 @@ def _link(pen, terminal, track_y, side):
 
 
 def _track(pen, net, side, y, xs):
-    track = Track(net, side, y, list(xs))
-    start, end = track.extent()
-    pen.box("met2", start, y - TRACK // 2, end, y + TRACK // 2)
-    return track
+    return track_metal(pen, Track(net, side, y, list(xs)))
 
 
 def draw_resistor(cell, kind, width, length, first, second, x0=0, y0=0):
@@ -281,7 +279,3 @@ def draw_capacitor(cell, width, length, count, top, bottom, x0=0, y0=0):
 
     element = Element("mim", CAPACITOR, float(width), float(length), count, (top, bottom), bodies)
     return Passive(tracks, pen.extent, element)
-
-
-def _corners(box):
-    return box.left, box.bottom, box.right, box.top

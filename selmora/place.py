@@ -1,9 +1,9 @@
 """Places a schematic's devices in guarded rows and joins its nets with met2 tracks and met3 straps.
 
 Devices of one kind and body share a group inside one guard ring, one row per finger width and
-length or more. Groups and passives are stacked in one column; every net that lands on more than
-one track, or on a track and a ring, runs out on its tracks to two met3 straps, one on each side
-of the column.
+length or more. Groups and passives are stacked in one column. A net that lands on more than one
+track, or on a track and a ring, is joined by a met3 strap over its own group where it can, and
+otherwise by one strap beside the column.
 """
 
 from dataclasses import dataclass, field
@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .cell import Cell
-from .isolation import _row_box, deep_nwell
+from .isolation import OVERLAP_INSIDE, OVERLAP_OUTSIDE, _row_box, deep_nwell
 from .mos import (HEAD_TOP, REGION, TRACK, TRACK_PITCH, VIA, VIA2, add_devices, channel_reach, check_kit, draw_row, finish_tracks, nm,
                   rule_nm)
 from .ring import CLEARANCE, TAP_WIDTH, nwell_ring, ptap_ring, tap_strips
@@ -25,7 +25,7 @@ ISOLATION_GAP = 5000    # around a deep n-well, which other n-well must clear by
 # at the cell's upper or lower edge, this far from the rest: the deep n-well's 3 um past the
 # rings and its 4.5 um to other n-well (nwell.7), with room to spare.
 OUTSIDE_GAP = 10000
-PASSIVE_RING = CLEARANCE + TAP_WIDTH + 180     # what the passives' ring adds above them, with its hvi
+PASSIVE_RING = CLEARANCE + TAP_WIDTH + rule_nm("hvdifftap.22")    # the passives' ring above them, with its hvi
 STRAP = 330
 SHIELD_PITCH = 1000     # track pitch of a shielded row: track, shield, track with 0.18 um between
 STRAP_PITCH = 700
@@ -34,7 +34,7 @@ STRAP_MARGIN = 1500     # column to the first strap, past capm.2b_a's 1.2 um
 
 # what a ring adds outside its inner box: tap, then hvi, n-well or the isolation band
 RING_MARGIN = {"ptap": TAP_WIDTH + rule_nm("hvdifftap.22"), "nwell": TAP_WIDTH + rule_nm("hvdifftap.19"),
-               "isolated": TAP_WIDTH + rule_nm("hvdifftap.20") + 1030 + 400}
+               "isolated": TAP_WIDTH + rule_nm("hvdifftap.20") + OVERLAP_INSIDE + OVERLAP_OUTSIDE}
 
 
 @dataclass
@@ -211,18 +211,9 @@ def draw_passive(cell, element, y_top, x0=0):
         return draw_capacitor(target, element.width, element.length, element.count, element.top, element.bottom,
                               x0=x0, y0=y0)
 
-    trial = draw(Cell("measure"), 0)
-    top = _extent(trial).top
-    drawn = draw(cell, y_top - top)
-    return Placed(list(drawn.tracks.values()), _extent(drawn))
-
-
-def _extent(drawn):
-    box = kdb.Box(drawn.core)
-    for track in drawn.tracks.values():
-        start, end = track.extent()
-        box += kdb.Box(start, track.y - TRACK // 2, end, track.y + TRACK // 2)
-    return box
+    height = draw(Cell("measure"), 0).core.top
+    drawn = draw(cell, y_top - height)
+    return Placed(list(drawn.tracks.values()), drawn.core)
 
 
 def join(cell, items):
@@ -307,8 +298,6 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
     """
     check_kit(kit)
     devices = {element.name: element for element in schematic.elements if isinstance(element, Mos)}
-    placed_names = [name for group in groups for chunks in group.rows for name, _ in chunks]
-    placed_names += list(first[0]) if first else []
     counted = {}
     for group in groups:
         for chunks in group.rows:
@@ -316,7 +305,7 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
                 if device not in devices:
                     raise ValueError(f"{schematic.name} has no device {device}")
                 counted[device] = counted.get(device, 0) + count
-    missing = sorted(set(devices) - set(placed_names))
+    missing = sorted(set(devices) - set(counted) - set(first[0] if first else ()))
     wrong = sorted(name for name, count in counted.items() if count != devices[name].fingers)
     if missing or wrong:
         raise ValueError(f"{schematic.name}: devices not placed {missing}, finger counts that differ from the "
@@ -376,10 +365,10 @@ def place(schematic, groups, passives=None, name=None, first=None, kit=KIT):
         drawn.append(item)
     if drawn:
         bodies = {element.body for element in passives if isinstance(element, Resistor)}
-        grounds = {group.body for group in groups if group.kind == "n" and group.ring_kind() == "ptap"}
-        net = (bodies or grounds or {""}).pop()
-        if len(bodies) > 1 or not net:
+        bodies = bodies or {group.body for group in groups if group.kind == "n" and group.ring_kind() == "ptap"}
+        if len(bodies) != 1:
             raise ValueError(f"{schematic.name}: the passives need one substrate net, not {sorted(bodies)}")
+        net = bodies.pop()
         inner = kdb.Box()
         for item in drawn:
             inner += item.box

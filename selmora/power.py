@@ -12,9 +12,10 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .cell import Device
-from .mos import (CHANNEL_GAP, DEVICES, HEAD_LICON, HEAD_TOP, MCON, REGION, STUB, TRACK, TRACK_PITCH, Track,
-                  _licon_column, check_size)
-from .rules import CONTACT, CONTACT_PITCH, LI_END, MCON_PITCH, VIA, VIA2, nm, rule_nm
+from .mos import (CHANNEL_GAP, DEVICES, HEAD_TOP, MCON, REGION, STUB, TRACK, TRACK_PITCH, ContactColumn, Track,
+                  check_size, gate_head, track_metal)
+from .place import pieces
+from .rules import VIA, VIA2, nm, rule_nm
 from .ring import CLEARANCE, ptap_ring, tap_strips
 
 STRIP = 550             # met1 and met2 over each source or drain region
@@ -28,7 +29,6 @@ VIA3 = 200
 VIA3_SPACE = 200
 VIA4 = 800
 VIA4_SPACE = 800
-VIA4_IN_MET4 = 190
 VIA4_IN_MET5 = 310
 VIA2_SPACE = 200
 SPINE_WIDTH = 34.0      # um of met4 on each side and of the OUT bar, for the whole peak on either
@@ -63,11 +63,6 @@ def via_array(cell, layer, box, size, space):
     return columns * rows
 
 
-def split_rows(total, rows):
-    base, extra = divmod(total, rows)
-    return [base + (1 if index < extra else 0) for index in range(rows)]
-
-
 def leg_rows(cascode, leg, mirror_input, rows):
     """Finger counts of each row pair: (cascode, leg left, input, leg right).
 
@@ -76,8 +71,8 @@ def leg_rows(cascode, leg, mirror_input, rows):
     """
     if type(rows) is not int or rows < 1 or rows > cascode:
         raise ValueError(f"{rows!r} rows of pairs for {cascode} cascode fingers: each pair needs a cascode finger")
-    cascodes = split_rows(cascode, rows)
-    legs = split_rows(leg, rows)
+    cascodes = pieces(cascode, rows)
+    legs = pieces(leg, rows)
     inputs = [0] * rows
     order = sorted(range(rows), key=lambda index: (abs(index - (rows - 1) / 2), index))
     for step in range(mirror_input):
@@ -94,8 +89,9 @@ def leg_rows(cascode, leg, mirror_input, rows):
 def leg_slots(left, inputs, right, leg, mirror_input):
     """Fingers of one leg row, with None for a break, and the net of every region.
 
-    The row starts on the summing node, or on ground when it starts with an input finger; a break is put in wherever the next finger cannot share
-    the region before it, as after an odd count of input fingers.
+    The row starts on the summing node, or on ground when it starts with an input finger. A break
+    is put in wherever the next finger cannot share the region before it, as after an odd count of
+    input fingers.
     """
     out_of = {leg.name: (leg.drain, leg.source), mirror_input.name: (mirror_input.source, mirror_input.drain)}
     names = [leg.name] * left + [mirror_input.name] * inputs + [leg.name] * right
@@ -131,12 +127,8 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
     w, l = nm(cascode.width), nm(cascode.length)
     pitch = l + REGION
     plan = leg_rows(cascode.fingers, leg.fingers, mirror_input.fingers, rows)
-    half = CONTACT // 2
-    licon_ys = _licon_column(w, CONTACT, CONTACT_PITCH, rule_nm("licon.5c"))
-    li_low, li_high = licon_ys[0] - half - LI_END, licon_ys[-1] + half + LI_END
-    mcon_ys = _licon_column(li_high - li_low, MCON, MCON_PITCH, 0)
-    strip_low = li_low + mcon_ys[0] - MCON // 2 - rule_nm("m1.5")
-    strip_high = li_low + mcon_ys[-1] + MCON // 2 + rule_nm("m1.5")
+    column = ContactColumn(w)
+    strip_low, strip_high = column.metal_low, column.metal_high
 
     # ground between the gate line and the input's drain, to keep X off G
     bottom_nets = [leg.gate, ground, mirror_input.drain]
@@ -148,25 +140,9 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
     y = y_top
     content = kdb.Box()
 
-    def contacts(x, y0):
-        for licon_y in licon_ys:
-            cell.square("licon", x, y0 + licon_y, CONTACT)
-        cell.box("li", x - half, y0 + li_low, x + half, y0 + li_high)
-        for mcon_y in mcon_ys:
-            cell.square("mcon", x, y0 + li_low + mcon_y, MCON)
-
     def gate(x_left, y0, side, track_y):
         x = x_left + l // 2
-        if side == "top":
-            cell.box("poly", x_left, y0 - rule_nm("poly.8"), x_left + l, y0 + w + HEAD_TOP)
-            licon_y = y0 + w + HEAD_LICON + half
-        else:
-            cell.box("poly", x_left, y0 - HEAD_TOP, x_left + l, y0 + w + rule_nm("poly.8"))
-            licon_y = y0 - HEAD_LICON - half
-        cell.square("licon", x, licon_y, CONTACT)
-        cell.square("npc", x, licon_y, CONTACT + 2 * rule_nm("licon.15"))
-        cell.box("li", x - half, licon_y - half - LI_END, x + half, licon_y + half + LI_END)
-        cell.square("mcon", x, licon_y, MCON)
+        licon_y = gate_head(cell, x_left, l, y0, w, side)
         landing = MCON // 2 + rule_nm("m1.5")
         reach = VIA // 2 + rule_nm("via.5a")
         if side == "top":
@@ -247,7 +223,7 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
         bar_bottom = leg_y0 + w + BAR_MARGIN
         for index, net in enumerate(regions):
             x = region_x[index]
-            contacts(x, leg_y0)
+            column.draw(cell, x, leg_y0)
             low, high = leg_y0 + strip_low, leg_y0 + strip_high
             strip(x, leg_y0, low, bar_bottom + 5 if net == total else high, net == ground)
             if net in (ground, mirror_input.drain):
@@ -256,7 +232,7 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
                 cell.square("via", x, track_y, VIA)
         for index, net in cascode_regions.items():
             x = region_x[index]
-            contacts(x, cascode_y0)
+            column.draw(cell, x, cascode_y0)
             low, high = cascode_y0 + strip_low, cascode_y0 + strip_high
             strip(x, cascode_y0, bar_top - 5 if net == total else low, high, net == out)
         bar = kdb.Box(region_x[0] - STRIP // 2, bar_bottom, region_x[-1] + STRIP // 2, bar_top)
@@ -268,8 +244,8 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
         tracks.append(Track(total, "bar", (bar.bottom + bar.top) // 2 // 5 * 5, [bar.left + 200, bar.right - 200]))
 
         # tracks
-        tracks.append(_track(cell, cascode.gate, "top", cascode_track,
-                             [finger_x[position] + l // 2 for position in chosen]))
+        tracks.append(track_metal(cell, Track(cascode.gate, "top", cascode_track,
+                                              [finger_x[position] + l // 2 for position in chosen])))
         xs = {net: [] for net in bottom_nets}
         xs[leg.gate] = [finger_x[index] + l // 2 for index, name in enumerate(slots) if name]
         for index, net in enumerate(regions):
@@ -277,7 +253,7 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
                 xs[net].append(region_x[index])
         for net, track_y in zip(bottom_nets, leg_tracks):
             if xs[net]:
-                tracks.append(_track(cell, net, "bottom", track_y, xs[net]))
+                tracks.append(track_metal(cell, Track(net, "bottom", track_y, xs[net])))
 
         # plates: OUT over the cascode row and its channel, VSS over the leg row and its channels
         span = (region_x[0] - STRIP // 2, region_x[-1] + STRIP // 2)
@@ -323,13 +299,6 @@ def draw_legs(cell, devices, rows, y_top, x0=0):
                                    length=device.length, fingers=count))
     cell.pin(total, "met2", strips[0])
     return _finish(cell, tracks, plates, content, pair_gaps[:-1], out, ground, total, segments)
-
-
-def _track(cell, net, side, y, xs):
-    track = Track(net, side, y, list(xs))
-    start, end = track.extent()
-    cell.box("met2", start, y - TRACK // 2, end, y + TRACK // 2)
-    return track
 
 
 def _finish(cell, tracks, plates, content, gaps, out, ground, total, segments):

@@ -83,7 +83,9 @@ RULES = {
     "hvntm.6a": 0.185,      # hvntm to p+ tap
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
+    "nwell.7": 4.50,        # n-well to deep n-well
     "nwell.8": 2.00,        # hv n-well to n-well on another net
+    "dnwell.2": 6.30,       # deep n-well to deep n-well
     # implants
     "nsdm.1": 0.38,
     "nsdm.2": 0.38,

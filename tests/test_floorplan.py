@@ -182,3 +182,31 @@ def test_core_ring_on_another_ground_fails(folder):
     cells["bias"].top.shapes(cells["bias"].layout.layer(236, 0)).insert(kdb.Text(label.text, kdb.Trans(0, 0)))
 
     assert fp.ring_faults(cells) == ["bias: p-tap ring on VSS around stray group, inside the deep n-well on VSSA"]
+
+
+# the core_area row
+def test_area_limit_is_the_rows():
+    assert fp.area_limit() == 250000
+
+
+@pytest.mark.parametrize("text, error", [
+    ('[[spec]]\nname = "quiescent_current"\nmax = 12\n', "no core_area row"),
+    ('[[spec]\nname = "core_area"\n', "Expected"),
+])
+def test_limits_without_the_row_or_garbled_fail(tmp_path, text, error):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=error):
+        fp.area_limit(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        fp.area_limit(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("margin, status", [(0.0, 0), (-0.5, 1)])
+def test_area_just_past_the_limit_fails(folder, plan, monkeypatch, margin, status):
+    monkeypatch.setattr(fp, "area_limit", lambda: plan.area_um2() + margin)
+
+    assert fp.main(["--cells", str(folder)]) == status

@@ -68,9 +68,12 @@ def read_current(output):
     if any(len(values) != 1 for values in found):
         raise ValueError("the run printed no single real(ix) and imag(ix)")
     try:
-        return complex(float(found[0][0]), float(found[1][0]))
+        current = complex(float(found[0][0]), float(found[1][0]))
     except ValueError:
         raise ValueError(f"garbled current {found[0][0]!r}, {found[1][0]!r}") from None
+    if not cmath.isfinite(current):
+        raise ValueError(f"the current {found[0][0]}, {found[1][0]} is not finite")
+    return current
 
 
 def steps(currents):

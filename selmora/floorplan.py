@@ -415,10 +415,17 @@ def well_clearances(plan, cells):
 
 def area_limit(path=LIMITS):
     with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
+        try:
+            limits = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"cannot read the limits in {path}: {error}") from None
     for row in limits.get("spec", []):
         if row.get("name") == "core_area":
-            return float(row["max"])
+            value = row.get("max")
+            number = isinstance(value, (int, float)) and not isinstance(value, bool)
+            if not (number and math.isfinite(value) and value > 0):
+                raise ValueError(f"{path}: the core_area row has no positive finite max")
+            return float(value)
     raise ValueError(f"{path} has no core_area row")
 
 

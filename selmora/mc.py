@@ -59,10 +59,10 @@ def row_limits(path=LIMITS):
     for row in table.get("spec", []):
         if row.get("name") == ROW:
             value, samples = row.get("min"), row.get("samples")
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise McError(f"{path}: row {ROW} has no numeric min")
-            if type(samples) is not int:
-                raise McError(f"{path}: row {ROW} has no whole number of samples")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise McError(f"{path}: row {ROW} has no finite numeric min")
+            if type(samples) is not int or samples < 2:
+                raise McError(f"{path}: row {ROW} has no whole number of samples of 2 or more")
             return float(value), samples
     raise McError(f"{path} has no row {ROW}")
 

@@ -340,7 +340,7 @@ def _finish(cell, tracks, plates, content, gaps, out, ground, total, segments):
 
 
 
-# electromigration limits of the kit's aluminium, mA per um of width (Open Circuit Design)
+# our electromigration limits for the kit's aluminium, mA per um of width
 LIMITS = {"met1": 0.65, "met2": 0.65, "met3": 1.5, "met4": 1.5, "met5": 2.3}
 
 
@@ -353,25 +353,49 @@ def limit_ma(layers, width):
     return sum(LIMITS[name] for name in names) * width
 
 
-def read_peaks(folder):
-    """The laser's peak current of every corner's op run, from laser_peak_ma in its command.log."""
+def read_peaks(folder, bench="op"):
+    """The laser's peak current of every run of a bench, from laser_peak_ma in each run's command.log."""
+    import math
     import re
     from pathlib import Path
 
     folder = Path(folder)
-    logs = sorted(folder.glob("*/command.log"))
-    if not logs:
-        raise ValueError(f"no op run in {folder}")
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise ValueError(f"no {bench} run in {folder}")
     peaks = {}
-    for log in logs:
+    for run in runs:
+        log = run / "command.log"
+        if not log.is_file():
+            raise ValueError(f"{run} holds no command.log")
         found = re.findall(r"(?m)^laser_peak_ma = (\S+)$", log.read_text())
         if len(found) != 1:
             raise ValueError(f"{log} prints laser_peak_ma {len(found)} times, not once")
         try:
-            peaks[log.parent.name] = float(found[0])
+            peak = float(found[0])
         except ValueError:
-            raise ValueError(f"{log}: laser_peak_ma {found[0]!r} is not a number") from None
+            peak = math.nan
+        if not math.isfinite(peak):
+            raise ValueError(f"{log}: laser_peak_ma {found[0]!r} is not a number")
+        peaks[run.name] = peak
     return peaks
+
+
+def greatest_peak(folders):
+    """(peak mA, bench, run) of the largest laser_peak_ma over every bench's runs.
+
+    Mismatch samples (tt_sample_1 and so on) count towards the peak, but only the process
+    corners must be the same in every bench.
+    """
+    import re
+
+    found = {bench: read_peaks(folder, bench) for bench, folder in folders.items()}
+    corners = {bench: {run for run in peaks if not re.search(r"_sample_\d+$", run)} for bench, peaks in found.items()}
+    if len({frozenset(names) for names in corners.values()}) != 1:
+        listed = "; ".join(f"{bench}: {', '.join(sorted(names))}" for bench, names in corners.items())
+        raise ValueError(f"the benches ran different corners ({listed})")
+    candidates = [(peak, bench, run) for bench, peaks in found.items() for run, peak in peaks.items()]
+    return max(candidates, key=lambda candidate: candidate[0])
 
 
 def table(segments, peak):
@@ -386,23 +410,30 @@ def table(segments, peak):
     return lines, worst
 
 
-def main():
-    import argparse
-
+def current_paths():
+    # imported here, because the summer draws its legs with this module
     from .laser_driver.sizing import load
     from .laser_driver.summer import summer_layout
 
+    return summer_layout(load()).current_paths
+
+
+def main(arguments=None):
+    import argparse
+
     parser = argparse.ArgumentParser(description="Metal widths of the output legs against the laser's peak current")
     parser.add_argument("--op", required=True, help="folder of the op bench's runs, one per corner")
-    arguments = parser.parse_args()
-    peaks = read_peaks(arguments.op)
-    corner = max(peaks, key=peaks.get)
-    cell = summer_layout(load())
-    lines, worst = table(cell.current_paths, peaks[corner])
-    print(f"peak {peaks[corner]:.2f} mA at {corner}; worst ratio {worst:.2f}")
+    parser.add_argument("--twotone", required=True, help="folder of the twotone bench's runs, one per corner")
+    arguments = parser.parse_args(arguments)
+    try:
+        peak, bench, corner = greatest_peak({"op": arguments.op, "twotone": arguments.twotone})
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    lines, worst = table(current_paths(), peak)
+    print(f"peak {peak:.2f} mA from the {bench} bench at {corner}; worst ratio {worst:.4f}")
     print("\n".join(lines))
     if worst > 1:
-        raise SystemExit(f"a segment carries {worst:.2f} times its limit")
+        raise SystemExit(f"a segment carries {worst:.4f} times its limit")
 
 
 if __name__ == "__main__":

@@ -431,11 +431,15 @@ def search(options, hand_tables, bounds):
         record["all"] = {**record["corners"], **results[number]}
         record["final_score"] = score(record["all"], bounds)
         record["final_worst"] = worst(record["all"], bounds)
+    return records, finalists, best_finalist(records, finalists), tally
+
+
+def best_finalist(records, finalists):
+    """The finalist with the highest score at every corner; a tie goes to the earlier trial."""
     judged = [number for number in finalists if "final_score" in records[number]]
     if not judged:
         raise SizeError("no finalist ran at every corner")
-    chosen = max(judged, key=lambda number: (records[number]["final_score"], -number))
-    return records, finalists, chosen, tally
+    return max(judged, key=lambda number: (records[number]["final_score"], -number))
 
 
 # centring of the laser bias
@@ -505,7 +509,19 @@ def centre(options, tables, bounds):
 
 
 def bias_margin(results, bounds):
+    """The least laser-bias margin over the corners."""
+    if not results:
+        raise SizeError("no corner to judge the laser bias at")
+    missing = [corner for corner, values in results.items() if "laser_bias_ma" not in values]
+    if missing:
+        raise SizeError(f"{', '.join(missing)} has no laser_bias_ma")
     return min(margin(values["laser_bias_ma"], *bounds["laser_bias"]) for values in results.values())
+
+
+def keep_centred(searched, moved, bounds):
+    """True when the centred sizing gives up no more than CENTRE_SLACK of score and gains laser-bias margin."""
+    return (moved["score"] >= searched["score"] - CENTRE_SLACK
+            and bias_margin(moved["all"], bounds) > bias_margin(searched["all"], bounds))
 
 
 # report
@@ -641,12 +657,11 @@ def main_centre(options):
         begun = time.monotonic()
         searched, moved, biases, tally = centre(options, tables, bounds)
         minutes = (time.monotonic() - begun) / 60
+        better = keep_centred(searched, moved, bounds)
     except (SizeError, trim.TrimError, corner_table.CornerError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"selmora.size: {error}", file=sys.stderr)
         return 1
 
-    better = (moved["score"] >= searched["score"] - CENTRE_SLACK
-              and bias_margin(moved["all"], bounds) > bias_margin(searched["all"], bounds))
     kept = moved if better else searched
     header = [line for line in text.splitlines() if line.startswith("#")]
     header = [line for line in header if not line.startswith("# Then ")]

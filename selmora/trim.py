@@ -352,7 +352,7 @@ def trim_corner(corner):
     # from the better confirmed pair, and a straight fit through the three places the codes
     # again where the bracket sweep will look.
     scored = [(measured_suppression(zero, entry[3], transient), entry) for entry in kept]
-    _, (codes, _, _, run) = max(scored, key=lambda item: (round(item[0]["im3_supp_db"], 1), item[0]["im2_supp_db"]))
+    _, (codes, _, _, run) = better_pair(scored)
     stepped = corner.simulate(local_passes(codes))
     local = {weight: fit_weight([run, *stepped], weight) for weight in TRIMS}
     try:
@@ -365,10 +365,7 @@ def trim_corner(corner):
         kept.append((local_codes, local, dict.fromkeys(TRIMS, "local"), local_run))
         scored.append((measured_suppression(zero, local_run, transient), kept[-1]))
 
-    # The local pair is kept unless another confirmed pair suppresses IM3 by more than SLACK_DB more.
-    best = max(item[0]["im3_supp_db"] for item in scored)
-    confirmed, (codes, models, kinds, run) = next(
-        item for item in reversed(scored) if item[0]["im3_supp_db"] >= best - SLACK_DB)
+    confirmed, (codes, models, kinds, run) = kept_pair(scored)
     settling = max(figures.repeat_error(*entry.record, transient.settle, transient.record) for entry in corner.runs)
     return Result(
         corner=corner.name, codes=codes, models=models, kinds=kinds,
@@ -377,6 +374,21 @@ def trim_corner(corner):
         miss=misses(models, codes, run.phasors), first_codes=kept[0][0], first_miss=first_miss,
         refit_codes=refit_codes, local_codes=local_codes, runs=len(corner.runs),
         settling_pct=100 * settling)
+
+
+def better_pair(scored):
+    """Of (confirmed suppression, pair) items, the most IM3 suppression to 0.1 dB, then the most IM2."""
+    return max(scored, key=lambda item: (round(item[0]["im3_supp_db"], 1), item[0]["im2_supp_db"]))
+
+
+def kept_pair(scored):
+    """The last item within SLACK_DB of the most IM3 suppression.
+
+    The local pair comes last, so it is kept unless another confirmed pair suppresses IM3
+    by more than SLACK_DB more.
+    """
+    best = max(item[0]["im3_supp_db"] for item in scored)
+    return next(item for item in reversed(scored) if item[0]["im3_supp_db"] >= best - SLACK_DB)
 
 
 def local_passes(codes):

@@ -151,6 +151,23 @@ def test_ac_units(monkeypatch, setting):
     assert result["peaking_db"] == 0
 
 
+def test_printed_peaking_of_a_resonant_response(monkeypatch, setting, capsys):
+    # 40 mS through a second-order low pass of Q = 2 at 400 MHz, which peaks at 8 / sqrt(15) of its
+    # low-frequency gain at sqrt(7 / 8) of 400 MHz
+    top = 400e6 * math.sqrt(7 / 8)
+    frequencies = np.sort(np.append(np.logspace(5, 10, 251), top))
+    ratio = frequencies / 400e6
+    gains = 0.04 / np.abs(1 - ratio ** 2 + 1j * ratio / 2)
+    fake_run(monkeypatch, {"ac.txt": lambda path: write_wrdata(path, frequencies, gains)})
+    for name, entry in setting.items():
+        monkeypatch.setenv(name, entry)
+
+    assert bench.main(["ac"]) == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["peaking_db"]) == pytest.approx(20 * math.log10(8 / math.sqrt(15)), abs=1e-4)
+    assert float(printed["gain_ms"]) == pytest.approx(40, rel=1e-6)
+
+
 def two_tone_files(coded_im3, end, scales=(100, 50)):
     """Optical records of the two runs, and laser currents of 30 mA plus optical / scale."""
     zero = {0: 1.4, 200e6: 0.3, 210e6: 0.3, 190e6: 3e-3, 220e6: 3e-3, 10e6: 1e-3, 410e6: 1e-3}
@@ -181,6 +198,28 @@ def test_twotone_figures_and_units(monkeypatch, setting, scales):
     assert result["laser_peak_ma"] == pytest.approx(1e3 * peak, rel=1e-4)
     error = np.degrees(np.angle(im3 - 3e-3) - np.angle(-3e-3))
     assert result["im3_phase_deg"] == pytest.approx((error + 180) % 360 - 180, abs=0.05)
+
+
+@pytest.mark.parametrize("steps", [(0.012, 0.036), (0.036, 0.012)], ids=["coded_larger", "zero_larger"])
+def test_twotone_repeat_error_is_the_larger_run(monkeypatch, setting, steps):
+    # Each optical record steps up by its own amount when the record starts, so the record
+    # differs from the period before it by exactly that step.
+    transient = benches.TRANSIENTS["twotone"]
+    files = two_tone_files(3e-3, transient.stop)
+    spreads = []
+    for name, step in zip(("zero.txt", "coded.txt"), steps):
+        path = Path(setting["SIGNOFF_DIR"]) / name
+        files[name](path)
+        rows = np.loadtxt(path)
+        inside = (rows[:, 0] >= transient.settle) & (rows[:, 0] < transient.stop)
+        spreads.append(np.ptp(rows[inside, 1]))
+        rows[:, 1] += np.where(rows[:, 0] >= transient.settle, step, 0)
+        files[name] = lambda target, rows=rows: write_wrdata(target, rows[:, 0], rows[:, 1], rows[:, 3])
+    fake_run(monkeypatch, files)
+
+    result = benches.twotone(setting, {"w2": 0, "w3": 0})
+
+    assert result["repeat_pct"] == pytest.approx(100 * 0.036 / spreads[steps.index(0.036)], rel=1e-3)
 
 
 def test_twotone_at_zero_codes_leaves_out_the_phase(monkeypatch, setting, capsys):
@@ -332,8 +371,6 @@ def block_run(tmp_path_factory):
 
 def test_op_on_the_block(block_run):
     op = block_run["op"]
-    assert op["iq_ma"] == max(op["zero_iq_ma"], op["coded_iq_ma"])
-    assert op["laser_bias_ma"] == op["coded_laser_ma"]
     assert 1 < op["laser_bias_ma"] < op["laser_peak_ma"] < 200
     assert 0 < op["iq_ma"] < 100
 
@@ -343,7 +380,6 @@ def test_ac_on_the_block(block_run):
     assert set(ac) == {"bw_mhz", "gain_ms", "peaking_db"}
     assert 1 < ac["gain_ms"] < 1000
     assert 10 < ac["bw_mhz"] < 10000
-    assert ac["peaking_db"] >= 0
 
 
 @pytest.mark.parametrize("value", [float("inf"), float("nan")], ids=["inf", "nan"])

@@ -1,4 +1,5 @@
 import cmath
+import dataclasses
 import io
 import math
 import re
@@ -97,6 +98,15 @@ def test_best_offset_and_its_figure(offset, best, swap):
         assert [verdict.residuals[step] < 0 for step in bracket.STEPS] == [True, True, False, False]
     assert bracket.margin(verdicts) == pytest.approx(1.5 - abs(offset), abs=1e-9)
     assert (bracket.margin(verdicts) >= 0) == (abs(best) <= 1)
+
+
+@pytest.mark.parametrize("residuals, best", [
+    ({-4: -0.1, -2: 0.3, 2: -0.1, 4: 0.3}, 2.5),
+    ({-4: -0.3, -2: 0.1, 2: -0.3, 4: 0.1}, -2.5),
+    ({-4: 0.3, -2: 0.1, 2: -0.1, 4: -0.3}, None),
+], ids=["nearer_above", "nearer_below", "only_falling"])
+def test_of_two_crossings_the_nearer_is_the_best(residuals, best):
+    assert bracket.crossing(residuals) == (None if best is None else pytest.approx(best, abs=1e-12))
 
 
 def test_fit_recovers_the_curve_and_the_other_code():
@@ -315,6 +325,20 @@ def printed(text):
     return {name: float(value) for name, value in FIGURE_LINE.findall(text)}
 
 
+def drifting(amount, step=0.1e-9):
+    """A 200 MHz tone of unit amplitude that rises by amount over every record length."""
+    times = np.arange(0, TRANSIENT.stop + step / 2, step)
+    return times, np.sin(2 * np.pi * trim.F1 * times) + amount * times / TRANSIENT.record
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["steady_first", "drifting_first"])
+def test_repeat_is_the_worst_run(swap):
+    runs = [Run({}, {}, drifting(0.001)), Run({}, {}, drifting(0.01))]
+    if swap:
+        runs.reverse()
+    assert bracket.repeat_pct(runs, TRANSIENT) == pytest.approx(0.5, abs=0.01)
+
+
 def test_the_deck_holds_nine_passes_with_the_codes(signoff_run):
     simulator = signoff_run(Simulator(world()))
     assert bench.main(["bracket"]) == 0
@@ -431,9 +455,22 @@ def test_command_line_fails_below_the_margin(command_line, monkeypatch, capsys):
     (["--corners", "nocorner"], "no corner nocorner"),
     (["--corners", "tt", "--step-scale", "0"], "--step-scale"),
     (["--corners", "tt", "--step-scale", "1.5"], "--step-scale"),
+    (["--corners", "tt", "--jobs", "0"], "--jobs"),
     (["--corners", "tt", "--jobs", "5"], "--jobs"),
-], ids=["corner_without_codes", "unknown_corner", "step_zero", "step_coarser", "jobs"])
+], ids=["corner_without_codes", "unknown_corner", "step_zero", "step_coarser", "jobs_zero", "jobs_past"])
 def test_command_line_refuses(command_line, monkeypatch, capsys, extra, message):
     monkeypatch.setattr(bracket, "run_ngspice", lambda *arguments: pytest.fail("ngspice must not run"))
     assert bracket.main([*extra, *command_line]) == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("figure, passes", [(-1e-9, False), (0.0, True), (1e-9, True)],
+                         ids=["just_below", "at_zero", "just_above"])
+@pytest.mark.parametrize("jobs", [1, 4])
+def test_command_line_exit_at_a_margin_of_zero(command_line, monkeypatch, capsys, figure, passes, jobs):
+    verdicts = judged(world())
+    verdicts["w2"] = dataclasses.replace(verdicts["w2"], best=bracket.REACH_LSB - figure)
+    assert bracket.margin(verdicts) == pytest.approx(figure, rel=1e-6, abs=0)
+    monkeypatch.setattr(bracket, "bracket_corner", lambda corner, transient: (verdicts, 0.001))
+    assert bracket.main(["--corners", "tt", "--jobs", str(jobs), *command_line]) == (0 if passes else 1)
+    assert ("below 0 at tt" in capsys.readouterr().err) != passes

@@ -84,10 +84,20 @@ def test_currents_read_per_code():
     ("real(ix) = 1e-6\n", "no single"),
     ("real(ix) = 1e-6\nimag(ix) = 2e-6\nreal(ix) = 3e-6\n", "no single"),
     ("real(ix) = one\nimag(ix) = 2e-6\n", "garbled"),
+    ("real(ix) = nan\nimag(ix) = 2e-6\n", "not finite"),
+    ("real(ix) = 1e-6\nimag(ix) = -nan\n", "not finite"),
+    ("real(ix) = inf\nimag(ix) = 2e-6\n", "not finite"),
+    ("real(ix) = 1e-6\nimag(ix) = -inf\n", "not finite"),
 ])
 def test_bad_output_fails(output, message):
     with pytest.raises(ValueError, match=message):
         read_current(output)
+
+
+def test_nan_current_of_one_code_fails_the_run():
+    output = "code 0\nreal(ix) = 1e-6\nimag(ix) = 0\ncode 1\nreal(ix) = nan\nimag(ix) = nan\n"
+    with pytest.raises(ValueError, match="not finite"):
+        read_currents(output, [0, 1])
 
 
 def test_output_read():

@@ -81,18 +81,22 @@ def test_msb_short_by_0p6_lsb():
     assert result["monotonic"] == 1
 
 
-@pytest.mark.parametrize("errors, name, limit, over", [
-    ({10: 0.51}, "dnl_lsb", 0.5, True),
-    ({10: 0.49}, "dnl_lsb", 0.5, False),
-    ({20: 0.34, 21: 0.68, 22: 1.01, 23: 0.68, 24: 0.34}, "inl_lsb", 1, True),
-    ({20: 0.33, 21: 0.66, 22: 0.99, 23: 0.66, 24: 0.33}, "inl_lsb", 1, False),
-])
-def test_either_side_of_limit(capsys, tmp_path, errors, name, limit, over):
+# Code 10 steps up by 1.51 or 1.49 LSB and the next two codes share the way back, so DNL and INL
+# both peak at code 10. The bump over codes 20 to 24 peaks in INL at code 22 while its steps stay
+# within 0.34 LSB.
+@pytest.mark.parametrize("errors, hand", [
+    ({10: 0.51, 11: 0.255}, {"dnl_lsb": 0.51, "dnl_code": 10, "inl_lsb": 0.51, "inl_code": 10}),
+    ({10: 0.49, 11: 0.245}, {"dnl_lsb": 0.49, "dnl_code": 10, "inl_lsb": 0.49, "inl_code": 10}),
+    ({20: 0.34, 21: 0.68, 22: 1.01, 23: 0.68, 24: 0.34}, {"dnl_lsb": 0.34, "inl_lsb": 1.01, "inl_code": 22}),
+    ({20: 0.33, 21: 0.66, 22: 0.99, 23: 0.66, 24: 0.33}, {"dnl_lsb": 0.33, "inl_lsb": 0.99, "inl_code": 22}),
+], ids=["dnl_0.51", "dnl_0.49", "inl_1.01", "inl_0.99"])
+def test_figures_either_side_of_the_rows(capsys, tmp_path, errors, hand):
     code, found, _, _ = run(capsys, tmp_path, "linearity", lines(currents(errors)))
 
     assert code == 0
-    assert found[name] == pytest.approx(max(errors.values()), abs=1e-9)
-    assert (found[name] > limit) == over
+    assert {name: found[name] for name in hand} == pytest.approx(hand, abs=1e-9)
+    assert found["monotonic"] == 1
+    assert found["lsb_ua"] == pytest.approx(10, abs=1e-9)
 
 
 @pytest.mark.parametrize("errors, worst_code", [

@@ -54,13 +54,21 @@ def test_known_amplitudes(products):
         name = NAMES[frequency]
         assert figures[name] == pytest.approx(size, rel=1e-3), name
         assert figures[f"{name}_dbc"] == pytest.approx(DBC[size], abs=0.01), name
+    assert figures["im3_dbc"] == pytest.approx(-53.98, abs=0.01)
+    assert figures["im2_dbc"] == pytest.approx(-66.02, abs=0.01)
 
-    worse_im3 = max(["im3_low", "im3_high"], key=lambda name: figures[name])
-    worse_im2 = max(["im2_low", "im2_high"], key=lambda name: figures[name])
-    assert worse_im3 == ("im3_high" if products is PRODUCTS else "im3_low")
-    assert worse_im2 == ("im2_high" if products is PRODUCTS else "im2_low")
-    assert figures["im3_dbc"] == figures[f"{worse_im3}_dbc"] == pytest.approx(-53.98, abs=0.01)
-    assert figures["im2_dbc"] == figures[f"{worse_im2}_dbc"] == pytest.approx(-66.02, abs=0.01)
+
+def test_spectrum_of_a_made_up_record():
+    # -0.25 DC, 0.5 in bin 5 and 0.125 at Nyquist, on the exact sample grid
+    count = 64
+    index = np.arange(count)
+    samples = -0.25 + 0.5 * np.cos(2 * np.pi * 5 * index / count + 0.3) + 0.125 * np.cos(np.pi * index)
+    spec = spectrum(samples, LENGTH)
+
+    hand = np.zeros(count // 2 + 1)
+    hand[[0, 5, 32]] = -0.25, 0.5, 0.125
+    assert spec.amplitudes == pytest.approx(hand, abs=1e-12)
+    assert amplitude(spec, 50e6, LENGTH) == pytest.approx(0.5, abs=1e-12)
 
 
 def test_cubic_matches_hand_formula():
@@ -78,6 +86,21 @@ def test_cubic_matches_hand_formula():
     assert figures["tone1"] == pytest.approx(tone + 9 / 4 * a3 * tone ** 3, rel=5e-3)
     assert figures["im3_dbc"] == pytest.approx(-60, abs=0.1)
     assert figures["im2_dbc"] < -100
+
+
+def test_square_matches_hand_formula():
+    # x = A1 cos w1 t + A2 cos w2 t and y = x + a2 x^2. The x^2 term puts a2 A1 A2 at f2 - f1
+    # and at f1 + f2, and nothing on the tones. Unequal tones keep a swapped tone bin visible.
+    first, second, a2 = 0.01, 0.03, 0.5
+    times, x = record({F1: first, F2: second})
+    figures = two_tone(times, x + a2 * x ** 2, F1, F2, START, LENGTH, POINTS)
+
+    assert figures["tone1"] == pytest.approx(0.01, rel=1e-4)
+    assert figures["tone2"] == pytest.approx(0.03, rel=1e-4)
+    assert figures["im2_low"] == pytest.approx(1.5e-4, rel=1e-4)
+    assert figures["im2_high"] == pytest.approx(1.5e-4, rel=1e-4)
+    assert figures["im2_dbc"] == pytest.approx(-42.50, abs=0.01)      # 1.5e-4 against the mean tone, 0.02
+    assert figures["im3_dbc"] < -100
 
 
 def test_spur_and_mean():
@@ -110,7 +133,8 @@ def test_bad_record_fails(tones, change, message):
 def test_just_below_nyquist_passes(tones):
     # 410 MHz is bin 41, so 83 points put it just below Nyquist
     figures = two_tone(*tones, F1, F2, START, LENGTH, 83)
-    assert figures["im2_high"] > 0
+    assert figures["im2_high"] == pytest.approx(5e-4, rel=1e-3)
+    assert figures["im2_low"] == pytest.approx(3e-4, rel=1e-3)
 
 
 # suppression
@@ -129,12 +153,22 @@ def test_suppression_worst(swap):
     worst, best = ("im3_low", "im3_high") if swap else ("im3_high", "im3_low")
     assert drops[best] == pytest.approx(20.0, abs=0.01)
     assert drops[worst] == pytest.approx(13.98, abs=0.01)
-    assert drops["worst"] == drops[worst]
+    assert drops["worst"] == pytest.approx(13.98, abs=0.01)
 
 
-def test_suppression_of_equal_figures_is_zero():
-    figures = {"im3_low_dbc": -60.0, "im3_high_dbc": -54.0}
-    assert suppression(figures, dict(figures)) == {"im3_low": 0.0, "im3_high": 0.0, "worst": 0.0}
+@pytest.mark.parametrize("before, after, drops", [
+    ((-60.0, -54.0), (-70.0, -56.5), (10.0, 2.5)),
+    ((-54.0, -60.0), (-56.5, -70.0), (2.5, 10.0)),
+], ids=["upper_worst", "lower_worst"])
+def test_suppression_by_hand(before, after, drops):
+    names = ("im3_low_dbc", "im3_high_dbc")
+    found = suppression(dict(zip(names, before)), dict(zip(names, after)))
+    assert found == {"im3_low": drops[0], "im3_high": drops[1], "worst": 2.5}
+
+
+def test_a_product_that_grows_gives_a_negative_drop():
+    drops = suppression({"im3_low_dbc": -60.0}, {"im3_low_dbc": -57.0}, "im3_low")
+    assert drops == {"im3_low": -3.0, "worst": -3.0}
 
 
 @pytest.mark.parametrize("before, after", [

@@ -1,5 +1,6 @@
 import shutil
 from dataclasses import replace
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -191,7 +192,7 @@ def test_area_limit_is_the_rows():
 
 @pytest.mark.parametrize("text, error", [
     ('[[spec]]\nname = "quiescent_current"\nmax = 12\n', "no core_area row"),
-    ('[[spec]\nname = "core_area"\n', "Expected"),
+    ('[[spec]\nname = "core_area"\n', "cannot read the limits in .*Expected"),
 ])
 def test_limits_without_the_row_or_garbled_fail(tmp_path, text, error):
     path = tmp_path / "limits.toml"
@@ -201,8 +202,22 @@ def test_limits_without_the_row_or_garbled_fail(tmp_path, text, error):
 
 
 def test_missing_limits_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(FileNotFoundError, match="none.toml"):
         fp.area_limit(tmp_path / "none.toml")
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_area_limit_is_read_from_the_core_area_row():
+    # the file's quiescent_current row comes first, with max 12
+    assert fp.area_limit(CASES / "floorplan_limits_good.toml") == 180000.5
+
+
+@pytest.mark.parametrize("case", ["no_max", "text_max", "true_max", "inf_max", "zero_max"])
+def test_core_area_row_without_a_usable_max_fails(case):
+    with pytest.raises(ValueError, match="the core_area row has no positive finite max"):
+        fp.area_limit(CASES / f"floorplan_limits_{case}.toml")
 
 
 @pytest.mark.parametrize("margin, status", [(0.0, 0), (-0.5, 1)])

@@ -179,6 +179,31 @@ def test_row_limits():
         mc.row_limits(CASES / "limits_without_row.toml")
 
 
+def test_row_limits_come_from_the_mismatch_row_only():
+    # the file's im3_suppression row comes first, with min 10 and 5 samples
+    assert mc.row_limits(CASES.parent / "mc_limits_good.toml") == (12.5, 40)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "cannot read the limits in"),
+    ("no_min", "has no finite numeric min"),
+    ("text_min", "has no finite numeric min"),
+    ("true_min", "has no finite numeric min"),
+    ("nan_min", "has no finite numeric min"),
+    ("no_samples", "has no whole number of samples"),
+    ("fractional_samples", "has no whole number of samples"),
+    ("one_sample", "has no whole number of samples"),
+])
+def test_garbled_limits_fail(case, message):
+    with pytest.raises(McError, match=message):
+        mc.row_limits(CASES.parent / f"mc_limits_{case}.toml")
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(McError, match="cannot read the limits in .*none.toml"):
+        mc.row_limits(tmp_path / "none.toml")
+
+
 # command line
 @pytest.fixture
 def setup(tmp_path):

@@ -1,6 +1,9 @@
+import shutil
+
 import klayout.db as kdb
 import pytest
 
+from selmora import power
 from selmora.cell import Cell
 from selmora.power import draw_legs, leg_rows, leg_slots, limit_ma, read_peaks, table, via_array
 from selmora.rules import VIA
@@ -123,8 +126,8 @@ def test_breaks_sit_between_fingers(left, inputs, right):
 @pytest.mark.parametrize("mirror_input", [
     17,
     pytest.param(18, marks=pytest.mark.xfail(
-        strict=True, reason="leg_rows halves an even leg row into an even left part, which ends on the summing "
-                            "node, so every row needs a break in front of the input")),
+        strict=True, reason="selmora:miss:leg_even_input_break leg_rows halves an even leg row into an even left "
+                            "part, which ends on the summing node, so every row needs a break in front of the input")),
 ])
 def test_planned_rows_break_only_for_odd_inputs(mirror_input):
     devices = legs(190, 12 * mirror_input, mirror_input)
@@ -213,7 +216,7 @@ def test_via_array_box_too_small(width, height):
 # metal widths against the peak current
 def op_logs(folder, peaks):
     for corner, text in peaks.items():
-        (folder / corner).mkdir()
+        (folder / corner).mkdir(parents=True)
         (folder / corner / "command.log").write_text(text)
     return folder
 
@@ -233,6 +236,8 @@ def test_peak_is_the_greatest(tmp_path, first, second):
     ("iq_ma = 10\n", "0 times"),
     ("laser_peak_ma = 1\nlaser_peak_ma = 2\n", "2 times"),
     ("laser_peak_ma = nan_or_so\n", "not a number"),
+    ("laser_peak_ma = nan\n", "not a number"),
+    ("laser_peak_ma = inf\n", "not a number"),
 ])
 def test_garbled_op_log_fails(tmp_path, text, message):
     with pytest.raises(ValueError, match=message):
@@ -244,13 +249,20 @@ def test_no_op_run_fails(tmp_path):
         read_peaks(tmp_path)
 
 
-def test_limit_of_stacked_layers():
-    assert limit_ma("met1 + met2", 1.0) == pytest.approx(1.3)
-    assert limit_ma("met5", 2.0) == pytest.approx(4.6)
-    with pytest.raises(ValueError, match="li1"):
-        limit_ma("li1", 1.0)
-    with pytest.raises(ValueError, match="0 um"):
-        limit_ma("met3", 0)
+@pytest.mark.parametrize("layers, width, limit", [
+    ("met1", 2.0, 1.3), ("met2", 2.0, 1.3), ("met3", 2.0, 3.0), ("met4", 2.0, 3.0), ("met5", 2.0, 4.6),
+    ("met1 + met2", 0.55, 0.715), ("met3 + met4", 1.0, 3.0),
+])
+def test_limit_of_each_metal(layers, width, limit):
+    assert limit_ma(layers, width) == pytest.approx(limit, rel=1e-9)
+
+
+@pytest.mark.parametrize("layers, width, message", [
+    ("li1", 1.0, "li1"), ("met3", 0, "0 um"), ("met3", -1.0, "-1.0 um"),
+])
+def test_limit_without_a_figure_fails(layers, width, message):
+    with pytest.raises(ValueError, match=message):
+        limit_ma(layers, width)
 
 
 @pytest.mark.parametrize("width, ratio", [(10.0, 1.0), (9.995, 1.0005)])
@@ -261,18 +273,128 @@ def test_ratio_just_past_the_limit(width, ratio):
     assert len(lines) == 3
 
 
+# at 12 mA, 0.8 of the met4 limit on the spine and 0.3 of the met1 and met2 limit on the strip
+SPINE = ("spine", "met4", 10.0, 1.0)
+STRIP = ("strip", "met1 + met2", 1.0, 0.0325)
+
+
+@pytest.mark.parametrize("segments", [[SPINE, STRIP], [STRIP, SPINE]], ids=["spine_first", "strip_first"])
+def test_worst_ratio_is_the_largest_segment(segments):
+    lines, worst = table(segments, 12.0)
+
+    assert worst == pytest.approx(0.8)
+    assert "| spine | met4 | 10.00 | 12.00 | 15.00 | 0.80 |" in lines
+    assert "| strip | met1 + met2 | 1.00 | 0.39 | 1.30 | 0.30 |" in lines
+
+
+def command_logs(root, op, twotone):
+    """Folders of the op and twotone runs, each {corner: laser_peak_ma or the whole log}."""
+    for bench, peaks in (("op", op), ("twotone", twotone)):
+        texts = {corner: peak if isinstance(peak, str) else f"imod_pp_ma = 24.1\nlaser_peak_ma = {peak}\n"
+                 for corner, peak in peaks.items()}
+        op_logs(root / bench, texts)
+    return ["--op", str(root / "op"), "--twotone", str(root / "twotone")]
+
+
+@pytest.fixture
+def spine_only(monkeypatch):
+    monkeypatch.setattr(power, "current_paths", lambda: [("spine", "met4", 34.0, 1.0)])
+
+
+@pytest.mark.parametrize("op, twotone, printed", [
+    ({"ff_cold": 49.80, "tt": 39.07}, {"ff_cold": 50.03, "tt": 39.60}, "from the twotone bench at ff_cold"),
+    ({"ff_cold": 50.03, "tt": 39.07}, {"ff_cold": 49.80, "tt": 39.60}, "from the op bench at ff_cold"),
+    ({"ff_cold": 39.07, "tt": 49.80}, {"ff_cold": 39.60, "tt": 50.03}, "from the twotone bench at tt"),
+    ({"ff_cold": 39.07, "tt": 50.03}, {"ff_cold": 39.60, "tt": 49.80}, "from the op bench at tt"),
+], ids=["twotone_ff_cold", "op_ff_cold", "twotone_tt", "op_tt"])
+def test_table_takes_the_greatest_peak_of_both_benches(tmp_path, capsys, spine_only, op, twotone, printed):
+    power.main(command_logs(tmp_path, op, twotone))
+
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"peak 50.03 mA {printed}; worst ratio 0.9810"
+    assert "| spine | met4 | 34.00 | 50.03 | 51.00 | 0.98 |" in lines
+
+
+# 30 mA on 20 um of met4 is exactly its limit
+@pytest.mark.parametrize("twotone_peak, passes", [(30.0, True), (30.015, False)], ids=["at_limit", "past_limit"])
+def test_command_fails_just_past_the_limit(tmp_path, capsys, monkeypatch, twotone_peak, passes):
+    monkeypatch.setattr(power, "current_paths", lambda: [("spine", "met4", 20.0, 1.0)])
+    arguments = command_logs(tmp_path, {"tt": 29.0}, {"tt": twotone_peak})
+
+    if passes:
+        power.main(arguments)
+        assert "worst ratio 1.0000" in capsys.readouterr().out
+    else:
+        with pytest.raises(SystemExit, match="1.0005 times its limit"):
+            power.main(arguments)
+
+
+@pytest.mark.parametrize("bench", ["op", "twotone"])
+@pytest.mark.parametrize("text, message", [
+    ("imod_pp_ma = 24.1\n", "0 times"),
+    ("laser_peak_ma = 50.03\nlaser_peak_ma = 49.80\n", "2 times"),
+    ("laser_peak_ma = 50.03mA\n", "not a number"),
+], ids=["missing", "twice", "garbled"])
+def test_command_fails_on_a_bad_figure(tmp_path, spine_only, bench, text, message):
+    peaks = {"op": {"tt": 39.07, "ff_cold": 49.80}, "twotone": {"tt": 39.60, "ff_cold": 50.03}}
+    peaks[bench]["ff_cold"] = text
+
+    with pytest.raises(SystemExit, match=rf"{bench}/ff_cold/command.log.*{message}"):
+        power.main(command_logs(tmp_path, **peaks))
+
+
+@pytest.mark.parametrize("bench", ["op", "twotone"])
+def test_command_fails_without_a_bench_run(tmp_path, spine_only, bench):
+    arguments = command_logs(tmp_path, {"tt": 39.07}, {"tt": 39.60})
+    shutil.rmtree(tmp_path / bench / "tt")
+
+    with pytest.raises(SystemExit, match=f"no {bench} run in"):
+        power.main(arguments)
+
+
+@pytest.mark.parametrize("sample_peak, printed", [
+    (39.40, "peak 39.60 mA from the twotone bench at tt"),
+    (39.95, "peak 39.95 mA from the twotone bench at tt_sample_2"),
+], ids=["corner_larger", "sample_larger"])
+def test_mismatch_samples_count_towards_the_peak(tmp_path, capsys, spine_only, sample_peak, printed):
+    power.main(command_logs(tmp_path, {"tt": 39.07}, {"tt": 39.60, "tt_sample_1": 39.50, "tt_sample_2": sample_peak}))
+
+    assert capsys.readouterr().out.startswith(printed + ";")
+
+
+@pytest.mark.parametrize("bench", ["op", "twotone"])
+def test_command_fails_on_a_run_without_its_log(tmp_path, spine_only, bench):
+    arguments = command_logs(tmp_path, {"tt": 39.07, "ff_cold": 49.80}, {"tt": 39.60, "ff_cold": 50.03})
+    (tmp_path / bench / "ff_cold" / "command.log").unlink()
+
+    with pytest.raises(SystemExit, match=f"{bench}/ff_cold holds no command.log"):
+        power.main(arguments)
+
+
+@pytest.mark.parametrize("op, twotone", [({"tt": 39.07}, {"tt": 39.60, "ff_cold": 50.03}),
+                                         ({"tt": 39.07, "ff_cold": 50.03}, {"tt": 39.60})])
+def test_command_fails_when_a_corner_is_missing_from_one_bench(tmp_path, spine_only, op, twotone):
+    with pytest.raises(SystemExit, match="different corners"):
+        power.main(command_logs(tmp_path, op, twotone))
+
+
+def test_command_needs_both_folders(tmp_path, spine_only):
+    arguments = command_logs(tmp_path, {"tt": 39.07}, {"tt": 39.60})
+
+    with pytest.raises(SystemExit) as refused:
+        power.main(arguments[:2])
+    assert refused.value.code == 2
+
+
 def test_summer_widths_against_a_hand_calculation():
-    from selmora.laser_driver.sizing import load
-    from selmora.laser_driver.summer import summer_layout
+    segments = {name: (layers, width, share) for name, layers, width, share in power.current_paths()}
+    peak = 50.03
 
-    segments = {name: (layers, width, share) for name, layers, width, share in summer_layout(load()).current_paths}
-    peak = 49.80
-
-    # 190 cascode fingers, two to a drain region: 0.524 mA on 0.55 um of met1 and of met2 (0.715 mA)
+    # 190 cascode fingers, two to a drain region: 0.527 mA on 0.55 um of met1 and of met2 (0.715 mA)
     layers, width, share = segments["cascode drain strip, one region of two fingers"]
-    assert share * peak == pytest.approx(2 * 49.80 / 190)
-    assert share * peak / limit_ma(layers, width) == pytest.approx(0.524 / 0.715, abs=0.01)
+    assert share * peak == pytest.approx(2 * 50.03 / 190)
+    assert share * peak / limit_ma(layers, width) == pytest.approx(0.5266 / 0.715, abs=0.001)
 
-    # either 34 um met4 spine may take all of 49.80 mA, against 51 mA
+    # either 34 um met4 spine may take all of 50.03 mA, against 51 mA
     layers, width, share = segments["OUT spine, all of the current (the exit may be on either side)"]
-    assert share * peak / limit_ma(layers, width) == pytest.approx(49.80 / 51.0, abs=0.001)
+    assert share * peak / limit_ma(layers, width) == pytest.approx(50.03 / 51.0, abs=0.001)

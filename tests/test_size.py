@@ -261,3 +261,62 @@ def test_centred_fingers_carry_the_cascode():
     assert tables["linear"]["bias_source"] == [5.0, 0.5, 131]
     assert tables["linear"]["bias_cascode"] == [5.0, 0.5, round(46 * 131 / 120)]
     assert hand()["linear"]["bias_source"] == [5.0, 0.5, 120]
+
+
+def test_centring_tie_goes_to_the_count_nearer_the_present_one():
+    # 27 mA at 6 fingers and 31.5 mA at 7 are both exactly 0.125 inside the window
+    assert size.centre_fingers({"a": 36.0}, 8, BOUNDS) == 7
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")], ids=["low_first", "high_first"])
+def test_bias_margin_is_the_least_over_the_corners(order):
+    biases = {"low": 25.0, "high": 35.0}     # 1/24 above the floor, 1/36 below the ceiling
+    results = {corner: figures(laser_bias_ma=biases[corner]) for corner in order}
+    assert size.bias_margin(results, BOUNDS) == pytest.approx(1 / 36)
+
+
+def test_bias_margin_fails_without_a_bias():
+    with pytest.raises(size.SizeError):
+        size.bias_margin({}, BOUNDS)
+    values = figures()
+    del values["laser_bias_ma"]
+    with pytest.raises(size.SizeError, match="b has no laser_bias_ma"):
+        size.bias_margin({"a": figures(), "b": values}, BOUNDS)
+
+
+def sizing(score, bias):
+    return {"score": score, "all": {"ss_hot": figures(laser_bias_ma=bias), "ff_cold": figures(laser_bias_ma=30.0)}}
+
+
+@pytest.mark.parametrize("score, bias, kept", [
+    (0.0905, 30.0, True),       # 0.0095 below the searched score
+    (0.0895, 30.0, False),      # 0.0105 below
+    (0.1000, 34.0, False),      # same laser-bias margin
+    (0.1100, 34.5, False),      # less laser-bias margin
+    (0.1000, 33.0, True),
+], ids=["inside_slack", "past_slack", "equal_bias_margin", "smaller_bias_margin", "larger_bias_margin"])
+def test_centred_sizing_is_kept_within_the_slack_and_with_more_bias_margin(score, bias, kept):
+    searched = sizing(0.1000, 34.0)
+    assert size.keep_centred(searched, sizing(score, bias), BOUNDS) is kept
+
+
+# the final choice
+def finalist_records(scores):
+    records = {number: {"final_score": value} for number, value in scores.items()}
+    records[0] = {"final_error": "ff_cold: ngspice failed"}
+    return records
+
+
+@pytest.mark.parametrize("finalists", [[3, 5, 0], [5, 3, 0], [0, 5, 3]])
+def test_best_finalist_has_the_highest_score(finalists):
+    assert size.best_finalist(finalist_records({3: 0.20, 5: 0.30}), finalists) == 5
+
+
+@pytest.mark.parametrize("finalists", [[3, 5], [5, 3]])
+def test_best_finalist_tie_goes_to_the_earlier_trial(finalists):
+    assert size.best_finalist(finalist_records({3: 0.25, 5: 0.25}), finalists) == 3
+
+
+def test_best_finalist_fails_when_every_finalist_failed():
+    with pytest.raises(size.SizeError, match="no finalist"):
+        size.best_finalist(finalist_records({}), [0])

@@ -245,15 +245,65 @@ def test_a_curved_world_is_refitted_and_the_better_pass_kept():
     result = trim.trim_corner(corner)
     assert result.refit_codes is not None and result.refit_codes != result.first_codes
     assert 7 <= result.runs <= 8 <= trim.MOST_RUNS
-    confirmations = [run for run in corner.runs[3:] if run.codes in
-                     (result.first_codes, result.refit_codes, result.local_codes)]
-    confirmed = [trim.measured_suppression(corner.runs[0], run, TRANSIENT)["im3_supp_db"] for run in confirmations]
-    assert result.confirmed["im3_supp_db"] >= max(confirmed) - trim.SLACK_DB
+
+    # The refit pair confirms better than the first, so the local steps start from it, and
+    # the local pair confirms best of all, so it is kept.
+    assert corner.passes[5:7] == trim.local_passes(result.refit_codes)
+    assert result.codes == result.local_codes == corner.passes[-1]
+    assert result.confirmed == trim.measured_suppression(corner.runs[0], corner.runs[-1], TRANSIENT)
 
     # the local fit puts each code next to where the true residual turns
     truth_codes = trim.solve(model)
     for weight in TRIMS:
         assert abs(result.local_codes[weight] - truth_codes[weight]) <= 1
+
+
+# kept pair
+def scored(*pairs):
+    """Confirmed (IM3, IM2) suppression in dB of each labelled pair, in the order trim_corner lists them."""
+    return [({"im3_supp_db": im3, "im2_supp_db": im2}, label) for label, im3, im2 in pairs]
+
+
+@pytest.mark.parametrize("below, local", [(0.99, True), (1.0, True), (1.01, False)],
+                         ids=["just_inside", "at_the_slack", "just_past"])
+@pytest.mark.parametrize("middle", [False, True], ids=["better_first", "better_in_the_middle"])
+def test_the_local_pair_within_the_slack_is_kept(below, local, middle):
+    others = [("better", 12.5, 20.0), ("other", 7.5, 30.0)]
+    if middle:
+        others.reverse()
+    items = scored(*others, ("local", 12.5 - below, 10.0))
+    assert trim.kept_pair(items)[1] == ("local" if local else "better")
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["more_im3_first", "more_im2_first"])
+def test_im2_decides_between_pairs_alike_in_im3_to_a_tenth(swap):
+    items = scored(("more_im3", 12.04, 5.0), ("more_im2", 11.96, 8.0))
+    if swap:
+        items.reverse()
+    assert trim.better_pair(items)[1] == "more_im2"
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["more_im3_first", "more_im2_first"])
+def test_im3_decides_between_pairs_a_tenth_apart(swap):
+    items = scored(("more_im3", 12.06, 5.0), ("more_im2", 11.96, 8.0))
+    if swap:
+        items.reverse()
+    assert trim.better_pair(items)[1] == "more_im3"
+
+
+@pytest.mark.parametrize("last", [False, True], ids=["first_run", "last_run"])
+def test_settling_is_the_worst_run(monkeypatch, last):
+    corner = MadeUp(world(cross=1))
+    errors = [0.001] * 5
+    errors.insert(5 if last else 0, 0.003)
+
+    def repeat_error(times, values, settle, record):
+        return errors[next(number for number, run in enumerate(corner.runs) if run.record[1] is values)]
+
+    monkeypatch.setattr(trim.figures, "repeat_error", repeat_error)
+    result = trim.trim_corner(corner)
+    assert result.runs == 6
+    assert result.settling_pct == pytest.approx(0.3, abs=1e-12)
 
 
 def test_budget_of_runs(monkeypatch):
@@ -368,6 +418,64 @@ def test_report_has_every_section_and_corner(tmp_path):
     for name in ("tt", "ff_cold"):
         assert re.search(rf"(?m)^\| {name} \| -?\d+ \| -?\d+ \|", text)
     assert "nan" not in text
+
+
+def both(products, values, swap):
+    return dict(zip(products, values[::-1] if swap else values))
+
+
+def made_result(name, swap=False, im3=12.0):
+    """A made-up result whose two products of each pair hold unequal values, swapped between them with swap."""
+    model = world()
+    models = {weight: both(TRIMS[weight], list(model[weight].values()), swap) for weight in TRIMS}
+    codes = trim.solve(models)
+    return trim.Result(
+        corner=name, codes=codes, models=models, kinds=dict.fromkeys(TRIMS, "local"),
+        predicted=trim.predicted_suppression(models, codes), confirmed={"im3_supp_db": im3, "im2_supp_db": 20.0},
+        phase_deg={**both(TRIMS["w3"], [10.0, 40.0], swap), **both(TRIMS["w2"], [-5.0, 60.0], swap)},
+        miss=both(list(PRODUCTS), [0.012, 0.002, 0.004, 0.003], swap), first_codes=codes,
+        first_miss=both(list(PRODUCTS), [0.001, 0.002, 0.004, 0.045], swap), refit_codes=None, local_codes=codes,
+        runs=6, settling_pct=0.1)
+
+
+def report_of(tmp_path, results):
+    path = tmp_path / "report.md"
+    origin = {"digest": "0123456789ab", "commit": "cea8c45", "dirty": []}
+    trim.write_report(path, results, ROOT / "build" / "cells" / "laser_driver.spice", origin, "now", 1.0)
+    return path.read_text()
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["as_listed", "swapped"])
+def test_report_shows_the_worse_of_each_pair(tmp_path, swap):
+    text = report_of(tmp_path, [made_result("tt", swap)])
+    codes, _, phase, fit_row = [[cell.strip() for cell in line.strip("|").split("|")]
+                                for line in text.splitlines() if line.startswith("| tt |")]
+
+    # levels at weights zero, the larger of each pair
+    assert codes[3] == "-39.8" and codes[6] == "-30.0"
+
+    # phase limits, the smaller of each pair
+    assert phase[5] == f"{trim.phase_limit(40):.1f}" == "3.8"
+    assert phase[6] == f"{trim.phase_limit(60):.1f}" == "1.2"
+
+    # misses, the largest of the four products
+    assert fit_row[2] == "4.5" and fit_row[6] == "1.2"
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["as_listed", "swapped"])
+def test_predicted_suppression_is_the_worse_of_each_pair(swap):
+    models = {"w3": both(TRIMS["w3"], [Line(1e-2, -1e-3), Line(1e-2, -0.5e-3)], swap),
+              "w2": both(TRIMS["w2"], [Line(1e-2, -1e-3), Line(1e-2, -0.25e-3)], swap)}
+    drops = trim.predicted_suppression(models, {"w2": 2, "w3": 5})
+    assert drops["im3_supp_db"] == pytest.approx(20 * math.log10(1 / 0.75), abs=1e-9)
+    assert drops["im2_supp_db"] == pytest.approx(20 * math.log10(1 / 0.95), abs=1e-9)
+
+
+@pytest.mark.parametrize("im3, short", [(9.99, True), (10.0, False)], ids=["just_short", "at_10_db"])
+def test_report_names_a_corner_just_short_of_10_db(tmp_path, im3, short):
+    text = report_of(tmp_path, [made_result("tt"), made_result("ss_hot", im3=im3)])
+    assert ("falls short of 10 dB at ss_hot." in text) == short
+    assert ("reaches 10 dB at every corner" in text) != short
 
 
 # corners
@@ -545,3 +653,94 @@ def test_stage_fails_on_a_missing_netlist_or_an_unknown_corner(tmp_path):
     netlist.write_text("* stand-in\n")
     with pytest.raises(TrimError, match="no corner nocorner"):
         trim.stage(["nocorner"], netlist, tmp_path / "work", trim.corner_table.LIMITS)
+
+
+# the command
+@pytest.fixture
+def command_line(monkeypatch, tmp_path):
+    """Arguments for main on a made-up netlist, every corner stubbed, and corners told to fail by name."""
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setattr(trim, "CODES", tmp_path / "codes.toml")
+    monkeypatch.setattr(trim, "REPORT", tmp_path / "report.md")
+    netlist = tmp_path / "laser_driver.spice"
+    netlist.write_text("* made-up netlist\n")
+    failing = {}
+
+    def trim_corner(corner):
+        if corner.name in failing:
+            raise failing[corner.name]
+        return made_result(corner.name)
+
+    monkeypatch.setattr(trim, "trim_corner", trim_corner)
+    return ["--netlist", str(netlist), "--work", str(tmp_path / "work")], failing
+
+
+EVERY = list(corners.load_corners())
+
+
+@pytest.mark.parametrize("jobs, taken", [(0, False), (1, True), (7, True), (8, False)])
+def test_command_line_jobs(command_line, tmp_path, capsys, jobs, taken):
+    arguments, _ = command_line
+    assert trim.main(["--jobs", str(jobs), *arguments]) == (0 if taken else 1)
+    if taken:
+        assert list(load_codes(tmp_path / "codes.toml")) == EVERY
+        assert f"on at most {jobs} cores" in (tmp_path / "report.md").read_text()
+    else:
+        assert "--jobs must lie from 1 to 7" in capsys.readouterr().err
+        assert not any((tmp_path / name).exists() for name in ("codes.toml", "report.md", "work"))
+
+
+@pytest.mark.parametrize("extra, taken", [
+    ([], True),
+    (["--corners", "tt,ss_hot"], False),
+    (["--corners", "tt,ss_hot", "--codes", "{tmp}/subset.toml"], False),
+    (["--corners", "tt,ss_hot", "--report", "{tmp}/subset.md"], False),
+    (["--corners", "tt,ss_hot", "--codes", "{tmp}/subset.toml", "--report", "{tmp}/subset.md"], True),
+], ids=["every_corner", "subset", "subset_own_codes", "subset_own_report", "subset_elsewhere"])
+def test_command_line_writes_a_subset_only_elsewhere(command_line, tmp_path, capsys, extra, taken):
+    arguments, _ = command_line
+    extra = [value.format(tmp=tmp_path) for value in extra]
+    assert trim.main([*extra, *arguments]) == (0 if taken else 1)
+    written = [path.name for path in tmp_path.iterdir() if path.suffix in (".toml", ".md")]
+    if not taken:
+        assert "drop the others" in capsys.readouterr().err
+        assert written == []
+    elif extra:
+        assert sorted(written) == ["subset.md", "subset.toml"]
+        assert list(load_codes(tmp_path / "subset.toml")) == ["tt", "ss_hot"]
+    else:
+        assert sorted(written) == ["codes.toml", "report.md"]
+
+
+@pytest.mark.parametrize("error", [TrimError("no crossing"), BenchError("ngspice failed"), trim.FftError("short"),
+                                   trim.figures.FigureError("flat"), OSError("disk full")],
+                         ids=["trim", "bench", "fft", "figure", "os"])
+def test_a_failed_corner_writes_nothing(command_line, tmp_path, capsys, error):
+    arguments, failing = command_line
+    failing["ss_cold"] = error
+    assert trim.main(arguments) == 1
+    said = capsys.readouterr().err
+    assert f"ss_cold: failed: {error}" in said and f"1 of {len(EVERY)} corners failed" in said
+    assert not (tmp_path / "codes.toml").exists() and not (tmp_path / "report.md").exists()
+
+
+@pytest.mark.parametrize("extra, limits_file, message", [
+    (["--netlist", "{tmp}/none.spice"], None, "is not there"),
+    (["--corners", "nocorner", "--codes", "{tmp}/one.toml", "--report", "{tmp}/one.md"], None, "no corner nocorner"),
+    ([], "trim_limits_garbled.toml", "cannot read the corners"),
+    ([], "trim_limits_nokit.toml", "nokit"),
+], ids=["missing_netlist", "unknown_corner", "garbled_limits", "wrong_kit"])
+def test_command_line_fails_on_missing_or_garbled_input(command_line, monkeypatch, tmp_path, capsys, extra,
+                                                        limits_file, message):
+    arguments, _ = command_line
+    if limits_file:
+        monkeypatch.setattr(corners, "LIMITS", CASES / limits_file)
+    assert trim.main([*arguments, *(value.format(tmp=tmp_path) for value in extra)]) == 1
+    assert message in capsys.readouterr().err
+    assert not any(path.suffix in (".toml", ".md") for path in tmp_path.iterdir())
+
+
+def test_command_line_refuses_jobs_that_are_not_a_number(command_line):
+    arguments, _ = command_line
+    with pytest.raises(SystemExit):
+        trim.main(["--jobs", "two", *arguments])

@@ -1,0 +1,3 @@
+[corner.tt]
+w2 = 22
+w3 = = -17

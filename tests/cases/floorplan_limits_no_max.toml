@@ -1,0 +1,7 @@
+kind = "analog"
+kit = "nokit"
+
+[[spec]]
+name = "core_area"
+figure = "laser_driver.area_um2"
+unit = "um2"

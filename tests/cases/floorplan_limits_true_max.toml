@@ -1,0 +1,8 @@
+kind = "analog"
+kit = "nokit"
+
+[[spec]]
+name = "core_area"
+figure = "laser_driver.area_um2"
+max = true
+unit = "um2"

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]
+name = "im3_suppression_mc"
+min = 10

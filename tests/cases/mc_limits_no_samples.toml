@@ -1,0 +1,8 @@
+kind = "analog"
+kit = "nokit"
+
+[[spec]]
+name = "im3_suppression_mc"
+figure = "twotone.im3_supp_db"
+min = 10
+unit = "dB"

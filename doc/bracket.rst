@@ -3,15 +3,21 @@ Bracket sweep
 =============
 
 ``make trim`` picks the two weight codes of every corner from a fit to a few
-twotone passes. The bracket is the independent check that those codes sit
-where the block really cancels best. At one corner it steps each code by 2 and
-4 LSB on both sides, with the other code held at its chosen value, and asks
+twotone passes. The bracket steps each chosen code by 2 and 4 LSB on both
+sides at one corner, with the other code held at its chosen value, and asks
 two things of each weight: the signed in-phase residual must turn from
 negative to positive across the chosen code, and the chosen code must lie
 within 1 LSB of the best code that the sweep finds. W3 is judged on the IM3
 pair (190 and 220 MHz) and W2 on the IM2 pair (10 and 410 MHz), because the
 square term makes IM2 and hardly touches IM3 (design review T3). This is
 also how ``make trim`` sets them.
+
+The bracket is a second set of passes, not a second method. It builds its deck
+through ``trim.deck`` and judges the same signed in-phase residual that
+``make trim`` fits, so an error in that deck or that residual would reach both.
+In the sign-off it runs at tt only. ``make bracket`` runs the seven corners, and
+at 3da0a3e's codes it failed at ss_hot, ff_hot and sf_hot (below), so the codes
+of those corners are not confirmed.
 
 We judge the signed residual rather than the magnitude because the magnitude
 is flat near the best code (R8). With a phase error of 10 degrees, one LSB

@@ -119,7 +119,7 @@ belongs to, and the delay switches at the bottom of the linear transconductor.
 Output legs and summer cascode
 ==============================
 
-The legs carry the whole laser current, up to 49.80 mA at ff_cold, and are
+The legs carry the whole laser current, up to 50.03 mA at ff_cold, and are
 drawn by selmora/power.py rather than by the placer. Their 204 leg fingers
 (MLEG), 17 input fingers (MGI) and 190 cascode fingers (MSC) share one finger
 size, 5 um by 0.5 um, and lie in six row pairs. In each pair the cascode row

@@ -35,7 +35,7 @@ say so.
      - R1 of ``make review`` (``make review`` at adba57d, doc/review_runs.rst): imod_pp_ma is 21.94 (ss_hot), 22.48
        (sf_hot) and 29.23 mA (tt), within 0.5 % of the ac gain at 205 MHz
        times the 0.4 V input. The row's 20 mA holds at every corner in the
-       sign-off run of adba57d. The plan's 22 mA at ss_hot is missed by
+       sign-off run of adba57d. R1's own aim of 22 mA at ss_hot is missed by
        0.06 mA (selmora:miss:r1_swing_ss_hot).
    * - R2
      - Each DAC mirrored one side of its path, and that side is mostly DC.
@@ -844,3 +844,194 @@ the review. The last column gives the run at 541d9e6 after the fixes.
      - doc/cell_layouts.rst names the met5 sheet as the return; dummy names
        carry the count of devices before them; the note was rewritten.
      - doc/cell_layouts.rst.
+
+A reading after the cells were extracted
+========================================
+
+With the seven cells drawn and clean, each cell's netlist from ``signoff
+extract`` was put in place of its schematic and the block's benches were run at
+tt (and the ac bench at ss_cold and ff_cold) with the committed codes, at
+00b27ed with no wiring between cells. The plan was changed as below. None of
+the fixes is built yet, so each finding stands open with the row or miss that
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - U1
+     - Extraction turns the correction from 3.9 to -48.2 degrees off the IM3
+       it must cancel at tt, so IM3 suppression falls from 23.1 to 1.9 dB and
+       no W3 code from -8 to -63 passes 3 dB.
+     - High. im3_suppression after extraction.
+     - A per-corner phase trim in the all-pass ahead of the linear pair, set
+       by ``make trim``, holding the angle within 10 degrees at every corner.
+       Not built yet (selmora:miss:phase_trim).
+     - The twotone angle and suppression at every corner on the block built
+       from extracted cells, then on the extracted block. Not run yet.
+   * - U2
+     - Magic writes every finger as a device, so one twotone pass on the
+       extracted cells runs 26 times slower than on the schematic and takes
+       1.1 GB.
+     - High. CI time once the block has a layout.
+     - A simulation view with exactly parallel fingers merged, given to
+       signoff as ``extracted``, with "c" extraction for sign-off. Not built
+       yet (selmora:miss:ci_time_margin).
+     - The view against the per-finger netlist at one corner; CI time on two
+       cores. Not run yet.
+   * - U3
+     - A merged view that counts fingers with m alone keeps each instance at
+       one finger's mismatch, since the kit scales sigma with mult.
+     - High. im3_suppression_mc on false mismatch.
+     - The view writes m and mult. Not built yet.
+     - One DC figure's sigma over 30 samples, view against per-finger
+       netlist. Not run yet.
+   * - U4
+     - The leg loop peaks once extracted (3.8 dB at tt, 2.5 dB at ss_cold,
+       5.5 dB at ff_cold, none on the schematic), and no row saw it.
+     - Medium. Ringing, and a phase that moves with the corner.
+     - The own row response_peaking (ac.peaking_db at most 1 dB) is now in
+       signoff/laser_driver.limits.toml and runs on the schematic until the
+       block has a layout (selmora:miss:leg_loop_extracted).
+     - The ac bench at every corner in the sign-off.
+   * - U5
+     - Moving one cell's VDD alone gives 13 to 134 mA/V at the laser against
+       3.65 mA/V when all move together, so the ripple rejection rests on
+       cancellation that wiring can upset.
+     - High. ripple_rejection after extraction.
+     - Each source that feeds the summing node must reject VDD by itself.
+       Not built yet (laser_driver:spec:ripple_rejection/schematic).
+     - The ac transfer from VDD at 10 MHz, path by path. Not run yet.
+
+A reading of the extraction work orders
+=======================================
+
+One reviewer who had no part in them read the four work orders that follow the
+reading above, against the plan, the lock and the sign-off command's help. The
+fixes are in the orders and the plan. None is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - V1
+     - A short run on the merged view takes 1.64 times the schematic, not
+       1.1, and the whole block's drc, lvs and pex, the view in every fault
+       copy, the phase code's bracket passes and the density bench were in
+       no estimate.
+     - High. CI past its hour.
+     - Each bench is to be timed on the view at tt, and the cut chosen from
+       those times before the block is signed off.
+     - The bench times on the view, and the whole CI on two cores. Not run
+       yet.
+   * - V2
+     - A cascode shorted in the layout alone makes the extracted view fail
+       its match, so the ripple row cannot be simulated on it.
+     - High. Half of shorted_summer_cascode uncaught.
+     - Two patches: a layout short that fails lvs, and a short in the device
+       list that fails ripple_rejection (selmora:fault:shorted_summer_cascode).
+     - Both fault entries in the sign-off. Not written yet.
+   * - V3
+     - Centring the laser bias with today's 1.48 to 1 spread lifts the peak
+       from 49.80 to about 55 mA, past the 51 mA that the OUT spines and bar
+       carry.
+     - High. current_density at ff_cold after the bias fix.
+     - The bias work resizes the legs' metal for the largest peak after
+       extraction (selmora:miss:laser_bias_spread).
+     - The metal table, then the density row. Not run yet.
+   * - V4
+     - A phase code chosen by ``make trim`` but confirmed by no sweep; three
+       steps off it caps suppression near 11.7 dB while the W3 bracket still
+       passes.
+     - Medium. An unconfirmed code.
+     - The bracket is to step the phase code by 1 and 2 steps and judge the
+       quadrature residual. Not built yet.
+     - The bracket row at tt and ``make bracket``. Not run yet.
+   * - V5
+     - A 50 ns waveform comparison within 0.1 % cannot see a view error that
+       turns the correction by 4 degrees (about 3 uA, 6 dB of suppression).
+     - Medium. Every IM3 figure rests on the view.
+     - The full twotone deck at tt on the view and on the per-finger netlist:
+       suppression within 0.5 dB, angle within 2 degrees, swing within 0.1 %.
+     - That comparison. Not run yet.
+
+A reading of the checks at 00b27ed
+==================================
+
+Single lines of our own checks were changed in a scratch copy and their tests
+run again, and the documents' figures were held against a sign-off of the same
+commit. Every figure that names a run matched, but the changed lines below
+passed their tests, and some sentences claimed more than was run. Each new
+test was shown to fail on the line it guards, changed in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - H1
+     - In ``make trim``, keeping the best pair always, a slack of 100 dB or
+       the worst pair all passed the tests, whose only check restated the
+       rule.
+     - Medium. A wrong code kept with no failing test.
+     - The two picks are now ``trim.better_pair`` and ``trim.kept_pair``,
+       tested on made-up lists.
+     - tests/test_trim.py (a local pair 0.99 and 1.01 dB below, first and in
+       the middle; two pairs alike in IM3 to 0.1 dB decided by IM2, in both
+       orders).
+   * - H2
+     - The legs' metal table passed its tests when it took the last segment,
+       the corner with the lowest peak, or a limit of 9 mA/um. It also read
+       the op bench's peak alone (49.80 mA at ff_cold at 00b27ed), below the
+       twotone bench's 50.03 mA.
+     - Medium. A metal width past its limit with no failing test.
+     - ``python3 -m selmora.power`` takes the greatest peak of both benches
+       and names the bench and corner. doc/current_density.md says so.
+     - tests/test_power.py (two segments in both orders, each metal's limit,
+       a ratio of 1.0005 failing and 1.0 passing, the corner printed).
+   * - H3
+     - Edges of load_codes, echoed, the bracket's crossing and exit,
+       repeat_pct, the optimiser's picks, trim's command line and report,
+       and the limits readers had no test. ``dac_ac.read_current`` passed
+       nan, and ``floorplan.area_limit`` read ``true`` as 1 and passed inf.
+     - Low to medium.
+     - Tests for each; nan, inf and a garbled limits row are now refused.
+     - tests/test_bench.py, test_bracket.py, test_trim.py, test_size.py,
+       test_dac_ac.py, test_mc.py, test_floorplan.py, test_benches.py.
+   * - H4
+     - Assertions that could not fail or restated the code: peaking_db at
+       least 0, iq_ma equal to the max it is built from, a line repeating
+       the DAC rows' limits, an FFT tone checked only for being positive and
+       figures compared with themselves.
+     - Low.
+     - Each replaced by a hand value that a wrong line would change.
+     - tests/test_benches.py, test_dac_post.py, test_fft.py.
+   * - H5
+     - The misses bench_source_stepping and leg_even_input_break had no
+       failing case that named them.
+     - Low.
+     - Strict xfail cases whose reasons start with the row's name.
+     - tests/test_bench.py, tests/test_power.py.
+   * - H6
+     - Documents called the bracket independent, gave the hand sizing's
+       figures as today's, quoted runs without a commit or command, said
+       signoff ran our benches on extracted netlists, cited sources without
+       title and section, and named the fold MF.
+     - Low.
+     - Each sentence narrowed to its run, or the figure given as ours.
+     - doc/bracket.rst, doc/sizing.rst, doc/laser_driver.rst, README.md,
+       doc/current_density.md, signoff/pending.

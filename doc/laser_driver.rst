@@ -436,9 +436,9 @@ estimate of the leg's bandwidth is 19 % above the simulated 1.18 GHz and its
 peaking is too high, because it leaves out the zero of RZ and CC (about 0.41 GHz
 at ss_hot), which damps the loop.
 
-The leg meets the architecture's aim of a pole at 800 MHz or more at ss_hot, and
+The leg meets our aim of a pole at 800 MHz or more at ss_hot (design review R4), and
 over the full input range its -3 dB point moves from 1.03 to 1.24 GHz, -13 % and
-+5 % about its value at zero input, inside the 20 % that the architecture allows.
++5 % about its value at zero input, inside the 20 % that R4 allows.
 The block's 736 MHz at ss_hot [S] is lower than the leg's own figure because the
 all-pass switches also drive the pair's 0.77 pF of gate, so the input network is
 not a pure all-pass. With the earlier switch (231 Ohm at ss_hot) the block gave
@@ -536,8 +536,9 @@ agree within 2.2 %. Three lines differ by more than 20 %:
 * MHX at ff_cold is 28 % above the hand figure. It has no cascode, and at 3.63 V
   it sees 1.41 V of VDS against the 0.58 V of the unit that sets VBP.
 
-At 11.04 mA the block stays within the 12 mA limit at its worst corner, with
-0.96 mA to spare. The architecture's first estimate was 10.9 mA.
+At 11.04 mA the hand sizing stays within the 12 mA limit at its worst corner, with
+0.96 mA to spare. Our first budget, before any schematic, was 10.9 mA. The
+optimiser's sizing reads 10.42 mA at ff_cold (sign-off run of 3da0a3e).
 
 Bench figures at every corner
 -----------------------------
@@ -572,12 +573,17 @@ against the gain at 100 kHz.
 Open issues
 ===========
 
-These were found while writing this note, from the runs below. None is fixed in
-the schematic.
+These were found on the hand sizing while writing this note, from the runs
+below. None is fixed in the schematic. The optimiser's sizing of today
+changed the bias source and the fold (doc/sizing.rst), so the figures here
+belong to the hand sizing unless a line names another run.
 
-* The laser bias spreads from 24.44 to 38.16 mA over the corners [S], so the
-  laser_bias row (24 to 36 mA) is missed at ff_cold and fs_cold. The spread (1.56
-  to 1) is wider than the window (1.5 to 1).
+* With the hand sizing the laser bias spreads from 24.44 to 38.16 mA over the
+  corners [S], so the laser_bias row (24 to 36 mA) is missed at ff_cold and
+  fs_cold. The spread (1.56 to 1) is wider than the window (1.5 to 1). The
+  optimiser's sizing reads 20.41 mA (sf_hot) to 30.25 mA (ff_cold) in the
+  sign-off run of 3da0a3e, a spread of 1.48 to 1, and misses the row at sf_hot,
+  ss_hot and ss_cold.
 * The DACs move the laser's DC by more than 1 mA over the code range. Stepping
   both codes over -63, 0 and +63 [D5] moves the bias by 0.13 mA at tt, 1.10 mA at
   ff_hot and 1.50 mA at sf_hot, where a magnitude of 63 on both DACs leaves

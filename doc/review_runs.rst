@@ -67,7 +67,7 @@ at most three at once.
      - Result
    * - R1
      - imod_pp_ma at least 20 mA at ss_hot, sf_hot and tt, and 22 mA at
-       ss_hot (the plan's full scale)
+       ss_hot (R1's full scale)
      - fails at ss_hot on the 22 mA (21.94 mA), holds on the 20 mA at all
        three corners
    * - R2
@@ -126,8 +126,8 @@ The hand estimate agrees with the twotone figure within 0.5 % at every corner,
 so the swing is lost in the small-signal response and not to compression. At
 ss_hot and sf_hot the gain at 205 MHz lies 1.2 dB below the low-frequency gain
 (0.8 dB at tt), and even the low-frequency swing at ss_hot (25.2 mA) is short of
-the plan's 26 mA. imod_pp_ma meets 20 mA at all three corners, but at ss_hot it
-falls 0.06 mA short of the plan's 22 mA, so the finding does not hold. The
+R1's 26 mA. imod_pp_ma meets 20 mA at all three corners, but at ss_hot it
+falls 0.06 mA short of R1's 22 mA, so the finding does not hold. The
 sign-off run of the same tree reads the same three figures.
 
 R2: laser DC and the reach of the cube DAC

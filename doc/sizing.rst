@@ -4,8 +4,8 @@ Sizing, trim and mismatch
 
 The block's sizes come from ``make size``, which searches a few devices of the
 hand sizing with Optuna's TPE sampler on the schematic. The codes then come from
-``make trim`` on the sized schematic, the bracket sweep checks them, and
-``make mc`` runs the twotone bench over mismatch with the typical corner's codes.
+``make trim`` on the sized schematic, the bracket sweep steps them at tt in the
+sign-off (and at every corner from ``make bracket``), and ``make mc`` runs the twotone bench over mismatch with the typical corner's codes.
 This note gives the method of each and the figures of the runs that made the
 committed files.
 
@@ -23,7 +23,7 @@ is trial 0. Six sizes are searched, each on a grid that holds its hand value.
      - Range
      - Why
    * - fold_length
-     - MF, the fold mirror of the linear pair (fingers scale with the length)
+     - MFI and MFO0, the fold mirror of the linear pair (fingers scale with the length)
      - 0.5 to 1.0 um in 0.1 um
      - the fold's output conductance carries supply ripple into X
    * - helper_length
@@ -121,7 +121,7 @@ trimmed suppression fell to 6 dB at ss_hot (trial 3). Trial 18 was kept.
    * - Size
      - Hand (trial 0)
      - Kept (trial 18)
-   * - fold (MF)
+   * - fold (MFI, MFO0)
      - [5.0, 0.5, 16]
      - [5.0, 0.9, 29]
    * - helper_source (MHX)
@@ -179,8 +179,9 @@ by 59 %. Where a correction moves its
 product too little over 4 LSB to be fitted (W2 on the 410 MHz product at
 ff_hot and sf_hot), the fit over the range stands. In the fit that chose it, each
 code sits next to where the in-phase residual of its pair's worse product turns
-from negative to positive, which is what the bracket checks on the circuit. A corner uses 7 or 8 of its 12
-passes.
+from negative to positive. The bracket asks the same of the circuit with its own
+passes, but through trim's deck and the same residual, so it is not an independent
+method (doc/bracket.rst). A corner uses 7 or 8 of its 12 passes.
 
 The run at commit d1c20fa (netlist sha256 4224b2b6171b) took 5 minutes on
 seven cores and wrote these codes and confirmed suppressions:

@@ -1,4 +1,4 @@
-"""Runs the laser model's bench and holds its figures against the thesis's hand results."""
+"""Laser bench: threshold, slope and relaxation frequency against the hand results of Xu (2010), Sections 2.3.1 and 2.3.2."""
 
 from pathlib import Path
 

@@ -35,7 +35,7 @@ OWN = ("benches/laser_driver/review",)
 
 # limits of the findings
 MODULATION_MA = 20.0            # modulation_current row, every corner
-MODULATION_SS_HOT_MA = 22.0     # the plan's full scale at ss_hot
+MODULATION_SS_HOT_MA = 22.0     # R1's full scale at ss_hot
 DC_SHIFT_MA = 1.0
 REACH = 3.0
 PHASE_SPREAD_DEG = 10.0
@@ -607,7 +607,7 @@ def finding_r1(setup, results):
         if measured < MODULATION_MA:
             finding.misses.append(f"imod_pp_ma {measured:.2f} mA at {corner} is below {MODULATION_MA:g} mA")
         elif corner == "ss_hot" and measured < MODULATION_SS_HOT_MA:
-            finding.misses.append(f"imod_pp_ma {measured:.2f} mA at ss_hot is below the plan's "
+            finding.misses.append(f"imod_pp_ma {measured:.2f} mA at ss_hot is below R1's "
                                   f"{MODULATION_SS_HOT_MA:g} mA")
     finding.lines += table(["corner", "low-freq pp (mA)", "|gain| 205 MHz (mS)", "hand pp (mA)", "imod_pp_ma",
                             "twotone/hand"], rows)

@@ -15,7 +15,7 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | mirror | low-voltage cascode current mirror, NMOS or PMOS, any integer ratio, units interdigitated about a common centroid |
 | deep_nwell | isolated p-well with its p-tap ring, deep n-well, and an n-well ring with its n-tap over the deep n-well's edge |
 | binary_array | 6-bit binary-weighted current array, units interdigitated about a common centroid, every element with its own steering switches to OUT or DUMP |
-| laser model | models/laser.spice, the circuit form of the rate equations with gain compression and a Shockley junction, optical output in V per mW; its bench holds threshold, slope and relaxation frequency to the thesis's hand results |
+| laser model | models/laser.spice, the circuit form of the rate equations with gain compression and a Shockley junction, optical output in V per mW; its bench holds threshold, slope and relaxation frequency to the hand results of A Predistortion Circuit for Direct Modulated Lasers for Radio over Fiber Applications (Xu, 2010), Sections 2.3.1 and 2.3.2, equations 2.3.14, 2.3.15 and 2.3.29 |
 | coherent FFT | selmora/fft.py, tones, IM2, IM3 and spurs of a two-tone record, checked against a known cubic through the laser model |
 | distortion budget | doc/study/distortion_budget.md: the laser alone, the driver into a resistor and the driver into the laser, from `python3 -m selmora.budget` and `python3 -m selmora.budget driver` |
 | the block's schematic | selmora/laser_driver, written from sizing/laser_driver.toml (from `make size`) by `python3 -m selmora.build` as build/cells/laser_driver.spice and a netlist for each cell (bias, linear_transconductor, current_summer, square_path, cube_path, square_dac, cube_dac); doc/laser_driver.rst explains it and its hand sizing |
@@ -43,7 +43,7 @@ doc/primitives.rst explains how the cells are drawn and gives their signed-off f
 
 ## Tools
 
-The machine must have the kit (sky130A under $PDK_ROOT), ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`. `signoff` is our sign-off: it runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction and our testbenches on the extracted netlists over the corners, and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The machine must have the kit (sky130A under $PDK_ROOT), ngspice, Magic, Netgen and KLayout, and the sign-off command `signoff`, which the project needs and does not carry. `signoff` is our sign-off. It runs the kit's KLayout DRC deck and Magic's rules, Magic extraction with netgen LVS, parasitic extraction, and our testbenches over the corners, and holds each figure against the specification. A cell's benches run on its extracted netlist once it has a layout. The block has none yet, so today its benches run on its schematic, and those figures are first estimates. signoff does not check antennas, and it runs the density and fill rules only on a cell marked as a finished tile, which none of ours is. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -75,7 +75,7 @@ CI runs .ci/run, which calls `make test` and then `make signoff`, and prints sig
 | Configuration | Signs off |
 |---|---|
 | signoff/primitives.toml | every primitive cell through drc, lvs and pex, the pairs' offset rows, the mirrors' ratio and output-change rows, and the array's DNL, INL, monotonicity and phase rows |
-| signoff/laser_driver.toml | the block's seven cells through drc, lvs and pex, and the block against the specification table and its own rows laser_bias and bracket_margin (at tt), on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
+| signoff/laser_driver.toml | the block's seven cells through drc, lvs and pex, and the block against the specification table and its own rows laser_bias, response_peaking and bracket_margin (at tt), on its schematic until it has a layout, with the planted faults halved_cube_tail and no_startup; SIGNOFF OPEN while rows stand in signoff/pending |
 
 The limits files signoff/*.limits.toml are the locked specification and are never edited. signoff/pending lists every unmet row and every part not built yet.
 

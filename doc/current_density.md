@@ -29,7 +29,7 @@ which reads laser_peak_ma from the command.log of every run in both folders, tak
 
 Each row takes the segment's worst case. A strip over a region carries the current of the two fingers that share the region. A plate or stripe is taken to carry its whole row's current to one end, although its vias spread the current along it. The OUT spines and the OUT bar are each sized for the whole laser current, because the block's OUT route may leave the bar at either end. The summing bar only carries the current of the leg fingers that have no cascode finger above them (at most three in a row), since every other leg drain lies right under a cascode source.
 
-The previous edition of this table was printed at commit 541d9e6 against the op bench's 49.80 mA alone. The rows below are the same segments at 50.03 mA, worked out by selmora.power's table on the legs as drawn at 00b27ed, whose widths and shares still give the 541d9e6 table exactly at 49.80 mA. They were not printed from a sign-off run's logs.
+The table below was printed by that command from the sign-off run of 00b27ed with the lock's response_peaking row copied in (netlist sha256 4224b2b6171b, the same netlist as 00b27ed), which gives the two peaks above. The previous edition was printed at commit 541d9e6 against the op bench's 49.80 mA alone.
 
 | Segment | Metal | Width (um) | Peak current (mA) | Limit (mA) | Ratio |
 |---|---|---|---|---|---|

@@ -98,11 +98,57 @@ mc: deps
 	$(PYTHON) -m selmora.mc report --run $(MC_OUT)
 
 # Step and phase of each weight-DAC code at 205 MHz, each DAC cell's schematic against its
-# extracted layout. No row reads it, so it runs here and not in signoff.
+# extracted layout. No row reads it, so it runs here and not in signoff. The extraction keeps its
+# logs and netlists in a folder of its own, because signoff extract empties its --out folder and
+# would otherwise clear the logs of a sign-off run.
 .PHONY: dac-ac
 dac-ac: cells
-	signoff extract signoff/laser_driver.toml square_dac cube_dac
+	signoff extract signoff/laser_driver.toml square_dac cube_dac --out build/dac_ac/extract --to build/dac_ac/extracted
 	@for cell in square_dac cube_dac; do \
 		$(PYTHON) -m selmora.dac_ac $(CELLS)/$$cell.spice $$cell || exit 1; \
-		$(PYTHON) -m selmora.dac_ac build/extracted/$$cell.spice $$cell || exit 1; \
+		$(PYTHON) -m selmora.dac_ac build/dac_ac/extracted/$$cell.spice $$cell || exit 1; \
 	done
+
+# The block built from its cells' extracted views, with the floorplan's wiring capacitance between
+# cells, for design runs only (doc/extracted_block.md). signoff extract keeps its logs in a folder
+# of its own, because its default is the sign-off run's build/signoff/laser_driver.
+XBLOCK := build/xblock
+XJOBS ?= 2
+XCELLS ?= all
+XVIEWS ?= build/views
+XWIRING ?= 1
+XCODES ?=
+BENCH ?= ac
+CORNERS ?= tt
+XBLOCK_WRITE = $(PYTHON) -m selmora.xblock write --cells $(XCELLS) --views $(XVIEWS) \
+	$(if $(filter 0,$(XWIRING)),--no-wiring) --out $(XBLOCK)
+.PHONY: xblock xblock-sim xblock-trim
+xblock:
+	$(if $(filter-out 0 1,$(XWIRING)),$(error XWIRING must be 1 or 0, not $(XWIRING)))
+	$(PYTHON) -m selmora.build --out $(CELLS) laser_driver
+	signoff extract signoff/laser_driver.toml -j $(XJOBS) --out $(XBLOCK)/extract
+	$(PYTHON) -m selmora.view --extracted build/extracted --out build/views
+	$(XBLOCK_WRITE)
+	signoff validate $(XBLOCK)/laser_driver.toml
+
+# One bench on the netlist that make xblock wrote, rewritten first for XCELLS and XWIRING. With
+# XCODES the benches read their weight codes from that file instead of trim/codes.toml.
+xblock-sim:
+	$(if $(filter-out 0 1,$(XWIRING)),$(error XWIRING must be 1 or 0, not $(XWIRING)))
+	@test -z "$(XCODES)" || test -f "$(XCODES)" || { echo "xblock-sim: no codes file $(XCODES)"; exit 1; }
+	$(XBLOCK_WRITE)
+	signoff validate $(XBLOCK)/laser_driver.toml
+	@status=0; \
+	$(if $(XCODES),SELMORA_CODES=$(abspath $(XCODES))) signoff sim $(XBLOCK)/laser_driver.toml $(BENCH) \
+		--corner $(CORNERS) -j $(XJOBS) --out $(XBLOCK)/run_$(BENCH) \
+		|| { status=$$?; echo "xblock-sim: signoff sim exited with $$status"; }; \
+	$(PYTHON) -m selmora.xblock figures --run $(XBLOCK)/run_$(BENCH) --bench $(BENCH) --corners $(CORNERS) \
+		|| status=1; \
+	exit $$status
+
+# Weight codes at every corner on the same netlist, kept apart from trim/codes.toml, which stays
+# the codes of the netlist that signoff simulates.
+xblock-trim:
+	@test -f $(XBLOCK)/laser_driver.spice || { echo "xblock-trim: no $(XBLOCK)/laser_driver.spice, run make xblock first"; exit 1; }
+	$(PYTHON) -m selmora.trim --netlist $(XBLOCK)/laser_driver.spice --codes trim/xblock_codes.toml \
+		--report trim/xblock_report.md --work $(XBLOCK)/trim --jobs $(TRIM_JOBS)

@@ -1,12 +1,5 @@
-"""Runs one of the block's testbenches as a signoff command bench and prints its figures.
+"""Trim codes, deck filling and the ngspice run under the laser driver's command benches."""
 
-signoff calls `python3 -m selmora.bench NAME` once for each corner and mismatch
-sample, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
-and SIGNOFF_CORNER set. The deck benches/laser_driver/NAME.sp is filled in and run
-by ngspice in SIGNOFF_DIR, and the figures are printed as "name = number".
-"""
-
-import math
 import os
 import re
 import shutil
@@ -27,9 +20,25 @@ class BenchError(RuntimeError):
     pass
 
 
-def load_codes(path=CODES):
-    """Signed weight codes for each corner, {corner: {"w2": int, "w3": int}}."""
-    path = Path(path)
+def note(text):
+    # signoff reads every "name = value" line of a command as a figure, so a note holds no "=".
+    print(f"selmora.bench: {text.replace('=', 'is')}", file=sys.stderr)
+
+
+def codes_path():
+    """The codes file of the command benches, SELMORA_CODES when it is set and trim/codes.toml otherwise."""
+    chosen = os.environ.get("SELMORA_CODES")
+    if chosen is None:
+        return CODES
+    # An empty path would read the working folder, so it is refused rather than taken for unset.
+    if not chosen.strip():
+        raise BenchError("SELMORA_CODES is set but empty, so it names no codes file")
+    return Path(chosen)
+
+
+def load_codes(path=None):
+    """Signed weight codes for each corner, {corner: {"w2": int, "w3": int}}, from codes_path() by default."""
+    path = codes_path() if path is None else Path(path)
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -155,40 +164,3 @@ def echoed(said, names):
     if missing:
         raise BenchError(f"the deck printed no {', '.join(missing)}")
     return values
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
-    return {name: os.environ[name] for name in names}
-
-
-def main(arguments=None):
-    from . import benches
-
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1 or arguments[0] not in benches.BENCHES:
-        print(f"usage: python3 -m selmora.bench NAME, NAME one of {', '.join(benches.BENCHES)}", file=sys.stderr)
-        return 2
-    try:
-        setting = environment()
-        codes = load_codes()
-        corner = setting["SIGNOFF_CORNER"]
-        if corner not in codes:
-            raise BenchError(f"{CODES} has no codes for corner {corner}")
-        figures = benches.BENCHES[arguments[0]](setting, codes[corner])
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise BenchError(f"{name} came out as {value}")
-    except (BenchError, ValueError, OSError) as error:
-        benches.note(str(error))
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

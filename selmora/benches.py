@@ -1,70 +1,21 @@
-"""The laser driver's testbenches, each a function of signoff's setting and the corner's codes."""
+"""The laser driver's testbenches, each a function of signoff's setting and the corner's codes.
 
-import importlib
+signoff calls `python3 -m selmora.benches NAME` once for each corner and mismatch
+sample, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+and SIGNOFF_CORNER set. The deck benches/laser_driver/NAME.sp is filled in and run
+by ngspice in SIGNOFF_DIR, and the figures are printed as "name = number".
+"""
+
 import math
+import os
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures
-from .bench import DECKS, BenchError, echoed, fill, run_ngspice
+from . import bracket, figures
+from .bench import DECKS, BenchError, codes_path, echoed, fill, load_codes, note, run_ngspice
 from .fft import read_wrdata
-
-F1, F2 = 200e6, 210e6
-TONE = 200e6
-RIPPLE = 10e6
-SPURS = (10e6, 190e6, 210e6)
-RECORD = 100e-9             # one period of 10 MHz
-POINTS = 4096
-NOISE_FREQUENCY = 200e6
-
-
-@dataclass(frozen=True)
-class Transient:
-    step: float             # largest time step, also the print step
-    settle: float           # time before the record starts
-    record: float = RECORD
-
-    @property
-    def stop(self):
-        return self.settle + self.record
-
-    def tokens(self):
-        # We store a little more than one period ahead of the record, so that the record
-        # can be held against the period before it. ngspice stores its first point a
-        # step or so after the start it is given.
-        start = max(self.settle - 1.02 * self.record, 0.0)
-        return {"TRAN_STEP": f"{self.step:.6g}", "TRAN_STOP": f"{self.stop:.6g}", "TRAN_START": f"{start:.6g}"}
-
-
-@dataclass(frozen=True)
-class Startup:
-    ramp: float
-    after: float            # simulated time after the ramp ends
-    step: float             # largest time step
-
-    def tokens(self):
-        return {"RAMP_TIME": f"{self.ramp:.6g}", "TRAN_STOP": f"{self.ramp + self.after:.6g}",
-                "TRAN_STEP": f"{self.step / 10:.6g}", "TRAN_MAX": f"{self.step:.6g}"}
-
-
-# The steps and settling times were chosen against runs at a quarter of the step and
-# twice the settling, on a stable copy of the block at tt. The twotone step went from 20 to
-# 40 ps to keep CI within the hour: at tt on the sized schematic the IM3 suppression moved by
-# 0.08 dB and the swing by less than 1 uA (doc/sizing.rst).
-TRANSIENTS = {
-    "op": Transient(step=20e-12, settle=40e-9, record=10e-9),
-    "twotone": Transient(step=40e-12, settle=200e-9),
-    "ripple": Transient(step=40e-12, settle=200e-9),
-}
-STARTUP = Startup(ramp=1e-6, after=12e-6, step=10e-9)
-STARTUP_SLOW = Startup(ramp=1e-3, after=12e-6, step=50e-9)
-
-
-def note(text):
-    # signoff reads every "name = value" line of a command as a figure, so a note holds no "=".
-    print(f"selmora.bench: {text.replace('=', 'is')}", file=sys.stderr)
+from .stimulus import F1, F2, NOISE_FREQUENCY, POINTS, SPURS, STARTUP, STARTUP_SLOW, TONE, TRANSIENTS
 
 
 def run(setting, name, codes, tokens=None):
@@ -195,6 +146,41 @@ BENCHES = {
     "startup": startup,
     "startup_slow": startup_slow,
     "noise": noise,
-    # Imported on use, because selmora.bracket builds on selmora.trim, which imports this module.
-    "bracket": lambda setting, codes: importlib.import_module("selmora.bracket").bracket(setting, codes),
+    "bracket": bracket.bracket,
 }
+
+
+# command
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
+    return {name: os.environ[name] for name in names}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m selmora.benches NAME, NAME one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        setting = environment()
+        codes = load_codes()
+        corner = setting["SIGNOFF_CORNER"]
+        if corner not in codes:
+            raise BenchError(f"{codes_path()} has no codes for corner {corner}")
+        found = BENCHES[arguments[0]](setting, codes[corner])
+        for name, value in found.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{name} came out as {value}")
+    except (BenchError, ValueError, OSError) as error:
+        note(str(error))
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

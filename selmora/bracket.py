@@ -13,9 +13,9 @@ import numpy as np
 
 from . import corners as corner_table
 from . import figures, trim
-from .bench import CODES, ROOT, BenchError, code_bits, load_codes, run_ngspice
-from .benches import TRANSIENTS, Transient, note
+from .bench import CODES, ROOT, BenchError, code_bits, load_codes, note, run_ngspice
 from .fft import FftError
+from .stimulus import TRANSIENTS, Transient
 
 WORK = ROOT / "build" / "bracket_sweep"
 STEPS = (-4, -2, 2, 4)

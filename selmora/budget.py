@@ -13,8 +13,8 @@ from pathlib import Path
 from . import corners as corner_table
 from . import figures, fft_check
 from .bench import CODES, DECKS, ROOT, BenchError, alter_codes, echoed, fill, load_codes, run_ngspice
-from .benches import TRANSIENTS
 from .fft import FftError, read_wrdata
+from .stimulus import TRANSIENTS
 from .trim import NETLIST, TrimError, phasors, provenance, source_line, stage
 
 CASES = [

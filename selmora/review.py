@@ -19,10 +19,10 @@ import numpy as np
 from . import corners as corner_table
 from . import figures
 from .bench import DECKS, ROOT, BenchError, alter_codes, echoed, failure, fill, load_codes
-from .benches import F1, F2, POINTS, TRANSIENTS
 from .fft import FftError, read_wrdata
 from .laser_driver.sizing import SizingError
 from .laser_driver.sizing import load as load_sizing
+from .stimulus import F1, F2, POINTS, TRANSIENTS
 
 REVIEW_DECKS = DECKS / "review"
 NETLIST = ROOT / "build" / "cells" / "laser_driver.spice"
@@ -30,7 +30,7 @@ CONFIG = ROOT / "signoff" / "laser_driver.toml"
 WORK = ROOT / "build" / "review"
 MOST_JOBS = 3
 SOURCES = ("selmora/laser_driver", "sizing", "trim/codes.toml", "benches/laser_driver", "models", "signoff",
-           "selmora/benches.py", "selmora/figures.py", "selmora/bench.py")
+           "selmora/benches.py", "selmora/figures.py", "selmora/bench.py", "selmora/stimulus.py")
 OWN = ("benches/laser_driver/review",)
 
 # limits of the findings

@@ -18,8 +18,8 @@ import numpy as np
 from . import corners as corner_table
 from . import figures
 from .bench import CODES, DECKS, ROOT, BenchError, alter_codes, fill, run_ngspice
-from .benches import F1, F2, POINTS, TRANSIENTS
 from .fft import FftError, read_wrdata
+from .stimulus import F1, F2, POINTS, TRANSIENTS
 
 NETLIST = ROOT / "build" / "cells" / "laser_driver.spice"
 REPORT = ROOT / "trim" / "report.md"

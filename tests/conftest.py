@@ -52,8 +52,15 @@ class Written:
 
 def read_spice(text):
     """Returns the .subckt port list and, per X line, its nodes, model and parameters."""
-    ports, devices = None, {}
+    ports, devices, cards = None, {}, []
     for line in text.splitlines():
+        if line.startswith("+"):
+            if not cards:
+                raise ValueError("a continuation line with no card before it")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    for line in cards:
         words = line.split()
         if not words:
             continue

@@ -57,6 +57,41 @@ def test_missing_code_fails(tmp_path):
         load_codes(path)
 
 
+# codes file of the command benches
+def test_codes_default_to_the_trim_codes(monkeypatch):
+    monkeypatch.delenv("SELMORA_CODES", raising=False)
+    assert bench.codes_path() == Path(__file__).resolve().parents[1] / "trim" / "codes.toml"
+    assert load_codes() == load_codes(bench.CODES)
+
+
+def test_codes_follow_selmora_codes(monkeypatch):
+    monkeypatch.setenv("SELMORA_CODES", str(EDGES))
+    assert load_codes() == {"tt": {"w2": 63, "w3": -63}, "ss_hot": {"w2": -63, "w3": 63}}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nothing.toml", "cannot read the trim codes in .*nothing.toml: .*No such file"),
+    ("bench_codes_broken.toml", "cannot read the trim codes in .*bench_codes_broken.toml: "),
+    ("bench_codes_no_corner.toml", r"bench_codes_no_corner.toml has no \[corner.NAME\] tables"),
+], ids=["missing", "garbled", "no_corner"])
+def test_bad_selmora_codes_fail_as_the_default_does(monkeypatch, name, message):
+    monkeypatch.setenv("SELMORA_CODES", str(CASES / name))
+    with pytest.raises(BenchError, match=message):
+        load_codes()
+
+    monkeypatch.delenv("SELMORA_CODES")
+    monkeypatch.setattr(bench, "CODES", CASES / name)
+    with pytest.raises(BenchError, match=message):
+        load_codes()
+
+
+@pytest.mark.parametrize("value", ["", "  "], ids=["empty", "blank"])
+def test_empty_selmora_codes_fail(monkeypatch, value):
+    monkeypatch.setenv("SELMORA_CODES", value)
+    with pytest.raises(BenchError, match="SELMORA_CODES is set but empty"):
+        load_codes()
+
+
 # echoed points
 POINTS = ("zero_iq_ma", "coded_iq_ma")
 

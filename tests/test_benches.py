@@ -162,7 +162,7 @@ def test_printed_peaking_of_a_resonant_response(monkeypatch, setting, capsys):
     for name, entry in setting.items():
         monkeypatch.setenv(name, entry)
 
-    assert bench.main(["ac"]) == 0
+    assert benches.main(["ac"]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     assert float(printed["peaking_db"]) == pytest.approx(20 * math.log10(8 / math.sqrt(15)), abs=1e-4)
     assert float(printed["gain_ms"]) == pytest.approx(40, rel=1e-6)
@@ -312,7 +312,7 @@ def test_noise_fails_when_the_current_is_not_printed(monkeypatch, setting):
 
 # command
 def command(arguments, environment):
-    return subprocess.run([sys.executable, "-m", "selmora.bench", *arguments], cwd=ROOT, capture_output=True,
+    return subprocess.run([sys.executable, "-m", "selmora.benches", *arguments], cwd=ROOT, capture_output=True,
                           text=True, env=environment)
 
 
@@ -341,6 +341,37 @@ def test_failed_simulation_exits_non_zero(tmp_path):
     assert done.returncode == 1
     assert "ngspice failed" in done.stderr
     assert not FIGURE_LINE.search(done.stdout)
+
+
+def codes_seen(monkeypatch, setting, codes_file):
+    """Runs a stand-in op bench that prints the codes it was given, with SELMORA_CODES set."""
+    for name, entry in setting.items():
+        monkeypatch.setenv(name, entry)
+    monkeypatch.setenv("SELMORA_CODES", str(codes_file))
+    monkeypatch.setitem(benches.BENCHES, "op", lambda setting, codes: {"w2": codes["w2"], "w3": codes["w3"]})
+    return benches.main(["op"])
+
+
+def test_command_takes_the_codes_of_selmora_codes(monkeypatch, setting, capsys):
+    assert codes_seen(monkeypatch, setting, ROOT / "tests" / "cases" / "bench_codes_edges.toml") == 0
+    assert capsys.readouterr().out == "w2 = 63\nw3 = -63\n"
+
+
+@pytest.mark.parametrize("codes_file, message", [
+    ("nothing.toml", "cannot read the trim codes in .*nothing.toml"),
+    ("bench_codes_broken.toml", "cannot read the trim codes in .*bench_codes_broken.toml"),
+], ids=["missing", "garbled"])
+def test_command_fails_on_a_bad_selmora_codes(monkeypatch, setting, capsys, codes_file, message):
+    assert codes_seen(monkeypatch, setting, ROOT / "tests" / "cases" / codes_file) == 1
+    said = capsys.readouterr()
+    assert said.out == ""
+    assert re.search(message, said.err) and "=" not in said.err
+
+
+def test_command_names_the_selmora_codes_without_the_corner(monkeypatch, setting, capsys):
+    setting = {**setting, "SIGNOFF_CORNER": "ff_cold"}
+    assert codes_seen(monkeypatch, setting, ROOT / "tests" / "cases" / "bench_codes_edges.toml") == 1
+    assert "bench_codes_edges.toml has no codes for corner ff_cold" in capsys.readouterr().err
 
 
 # on the block, through signoff's header at tt
@@ -387,7 +418,7 @@ def test_figure_that_is_not_finite_fails(monkeypatch, setting, capsys, value):
     for name, entry in setting.items():
         monkeypatch.setenv(name, entry)
     monkeypatch.setitem(benches.BENCHES, "op", lambda setting, codes: {"iq_ma": 9.0, "laser_bias_ma": value})
-    assert bench.main(["op"]) == 1
+    assert benches.main(["op"]) == 1
     said = capsys.readouterr()
     assert said.out == ""
     assert "laser_bias_ma" in said.err and "=" not in said.err

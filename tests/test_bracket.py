@@ -11,7 +11,7 @@ import pytest
 
 from selmora import bench, benches, bracket, trim
 from selmora.bracket import BracketError
-from selmora.benches import TRANSIENTS
+from selmora.stimulus import TRANSIENTS
 from selmora.trim import OTHER, PRODUCTS, RANGE, Line, Run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -312,7 +312,7 @@ def signoff_run(monkeypatch, tmp_path):
     for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
                         "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(bench, "load_codes", lambda: {"tt": dict(CODES)})
+    monkeypatch.setattr(benches, "load_codes", lambda: {"tt": dict(CODES)})
 
     def use(simulator):
         monkeypatch.setattr(bracket, "run_ngspice", simulator)
@@ -341,7 +341,7 @@ def test_repeat_is_the_worst_run(swap):
 
 def test_the_deck_holds_nine_passes_with_the_codes(signoff_run):
     simulator = signoff_run(Simulator(world()))
-    assert bench.main(["bracket"]) == 0
+    assert benches.main(["bracket"]) == 0
     text, = simulator.decks
     assert passes_in(text) == bracket.passes(CODES)
     assert text.startswith("* bracket at tt\n* twotone:")
@@ -355,7 +355,7 @@ def test_the_deck_holds_nine_passes_with_the_codes(signoff_run):
 
 def test_the_bench_prints_its_figures(signoff_run, capsys):
     signoff_run(Simulator(world(w3=0.6, w2=-0.3)))
-    assert bench.main(["bracket"]) == 0
+    assert benches.main(["bracket"]) == 0
     said = capsys.readouterr()
     found = printed(said.out)
     assert found["bracket_margin_lsb"] == pytest.approx(0.9, abs=1e-5)
@@ -371,9 +371,9 @@ def test_the_bench_prints_its_figures(signoff_run, capsys):
 
 def test_the_bench_notes_steps_off_the_range(signoff_run, monkeypatch, capsys):
     codes = {"w2": -16, "w3": 62}
-    monkeypatch.setattr(bench, "load_codes", lambda: {"tt": codes})
+    monkeypatch.setattr(benches, "load_codes", lambda: {"tt": codes})
     simulator = signoff_run(Simulator(world(codes=codes)))
-    assert bench.main(["bracket"]) == 0
+    assert benches.main(["bracket"]) == 0
     said = capsys.readouterr()
     assert len(passes_in(simulator.decks[0])) == 7
     found = printed(said.out)
@@ -388,7 +388,7 @@ def test_the_bench_notes_steps_off_the_range(signoff_run, monkeypatch, capsys):
 ], ids=["missing", "garbled"])
 def test_a_lost_record_fails_the_bench(signoff_run, capsys, simulator, message):
     signoff_run(simulator)
-    assert bench.main(["bracket"]) == 1
+    assert benches.main(["bracket"]) == 1
     said = capsys.readouterr()
     assert said.out == ""
     assert message in said.err
@@ -398,7 +398,7 @@ def test_stale_records_are_not_read(signoff_run, tmp_path, capsys):
     times, values = records(truth(world(), CODES))
     np.savetxt(tmp_path / "pass1.txt", np.column_stack([times, values, times, values]), fmt="%.12e")
     signoff_run(Simulator(world(), skip=(1,)))
-    assert bench.main(["bracket"]) == 1
+    assert benches.main(["bracket"]) == 1
     assert "pass1.txt" in capsys.readouterr().err
 
 
@@ -406,7 +406,7 @@ def test_a_flat_curve_fails_the_bench(signoff_run, capsys):
     model = world()
     model["w2"]["im2_high"] = Line(model["w2"]["im2_high"].zero, 1e-9)
     signoff_run(Simulator(model))
-    assert bench.main(["bracket"]) == 1
+    assert benches.main(["bracket"]) == 1
     said = capsys.readouterr()
     assert said.out == "" and "flat" in said.err
 
@@ -414,7 +414,7 @@ def test_a_flat_curve_fails_the_bench(signoff_run, capsys):
 def test_a_corner_without_codes_fails_the_bench(signoff_run, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     signoff_run(Simulator(world()))
-    assert bench.main(["bracket"]) == 1
+    assert benches.main(["bracket"]) == 1
     said = capsys.readouterr()
     assert said.out == "" and "no codes for corner nocorner" in said.err
 

@@ -8,7 +8,7 @@ import pytest
 
 from selmora import budget
 from selmora.bench import load_codes
-from selmora.benches import TRANSIENTS
+from selmora.stimulus import TRANSIENTS
 from selmora.budget import LASER, RESISTOR, BudgetError, Pass, Result
 
 ROOT = Path(__file__).resolve().parents[1]

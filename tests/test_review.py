@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from selmora import review
-from selmora.benches import F1, F2, POINTS, TRANSIENTS
+from selmora.stimulus import F1, F2, POINTS, TRANSIENTS
 from selmora.review import IM3, ReviewError, Setup
 
 ROOT = Path(__file__).resolve().parents[1]

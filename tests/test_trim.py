@@ -8,7 +8,7 @@ import pytest
 
 from selmora import bench, corners, trim
 from selmora.bench import BenchError, code_bits, load_codes
-from selmora.benches import TRANSIENTS, Transient
+from selmora.stimulus import TRANSIENTS, Transient
 from selmora.corners import CornerError
 from selmora.fft import read_wrdata
 from selmora.trim import OTHER, PRODUCTS, RANGE, TRIAL, TRIMS, Line, Run, TrimError

@@ -1,0 +1,7 @@
+from .bottom import VALUE
+
+
+def later():
+    from . import side
+
+    return side.VALUE + VALUE

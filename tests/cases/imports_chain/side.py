@@ -1,0 +1,3 @@
+from dataclasses import dataclass
+
+from .bottom import VALUE

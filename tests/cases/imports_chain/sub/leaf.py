@@ -1,0 +1,3 @@
+from ..bottom import VALUE
+
+LEAF = VALUE

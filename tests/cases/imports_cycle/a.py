@@ -1,0 +1,3 @@
+from . import b
+
+NAME = "a"

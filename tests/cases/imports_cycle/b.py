@@ -1,0 +1,4 @@
+def load():
+    from .a import NAME
+
+    return NAME

@@ -1,0 +1,4 @@
+* a subckt closed under another name
+.subckt first D G S VSS
+X1 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+.ends second

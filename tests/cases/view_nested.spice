@@ -1,0 +1,6 @@
+* a subckt opened inside another
+.subckt outer D G S VSS
+.subckt inner D G S VSS
+X1 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+.ends inner
+.ends outer

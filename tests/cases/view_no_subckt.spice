@@ -1,0 +1,2 @@
+* devices with no subckt around them
+X1 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1

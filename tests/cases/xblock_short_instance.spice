@@ -1,0 +1,6 @@
+.subckt alpha VDD VSSA A B
+XMA1 A B VSSA VSSA nfet L=1 W=1 m=1 mult=1
+.ends alpha
+.subckt laser_driver VDD VSSA IN
+XA VDD VSSA IN alpha
+.ends laser_driver

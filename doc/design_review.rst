@@ -851,9 +851,9 @@ A reading after the cells were extracted
 With the seven cells drawn and clean, each cell's netlist from ``signoff
 extract`` was put in place of its schematic and the block's benches were run at
 tt (and the ac bench at ss_cold and ff_cold) with the committed codes, at
-00b27ed with no wiring between cells. The plan was changed as below. None of
-the fixes is built yet, so each finding stands open with the row or miss that
-holds it.
+00b27ed with no wiring between cells. The plan was changed as below. The
+views of U2 and U3 are built. The other fixes are not built yet, so each of
+those findings stands open with the row or miss that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -880,17 +880,21 @@ holds it.
        1.1 GB.
      - High. CI time once the block has a layout.
      - A simulation view with exactly parallel fingers merged, given to
-       signoff as ``extracted``, with "c" extraction for sign-off. Not built
-       yet (selmora:miss:ci_time_margin).
-     - The view against the per-finger netlist at one corner; CI time on two
-       cores. Not run yet.
+       signoff as ``extracted``, with "c" extraction for sign-off. The view
+       is written by selmora.view and used by the block built from extracted
+       cells; signoff does not take it yet, because the block has no layout
+       (selmora:miss:ci_time_margin).
+     - tests/test_view.py; the twotone bench at tt on the view and on the
+       per-finger netlist, 154 s against 2236 s and within 0.05 dB
+       (doc/extracted_block.md).
    * - U3
      - A merged view that counts fingers with m alone keeps each instance at
        one finger's mismatch, since the kit scales sigma with mult.
      - High. im3_suppression_mc on false mismatch.
-     - The view writes m and mult. Not built yet.
-     - One DC figure's sigma over 30 samples, view against per-finger
-       netlist. Not run yet.
+     - The view writes m and mult.
+     - The linear transconductor's DC current into X over 30 samples at tt:
+       sigma 12.71 uA on the view, 10.74 uA per finger, 11.26 uA on the
+       schematic (doc/extracted_block.md).
    * - U4
      - The leg loop peaks once extracted (3.8 dB at tt, 2.5 dB at ss_cold,
        5.5 dB at ff_cold, none on the schematic), and no row saw it.
@@ -913,7 +917,8 @@ A reading of the extraction work orders
 
 One reviewer who had no part in them read the four work orders that follow the
 reading above, against the plan, the lock and the sign-off command's help. The
-fixes are in the orders and the plan. None is built yet.
+fixes are in the orders and the plan. The timing of V1 and the comparison of V5
+are done, and the rest is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -930,10 +935,13 @@ fixes are in the orders and the plan. None is built yet.
        copy, the phase code's bracket passes and the density bench were in
        no estimate.
      - High. CI past its hour.
-     - Each bench is to be timed on the view at tt, and the cut chosen from
-       those times before the block is signed off.
-     - The bench times on the view, and the whole CI on two cores. Not run
-       yet.
+     - Each bench was timed on the view at tt, and the cut was chosen from
+       those times and from ngspice's iteration counts: 150 ns of settling
+       and a 50 ps step in the transient benches, and fully tied dummies
+       dropped from the view, to be applied with the extracted sign-off.
+     - doc/ci_cost.md (1.3 to 1.9 times the schematic per bench, about 71
+       minutes without the cut and 60 with it); the whole CI on the block's
+       layout is not run yet.
    * - V2
      - A cascode shorted in the layout alone makes the extracted view fail
        its match, so the ripple row cannot be simulated on it.
@@ -963,7 +971,9 @@ fixes are in the orders and the plan. None is built yet.
      - Medium. Every IM3 figure rests on the view.
      - The full twotone deck at tt on the view and on the per-finger netlist:
        suppression within 0.5 dB, angle within 2 degrees, swing within 0.1 %.
-     - That comparison. Not run yet.
+     - That comparison, on the whole block and on the square DAC alone
+       (26 dB of suppression): within 0.05 dB, 0.01 degrees and 0.005 %
+       (doc/extracted_block.md).
 
 A reading of the checks at 00b27ed
 ==================================

@@ -19,13 +19,15 @@ Every cell is drawn by our own Python code in klayout.db, because the kit's KLay
 | coherent FFT | selmora/fft.py, tones, IM2, IM3 and spurs of a two-tone record, checked against a known cubic through the laser model |
 | distortion budget | doc/study/distortion_budget.md: the laser alone, the driver into a resistor and the driver into the laser, from `python3 -m selmora.budget` and `python3 -m selmora.budget driver` |
 | the block's schematic | selmora/laser_driver, written from sizing/laser_driver.toml (from `make size`) by `python3 -m selmora.build` as build/cells/laser_driver.spice and a netlist for each cell (bias, linear_transconductor, current_summer, square_path, cube_path, square_dac, cube_dac); doc/laser_driver.rst explains it and its hand sizing |
-| the block's testbenches | op, ac, twotone, ripple, startup and noise in benches/laser_driver, run by selmora/benches.py as command benches of signoff/laser_driver.toml |
+| the block's testbenches | op, ac, twotone, ripple, startup and noise in benches/laser_driver, run by `python3 -m selmora.benches NAME` as command benches of signoff/laser_driver.toml; the codes come from trim/codes.toml, or from the file that SELMORA_CODES names |
 | sizing | sizing/laser_driver.toml, written by `make size` (selmora/size.py) with sizing/report.md; doc/sizing.rst explains the search and its figures |
 | trim codes | trim/codes.toml, written by `make trim` (selmora/trim.py) with trim/report.md |
 | bracket sweep | the bracket bench (selmora/bracket.py) and its row bracket_margin; doc/bracket.rst |
 | mismatch run | `make mc` (selmora/mc.py), writing trim/mc.md |
 | the block's cells | each of the seven cells drawn from its device list by the placer (selmora/place.py), the legs and summer cascode by selmora/power.py, poly resistors and MIM capacitors by selmora/passive.py; written as build/cells/NAME.gds beside NAME.spice and held to drc, lvs and pex in signoff/laser_driver.toml; doc/cell_layouts.rst, doc/current_density.md |
 | floorplan | doc/floorplan.md and doc/floorplan.png from `python3 -m selmora.floorplan --png doc/floorplan.png` (selmora/floorplan.py) |
+| extracted views | selmora/view.py writes a simulation view of each cell's extraction with the parallel fingers merged into one instance with m and mult (`python3 -m selmora.view`, into build/views) |
+| block from extracted cells | selmora/xblock.py builds the block from the views with the floorplan's wiring capacitance between cells, for design runs only; doc/extracted_block.md gives it and its figures, doc/extraction_phase.md where the correction's phase goes, doc/ci_cost.md the cost of the extracted sign-off |
 | the block's layout | not assembled yet; until it is, signoff holds the schematic to every row, and every unmet row stands in signoff/pending |
 
 doc/primitives.rst explains how the cells are drawn and gives their signed-off figures. The signed-off primitive cells are listed in selmora/build.py and signoff/primitives.toml.
@@ -67,6 +69,9 @@ Other targets, each run on its own and recorded where its figures are used:
 | make review | the runs of the design review's findings R1 to R4 (doc/review_runs.rst) |
 | make startup-slow | the 1 ms supply ramp at every corner; fails when a corner prints no settle_us |
 | make dac-ac | the step and phase of each weight-DAC code at 205 MHz, schematic against extracted cell (selmora/dac_ac.py) |
+| make xblock | extracts the seven cells, writes their views and the block built from them with its scratch configuration in build/xblock |
+| make xblock-sim BENCH=twotone CORNERS=tt | one bench on that block at the chosen corners (XCELLS picks the cells from views, XWIRING=0 leaves out the wiring, XCODES=FILE gives the benches another codes file through SELMORA_CODES) |
+| make xblock-trim | the weight codes on that block, written to trim/xblock_codes.toml and trim/xblock_report.md so that trim/codes.toml stays the codes of the netlist that signoff simulates |
 
 CI runs .ci/run, which calls `make test` and then `make signoff`, and prints signoff/pending at the end.
 

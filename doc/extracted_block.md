@@ -76,7 +76,54 @@ make xblock-sim BENCH=ac XCELLS=current_summer XWIRING=0
 
 `make xblock-trim` runs `python3 -m selmora.trim` on build/xblock/laser_driver.spice, with its work in build/xblock/trim, and writes trim/xblock_codes.toml and trim/xblock_report.md. trim/codes.toml stays the codes of the netlist that signoff simulates. The trim takes the netlist as the last `make xblock` or `make xblock-sim` wrote it, so it should be rewritten with the intended XCELLS and XWIRING first. A bench then uses those codes with `XCODES=trim/xblock_codes.toml`.
 
-## First results
+## The view against the per-finger netlist
+
+The view must give the figures of the netlist it comes from. The twotone bench ran whole (both passes) at tt with the tt codes on the block with every cell from its view and on the block with every cell from `signoff extract`'s netlist as it is, a device for every finger, both with no wiring between cells, at commit 2eb8fac with the views of 15a699e's selmora.view (build/onecell/all and build/perfinger). A second pair extracted the square DAC alone, the cell that leaves the correction best aligned (26 dB), so that a small residual would show an error of the view.
+
+| Figure | All cells, view | All cells, per finger | Square DAC alone, view | Square DAC alone, per finger |
+|---|---|---|---|---|
+| im3_supp_db | 1.941 | 1.939 | 26.178 | 26.223 |
+| im3_phase_deg | -48.131 | -48.131 | -1.463 | -1.471 |
+| imod_pp_ma | 31.0038 | 31.0025 | 29.2088 | 29.2084 |
+| im3_coded_dbc | -45.660 | -45.664 | -71.839 | -71.884 |
+| run time on one core (s) | 154 | 2236 | 76 | 267 |
+| peak memory (MB) | 150 | 1097 | 117 | 285 |
+
+The view agrees within 0.05 dB of IM3 suppression, 0.01 degrees of angle and 0.005 % of modulation current, well inside the 0.5 dB, 2 degrees and 0.1 % that we hold it to. The run times were taken beside other runs, so they are upper figures.
+
+The mismatch must also hold, because the kit scales each device's sigma with one over the square root of its mult. One DC figure of one cell was run over 30 mismatch samples at tt: the linear transconductor's current into X (held at 1.13 V) at zero input, with its bias lines held at their schematic values so that only the cell's own devices vary (benches/study/lin_mismatch.sp, through `signoff sim` with `--samples 30`, in build/linmm).
+
+| Netlist | Mean (uA) | Sigma (uA) |
+|---|---|---|
+| schematic | 2450.06 | 11.26 |
+| per-finger extraction | 2454.86 | 10.74 |
+| view | 2450.80 | 12.71 |
+
+The view's sigma lies 18 % above the per-finger one, inside the spread of two sigmas from 30 samples each (about 0.73 to 1.37 at 90 %). The merged devices of this cell carry 29 to 112 fingers, so a view that kept one finger's mismatch for each would read five to ten times the sigma.
+
+## Seven corners
+
+The block with every cell from its view and with the wiring (build/xb7, `python3 -m selmora.xblock write --cells all --out build/xb7` at 15a699e) ran op, ac and twotone at every corner with the codes of trim/codes.toml, which were trimmed on the schematic (`signoff sim build/xb7/laser_driver.toml op ac twotone --corner ... -j 3`). The schematic's figures come from the sign-off run of 00b27ed with the lock copied in.
+
+| Corner | im3_supp_db schematic | im3_supp_db view | Angle schematic (deg) | Angle view (deg) | imod_pp_ma view | bw_mhz view | peaking_db view | laser_bias_ma view |
+|---|---|---|---|---|---|---|---|---|
+| tt | 23.15 | 1.60 | 3.9 | -50.7 | 31.18 | 620.0 | 3.94 | 24.84 |
+| ss_hot | 22.75 | 0.19 | -4.1 | -72.9 | 25.72 | 474.8 | 2.49 | 21.11 |
+| ss_cold | 17.55 | 4.32 | 7.5 | -32.5 | 30.64 | 754.6 | 2.56 | 23.18 |
+| ff_cold | 26.07 | 9.82 | -0.8 | -16.5 | 40.62 | 839.4 | 5.71 | 30.09 |
+| ff_hot | 29.93 | 1.93 | -1.5 | -50.4 | 32.39 | 554.0 | 5.93 | 27.38 |
+| sf_hot | 21.30 | 1.50 | -2.6 | -54.9 | 25.63 | 490.5 | 1.73 | 20.32 |
+| fs_cold | 27.09 | 8.64 | 2.5 | -16.9 | 39.62 | 806.1 | 6.77 | 29.93 |
+
+Every corner misses the im3_suppression row, because the correction lies 16 to 73 degrees off the IM3 it must cancel. Extraction turns it by 16 and 19 degrees at the fast cold corners and by 69 degrees at ss_hot, always in the same direction. The response peaks by 1.7 to 6.8 dB at every corner, so response_peaking fails as well, while the bandwidth and the modulation current keep a wide margin. The laser bias is the schematic's to within 0.2 mA.
+
+TRIMMED
+
+## One cell at a time
+
+The table of each cell extracted alone, and the causes of the turn, are in doc/extraction_phase.md.
+
+## First ac runs
 
 The ac bench at tt, with the tt codes of trim/codes.toml, on the working tree at commit 2eb8fac with other changes uncommitted:
 

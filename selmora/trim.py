@@ -525,8 +525,8 @@ def write_report(path, results, netlist, origin, started, minutes, jobs=MOST_JOB
     short = [result.corner for result in results if result.confirmed["im3_supp_db"] < 10]
     lines += ["", "The specification asks for at least 10 dB of IM3 suppression at every corner after extraction, "
               "and for 10 dB of IM2 suppression as a stretch row. " +
-              (f"On this schematic the confirmed IM3 suppression falls short of 10 dB at {', '.join(short)}."
-               if short else "On this schematic the confirmed IM3 suppression reaches 10 dB at every corner.")]
+              (f"On this netlist the confirmed IM3 suppression falls short of 10 dB at {', '.join(short)}."
+               if short else "On this netlist the confirmed IM3 suppression reaches 10 dB at every corner.")]
 
     lines += [
         "",

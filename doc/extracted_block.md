@@ -117,7 +117,19 @@ The block with every cell from its view and with the wiring (build/xb7, `python3
 
 Every corner misses the im3_suppression row, because the correction lies 16 to 73 degrees off the IM3 it must cancel. Extraction turns it by 16 and 19 degrees at the fast cold corners and by 69 degrees at ss_hot, always in the same direction. The response peaks by 1.7 to 6.8 dB at every corner, so response_peaking fails as well, while the bandwidth and the modulation current keep a wide margin. The laser bias is the schematic's to within 0.2 mA.
 
-TRIMMED
+With the codes trimmed on this block (`python3 -m selmora.trim --netlist build/xb7/laser_driver.spice --corners tt,ss_cold,ff_cold,ff_hot,fs_cold --codes trim/xblock_codes.toml --report trim/xblock_report.md`, which is `make xblock-trim` on five corners) the same benches read as below (`SELMORA_CODES=trim/xblock_codes.toml signoff sim build/xb7/laser_driver.toml op ac twotone ...`). The trim failed at ss_hot and sf_hot when it ran on all seven corners: W2 moves the 410 MHz IM2 product by only 0.076 and 0.050 of itself at full scale there, so its correction is called flat and no code is fitted, and trim then writes nothing. The five corners were therefore trimmed on their own, and ss_hot and sf_hot have no codes on this block.
+
+| Corner | W2, W3 | im3_supp_db | Angle (deg) | imod_pp_ma | bw_mhz | peaking_db | laser_bias_ma |
+|---|---|---|---|---|---|---|---|
+| tt | -60, -12 | 4.09 | -36.0 | 31.31 | 618.8 | 3.91 | 24.82 |
+| ss_hot | none | | | | | | |
+| ss_cold | -32, -11 | 7.29 | -24.2 | 30.62 | 753.2 | 2.51 | 23.29 |
+| ff_cold | -8, -12 | 11.92 | -14.4 | 40.55 | 841.5 | 5.76 | 30.14 |
+| ff_hot | -63, -18 | 2.22 | -49.3 | 32.50 | 554.2 | 5.83 | 26.96 |
+| sf_hot | none | | | | | | |
+| fs_cold | 3, -13 | 11.23 | -15.8 | 39.57 | 804.1 | 6.72 | 29.90 |
+
+A weight sets only the size of the correction, so the trim can gain only where the angle is small. It reaches the 10 dB of the row at ff_cold and fs_cold, where extraction turned the correction least, and 2 to 7 dB elsewhere. W2 runs to -60 and -63 at tt and ff_hot, because it moves the IM3's angle a little as well, which the trim uses. The figures at the trimmed codes are those of the confirming passes in trim/xblock_report.md to within 0.1 dB. These codes belong to this design-time block and are not read by the sign-off.
 
 ## One cell at a time
 

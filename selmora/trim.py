@@ -23,6 +23,9 @@ from .stimulus import F1, F2, POINTS, TRANSIENTS
 
 NETLIST = ROOT / "build" / "cells" / "laser_driver.spice"
 REPORT = ROOT / "trim" / "report.md"
+NETLIST_NOTE = {NETLIST: "The block has no layout to extract yet, so this netlist is its schematic and every figure "
+                         "here is a schematic figure."}
+OTHER_NETLIST = "Every figure here belongs to that netlist."
 WORK = ROOT / "build" / "trim"
 
 RANGE = 63
@@ -475,9 +478,8 @@ def write_report(path, results, netlist, origin, started, minutes, jobs=MOST_JOB
     lines = [
         "# Trim codes of the laser driver",
         "",
-        f"These are the weight codes that `make trim` found on {source_line(netlist, origin)}, in a run started "
-        f"{started}. There is no layout to extract yet, so the netlist is the block's schematic and every figure "
-        "here is a schematic figure.",
+        f"These are the weight codes that selmora.trim found on {source_line(netlist, origin)}, in a run started "
+        f"{started}. {NETLIST_NOTE.get(Path(netlist).resolve(), OTHER_NETLIST)}",
         "",
         "We trim on phasors of the optical output at the IM3 products (190 and 220 MHz) and the IM2 products "
         "(10 and 410 MHz). Each corner gets one deck of three twotone passes, at weights zero, at "

@@ -420,6 +420,16 @@ def test_report_has_every_section_and_corner(tmp_path):
     for name in ("tt", "ff_cold"):
         assert re.search(rf"(?m)^\| {name} \| -?\d+ \| -?\d+ \|", text)
     assert "nan" not in text
+    assert "this netlist is its schematic" in text
+
+
+def test_report_of_another_netlist_does_not_call_it_the_schematic(tmp_path):
+    result = trim.trim_corner(MadeUp(world(cross=1)))
+    path = tmp_path / "report.md"
+    origin = {"digest": "0123456789ab", "commit": "cea8c45", "dirty": []}
+    trim.write_report(path, [result], ROOT / "build" / "xblock" / "laser_driver.spice", origin, "now", 1.0)
+    text = path.read_text()
+    assert "schematic figure" not in text and "Every figure here belongs to that netlist." in text
 
 
 def both(products, values, swap):

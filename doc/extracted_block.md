@@ -117,7 +117,7 @@ The block with every cell from its view and with the wiring (build/xb7, `python3
 
 Every corner misses the im3_suppression row, because the correction lies 16 to 73 degrees off the IM3 it must cancel. Extraction turns it by 16 and 19 degrees at the fast cold corners and by 69 degrees at ss_hot, always in the same direction. The response peaks by 1.7 to 6.8 dB at every corner, so response_peaking fails as well, while the bandwidth and the modulation current keep a wide margin. The laser bias is the schematic's to within 0.2 mA.
 
-With the codes trimmed on this block (`python3 -m selmora.trim --netlist build/xb7/laser_driver.spice --corners tt,ss_cold,ff_cold,ff_hot,fs_cold --codes trim/xblock_codes.toml --report trim/xblock_report.md`, which is `make xblock-trim` on five corners) the same benches read as below (`SELMORA_CODES=trim/xblock_codes.toml signoff sim build/xb7/laser_driver.toml op ac twotone ...`). The trim failed at ss_hot and sf_hot when it ran on all seven corners: W2 moves the 410 MHz IM2 product by only 0.076 and 0.050 of itself at full scale there, so its correction is called flat and no code is fitted, and trim then writes nothing. The five corners were therefore trimmed on their own, and ss_hot and sf_hot have no codes on this block.
+With the codes trimmed on this block (`python3 -m selmora.trim --netlist build/xb7/laser_driver.spice --corners tt,ss_cold,ff_cold,ff_hot,fs_cold --codes trim/xblock_codes.toml --report trim/xblock_report.md` at ac5032a, which is `make xblock-trim` on five corners) the same benches read as below (`SELMORA_CODES=trim/xblock_codes.toml signoff sim build/xb7/laser_driver.toml op ac twotone ...`). The trim failed at ss_hot and sf_hot when it ran on all seven corners: W2 moves the 410 MHz IM2 product by only 0.076 and 0.050 of itself at full scale there, so its correction is called flat and no code is fitted, and trim then writes nothing. The five corners were therefore trimmed on their own, and ss_hot and sf_hot have no codes on this block.
 
 | Corner | W2, W3 | im3_supp_db | Angle (deg) | imod_pp_ma | bw_mhz | peaking_db | laser_bias_ma |
 |---|---|---|---|---|---|---|---|

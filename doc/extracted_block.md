@@ -115,6 +115,20 @@ The block with every cell from its view and with the wiring (build/xb7, `python3
 | sf_hot | 21.30 | 1.50 | -2.6 | -54.9 | 25.63 | 490.5 | 1.73 | 20.32 |
 | fs_cold | 27.09 | 8.64 | 2.5 | -16.9 | 39.62 | 806.1 | 6.77 | 29.93 |
 
+The schematic's own figures of the same benches, from the same sign-off run:
+
+| Corner | imod_pp_ma | bw_mhz | peaking_db | laser_bias_ma | iq_ma |
+|---|---|---|---|---|---|
+| tt | 28.61 | 1024.4 | 0.00 | 24.95 | 8.48 |
+| ss_hot | 21.55 | 706.7 | 0.00 | 21.17 | 7.07 |
+| ss_cold | 29.58 | 396.5 | 0.00 | 23.25 | 7.71 |
+| ff_cold | 39.54 | 1440.8 | 0.00 | 30.25 | 10.42 |
+| ff_hot | 28.52 | 840.3 | 0.00 | 27.52 | 9.54 |
+| sf_hot | 22.05 | 743.8 | 0.00 | 20.41 | 7.70 |
+| fs_cold | 38.24 | 1396.5 | 0.00 | 30.06 | 9.73 |
+
+The quiescent current of the block built from extracted cells is the schematic's to within 0.01 mA at every corner. Its modulation current is 2 to 4 mA higher, because the response peaks near the tones, and its bandwidth is lower except at ss_cold, where the schematic's 396.5 MHz is the edge of a dip (selmora:miss:response_dip).
+
 Every corner misses the im3_suppression row, because the correction lies 16 to 73 degrees off the IM3 it must cancel. Extraction turns it by 16 and 19 degrees at the fast cold corners and by 69 degrees at ss_hot, always in the same direction. The response peaks by 1.7 to 6.8 dB at every corner, so response_peaking fails as well, while the bandwidth and the modulation current keep a wide margin. The laser bias is the schematic's to within 0.2 mA.
 
 With the codes trimmed on this block (`python3 -m selmora.trim --netlist build/xb7/laser_driver.spice --corners tt,ss_cold,ff_cold,ff_hot,fs_cold --codes trim/xblock_codes.toml --report trim/xblock_report.md` at ac5032a, which is `make xblock-trim` on five corners) the same benches read as below (`SELMORA_CODES=trim/xblock_codes.toml signoff sim build/xb7/laser_driver.toml op ac twotone ...`). The trim failed at ss_hot and sf_hot when it ran on all seven corners: W2 moves the 410 MHz IM2 product by only 0.076 and 0.050 of itself at full scale there, so its correction is called flat and no code is fitted, and trim then writes nothing. The five corners were therefore trimmed on their own, and ss_hot and sf_hot have no codes on this block.

@@ -127,7 +127,7 @@ The schematic's own figures of the same benches, from the same sign-off run:
 | sf_hot | 22.05 | 743.8 | 0.00 | 20.41 | 7.70 |
 | fs_cold | 38.24 | 1396.5 | 0.00 | 30.06 | 9.73 |
 
-The quiescent current of the block built from extracted cells is the schematic's to within 0.01 mA at every corner. Its modulation current is 2 to 4 mA higher, because the response peaks near the tones, and its bandwidth is lower except at ss_cold, where the schematic's 396.5 MHz is the edge of a dip (selmora:miss:response_dip).
+The quiescent current of the block built from extracted cells lies 0.002 to 0.015 mA above the schematic's. Its modulation current is 2 to 4 mA higher, because the response peaks near the tones, and its bandwidth is lower except at ss_cold, where the schematic's 396.5 MHz is the edge of a dip (selmora:miss:response_dip).
 
 Every corner misses the im3_suppression row, because the correction lies 16 to 73 degrees off the IM3 it must cancel. Extraction turns it by 16 and 19 degrees at the fast cold corners and by 69 degrees at ss_hot, always in the same direction. The response peaks by 1.7 to 6.8 dB at every corner, so response_peaking fails as well, while the bandwidth and the modulation current keep a wide margin. The laser bias is the schematic's to within 0.2 mA.
 

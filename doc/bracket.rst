@@ -10,7 +10,8 @@ negative to positive across the chosen code, and the chosen code must lie
 within 1 LSB of the best code that the sweep finds. W3 is judged on the IM3
 pair (190 and 220 MHz) and W2 on the IM2 pair (10 and 410 MHz), because the
 square term makes IM2 and hardly touches IM3 (design review T3). This is
-also how ``make trim`` sets them.
+also how ``make trim`` sets them. The passes drive INP and INN from ideal
+voltage sources.
 
 The bracket is a second set of passes, not a second method. It builds its deck
 through ``trim.deck`` and judges the same signed in-phase residual that

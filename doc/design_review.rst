@@ -8,7 +8,8 @@ the plan. Every finding below was fixed in the plan, and the table names the
 test or run that covers it. The block now exists as a schematic with its
 testbenches and trim codes, so the findings about the schematic are settled by
 runs on it. The ones that need the layout, the optimiser or the bracket sweep
-say so.
+say so. A bandwidth, modulation or IM3 figure below is from ideal voltage
+sources at INP and INN unless its row names a source resistance.
 
 .. list-table::
    :header-rows: 1
@@ -514,13 +515,13 @@ in signoff/pending as a miss.
    * - C3
      - The delay network is a lag network once the pair's gate is counted,
        and each input sees about 3.1 pF. With 50 Ohm in series with each input
-       ss_hot loses about 0.8 dB at 205 MHz, which is the whole margin of the
-       modulation row (21.94 against 20 mA).
+       the block misses the bandwidth row at ss_hot, sf_hot and ss_cold and
+       the modulation row at ss_hot and sf_hot.
      - Medium to high. modulation_current and bandwidth with a real source.
-     - Not fixed (selmora:miss:source_impedance). The datasheet must give
-       the largest source impedance. The comment and doc/laser_driver.rst now
-       give the real transfer function.
-     - twotone and ac at ss_hot and ss_cold with 25 and 50 Ohm in series with
+     - Not fixed (selmora:miss:source_impedance). The Ports table of
+       doc/laser_driver.rst claims the rows from at most 25 Ohm on each input.
+     - Runs Z25 (seven corners) and Z50 (ss_hot, sf_hot, ss_cold) of
+       doc/laser_driver.rst: ac and twotone with 25 and 50 Ohm in series with
        each input.
    * - C4
      - Suppression is limited by phase at every corner (the phase limit in

@@ -7,7 +7,8 @@ driver in a known way. ``signoff run`` applies it with ``patch -p1`` to a copy o
 the project, runs the entry's build in that copy and simulates the named row on
 the schematic. The fault is caught when the row passes on the clean copy and
 fails on the faulted one. The patches are never applied to the tree, and the
-product has no switch for them.
+product has no switch for them. Every bench drives INP and INN from ideal
+voltage sources, so the figures here hold for an ideal source.
 
 Faults of the block
 ===================

@@ -18,7 +18,8 @@ calculation behind the hand sizing (sizing/laser_driver.hand.toml) and sets each
 hand figure beside the simulated one. ``make size`` starts from the hand sizing
 and changed five entries of it (the fold, the helper source, the bias source and
 its cascode, and the delay capacitors); doc/sizing.rst gives those and their
-figures. The figures in this note belong to the hand sizing.
+figures. The figures in this note belong to the hand sizing, except those of
+the Z runs, which are on the optimiser's sizing.
 Every simulated figure names its run in brackets (S, D1 and so on), and the runs
 are listed under `Runs`_ at the end.
 
@@ -33,15 +34,37 @@ VSS         ground        MGI, MLEG, MSC, the follower sink, the VCASC and VCI d
                           strings, substrate
 VSSA        ground        pair, square and cube paths, DACs, reference; isolated p-well
 INP, INN    input         differential, common mode 1.65 V, full scale 400 mV peak to
-                          peak differential
+                          peak differential. The rows are claimed from a source of at
+                          most 25 Ohm in series with each input (50 Ohm differential)
+                          [Z25]. 50 Ohm on each input fails the bandwidth row at
+                          ss_hot, sf_hot and ss_cold and the modulation row at ss_hot
+                          and sf_hot [Z50].
 OUT         output        laser cathode, sinks bias plus modulation current
 W2[6:0]     static logic  square weight: bit 6 is the sign (high for a negative code),
-                          bits 5 to 0 the magnitude
-W3[6:0]     static logic  cube weight, same coding
+                          bits 5 to 0 the magnitude. A code is trimmed at the process,
+                          supply and temperature where the part runs. The codes of
+                          trim/codes.toml are claimed only at their own corners, and a
+                          code kept from 27 C to -40 C can miss the IM3 row.
+W3[6:0]     static logic  cube weight, same coding, trimmed and claimed as W2
 ==========  ============  ==============================================================
 
 Codes of all zeros give weights of zero. The laser bias is generated inside the
 block, so there is no reference pin.
+
+Every bench drives INP and INN from ideal voltage sources, and every bandwidth,
+modulation and IM3 figure in this note but the two lower rows of the table below
+holds for an ideal source. The delay
+network loads each input with about 3.1 pF, so a source resistance costs
+bandwidth and modulation. With a resistor in series with each input source the
+ac and twotone benches give these worst figures on the optimiser's sizing:
+
+====================  =======  ===============  ===============  ===============
+Source, each input    Corners  bw_mhz           imod_pp_ma       im3_supp_db
+====================  =======  ===============  ===============  ===============
+ideal [Z0]            7        396.5, ss_cold   21.55, ss_hot    17.55, ss_cold
+25 Ohm [Z25]          7        292.7, ss_cold   20.19, ss_hot    14.58, ss_cold
+50 Ohm [Z50]          3        232.0, sf_hot    18.82, ss_hot    10.90, ss_cold
+====================  =======  ===============  ===============  ===============
 
 Cells
 =====
@@ -759,6 +782,15 @@ D4    D1 and D2 with the ff_cold header at VDD = 2.92 V and a 0.368 V source in
 D5    ``op`` at tt, ff_hot and sf_hot with W2 and W3 each at -63, 0 and +63.
 D6    ``show m : id vds vgs vdsat vth`` after ``op`` at every corner, the
       saturation check of every device.
+Z0    ``signoff sim signoff/laser_driver.toml ac twotone --samples 0`` at every
+      corner, at 722d55b.
+Z25   Z0 with a 25 Ohm resistor in series with each input source of
+      benches/laser_driver/ac.sp and twotone.sp, in a scratch copy. At tt and
+      ss_cold the twotone pass at the codes stops on its first time step
+      (time step too small), so the twotone figures there come from the same
+      run with the bench's chgtol=1e-18 left out; at ss_hot that run gives
+      18.61 against 18.46 dB and the same 20.19 mA.
+Z50   Z25 with 50 Ohm, at ss_hot, sf_hot and ss_cold.
 ====  ================================================================================
 
 /tmp/docrun/laser_driver.toml is signoff/laser_driver.toml with its include and

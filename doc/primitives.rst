@@ -81,9 +81,13 @@ and share the centroid of the output units (for example OOIOO... for 20 and OIIO
 for 1).
 
 VB must hold the mirror devices out of triode. The bench drives it 0.5 V from IN
-with an ideal source, until the block's bias generator exists. At 100 uA per unit
-of 2 fingers of 12 um by 1 um the mirror devices carry 4.2 uA/um. With 4 um
-fingers at the same current and VB 0.4 V from IN, ``signoff sim
+with an ideal source, until the block's bias generator exists, and feeds each
+mirror 100 uA. mirror_n20 has one input unit, so it runs at 100 uA per unit of
+2 fingers of 12 um by 1 um, and its mirror devices carry 4.2 uA/um. mirror_p1 has
+two input units, so it runs at 50 uA per unit (2.1 uA/um), and its figures in
+`Results`_ hold at that current. At 100 uA per unit mirror_p1 fails the 0.5 %
+output-change row at ss_hot. With 4 um
+fingers at 100 uA per unit and VB 0.4 V from IN, ``signoff sim
 signoff/primitives.toml mirror`` at commit c372114 gave an output current change
 of 1.4 % at tt and 2.5 % at ss_hot for the 1:20 mirror, because the mirror devices
 sat near triode.
@@ -219,11 +223,11 @@ mismatch samples at tt.
    * - mirror_p1_ratio
      - within 1 %
      - 0.148 %
-     - ss_hot
+     - ss_hot, at 50 uA per unit
    * - mirror_p1_output_change (OUT 1.2 to 2.0 V below VDD)
      - within 0.5 %
      - 0.343 %
-     - ss_hot
+     - ss_hot, at 50 uA per unit; at 100 uA per unit the row fails at ss_hot
    * - dac_dnl, dac_dnl_mc
      - at most 0.5 LSB
      - 0.263 LSB

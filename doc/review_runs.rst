@@ -12,7 +12,8 @@ Four findings of the design review (R1 to R4 in doc/design_review.rst) are
 about how well that works on the schematic: the swing that reaches the laser,
 whether the codes move the laser's DC, whether a correction keeps its phase at
 every magnitude, and whether the leg mirror adds distortion of its own. Each
-names a run, and ``selmora.review`` makes those runs and judges them.
+names a run, and ``selmora.review`` makes those runs and judges them. Unless
+a run says otherwise, it drives INP and INN from ideal voltage sources.
 
 Running them
 ============

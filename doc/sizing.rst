@@ -7,7 +7,8 @@ hand sizing with Optuna's TPE sampler on the schematic. The codes then come from
 ``make trim`` on the sized schematic, the bracket sweep steps them at tt in the
 sign-off (and at every corner from ``make bracket``), and ``make mc`` runs the twotone bench over mismatch with the typical corner's codes.
 This note gives the method of each and the figures of the runs that made the
-committed files.
+committed files. Every bench drives INP and INN from ideal voltage sources, so
+the bandwidth, modulation and IM3 figures here hold for an ideal source.
 
 The search
 ==========

@@ -324,7 +324,8 @@ def write_report(path, summary, start, run, kind, limits):
         "# IM3 suppression over mismatch at tt",
         "",
         f"Each sample is one fixed-seed mismatch draw of the block at {TYPICAL}, simulated on {NETLISTS[kind]} with "
-        f"the {BENCH} bench and the {TYPICAL} codes above, with no retrim. The row {ROW} asks for at least "
+        f"the {BENCH} bench and the {TYPICAL} codes above, with no retrim, from ideal voltage sources at INP and INN. "
+        f"The row {ROW} asks for at least "
         f"{limit:g} dB of IM3 suppression in every sample. The sign-off run checks it over {signoff_samples} samples, "
         f"and this run over {samples}. {verdict}",
         "",

@@ -536,7 +536,8 @@ def write_report(path, options, records, finalists, chosen, tally, bounds, start
         f"sizing (sizing/laser_driver.hand.toml). Each trial runs at {', '.join(SEARCH_CORNERS)}; its codes come "
         "from a straight fit of two twotone passes (weights zero, and W2 = W3 = 32), its IM3 suppression is the "
         "fit's prediction at those codes, its modulation current is the swing of the pass at weights zero, and op, "
-        "ac and ripple run at the fitted codes. The score is the worst normalised margin over the rows below, less "
+        "ac and ripple run at the fitted codes. Every bench drives INP and INN from ideal voltage sources. "
+        "The score is the worst normalised margin over the rows below, less "
         f"{IQ_WEIGHT} times the largest quiescent current over its limit.",
         "",
         "| Row | Figure | Min | Max |",

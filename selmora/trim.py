@@ -26,6 +26,9 @@ REPORT = ROOT / "trim" / "report.md"
 NETLIST_NOTE = {NETLIST: "The block has no layout to extract yet, so this netlist is its schematic and every figure "
                          "here is a schematic figure."}
 OTHER_NETLIST = "Every figure here belongs to that netlist."
+CODES_HOLD = ("A code is trimmed at the process, supply and temperature where the part runs. The codes "
+              "of this table are claimed only at their own corners, and a code kept from 27 C to -40 C can "
+              "miss the IM3 row. The passes drive INP and INN from ideal voltage sources.")
 WORK = ROOT / "build" / "trim"
 
 RANGE = 63
@@ -528,7 +531,8 @@ def write_report(path, results, netlist, origin, started, minutes, jobs=MOST_JOB
     lines += ["", "The specification asks for at least 10 dB of IM3 suppression at every corner after extraction, "
               "and for 10 dB of IM2 suppression as a stretch row. " +
               (f"On this netlist the confirmed IM3 suppression falls short of 10 dB at {', '.join(short)}."
-               if short else "On this netlist the confirmed IM3 suppression reaches 10 dB at every corner.")]
+               if short else "On this netlist the confirmed IM3 suppression reaches 10 dB at every corner."),
+              "", CODES_HOLD]
 
     lines += [
         "",

@@ -4,7 +4,7 @@ CI must end within 60 minutes on two cores. Today the block signs off on its sch
 
 ## One run of each bench
 
-Each bench was run once at tt with the tt codes, on one core each (`taskset -c 0` for the schematic and `taskset -c 1` for the view, side by side), with `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit 15a699e. The view is the block built from every cell's merged view with the floorplan's wiring (build/xb7/laser_driver.toml, written by `python3 -m selmora.xblock write --cells all --out build/xb7`). The other five cores were busy with the trim on the same netlist and with analysis runs, so the times are upper figures.
+Each bench was run once at tt with the tt codes, on one core each (`taskset -c 0` for the schematic and `taskset -c 1` for the view, side by side), with `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1` at commit 15a699e. Every bench drives INP and INN from ideal voltage sources. The view is the block built from every cell's merged view with the floorplan's wiring (build/xb7/laser_driver.toml, written by `python3 -m selmora.xblock write --cells all --out build/xb7`). The other five cores were busy with the trim on the same netlist and with analysis runs, so the times are upper figures.
 
 | Bench | Schematic (s) | View (s) | View over schematic | Peak memory, schematic and view (MB) |
 |---|---|---|---|---|

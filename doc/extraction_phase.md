@@ -2,7 +2,7 @@
 
 The cube path cancels the pair's IM3 by adding a current at the leg input X, and W3 sets only its size. Whatever part of the uncorrected IM3 lies across the correction is left over, so the IM3 suppression is limited by the angle between the two. The twotone bench prints that angle as im3_phase_deg, the phase of the correction (coded run less zero-code run) less the phase of the negated zero-code IM3, taken at the worse of the two IM3 products. A negative angle therefore means that the correction lags the IM3 it must cancel, either because the correction itself was delayed or because the uncorrected IM3 turned forward. On the schematic the angle is 3.9 degrees at tt. With every cell taken from its extracted view it is -48.1 degrees, and the suppression falls from 23.1 to 1.9 dB.
 
-This note finds, cell by cell, which node and which capacitance turn the angle. Every run is at tt with the tt codes (W2 = 22, W3 = -17) unless it names a corner, on the views in build/views at commit 15a699e, without the wiring between cells. The experiments are listed at the end, and each figure names its experiment in brackets.
+This note finds, cell by cell, which node and which capacitance turn the angle. Every run is at tt with the tt codes (W2 = 22, W3 = -17) unless it names a corner, on the views in build/views at commit 15a699e, without the wiring between cells, from ideal voltage sources at INP and INN. The experiments are listed at the end, and each figure names its experiment in brackets.
 
 ## One cell at a time
 

@@ -22,6 +22,8 @@ The levels at weights zero are the worse product of each pair. The predicted sup
 
 The specification asks for at least 10 dB of IM3 suppression at every corner after extraction, and for 10 dB of IM2 suppression as a stretch row. On this schematic the confirmed IM3 suppression reaches 10 dB at every corner.
 
+A code is trimmed at the process, supply and temperature where the part runs. The codes of this table are claimed only at their own corners, and a code kept from 27 C to -40 C can miss the IM3 row. The passes drive INP and INN from ideal voltage sources.
+
 ## Residuals at the chosen code
 
 Each in-phase residual is in percent of the product at weights zero, one code below the chosen code, at it and one code above, from the fit that chose the code. The last column says whether the worse product's in-phase residual turns from negative to positive across the chosen code.

@@ -214,9 +214,9 @@ The whole sign-off run of commit 2d90420 (``signoff run
 signoff/laser_driver.toml -j 5``), on the first drawing of the cells, took
 34 s for drc, 38 s for lvs and 37 s for pex of the seven cells together. Every
 schematic row gave the same figure as the run of 3da0a3e before the cells had
-layouts, each from ideal voltage sources at INP and INN: 21.55 mA of modulation at ss_hot, 396.5 MHz at ss_cold, 17.55 dB of
-IM3 suppression at ss_cold, 16.10 dB over mismatch (tt sample 28), 34.95 dB of
-ripple rejection at ss_hot, 10.42 mA quiescent at ff_cold, 0.448 us of
+layouts, each from ideal voltage sources at INP and INN: 21.55 mA of
+modulation at ss_hot, 396.5 MHz at ss_cold, 17.55 dB of IM3 suppression at
+ss_cold, 16.10 dB over mismatch (tt sample 28), 34.95 dB of ripple rejection at ss_hot, 10.42 mA quiescent at ff_cold, 0.448 us of
 start-up at sf_hot, a laser bias of 20.41 to 30.25 mA and a bracket margin of
 1.12 LSB at tt. The block netlist that ``python3 -m selmora.build`` writes is
 byte for byte the one of 0432307, before this work, and so is every cell's

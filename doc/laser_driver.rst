@@ -53,10 +53,10 @@ block, so there is no reference pin.
 
 Every bench drives INP and INN from ideal voltage sources, and every bandwidth,
 modulation and IM3 figure in this note but the two lower rows of the table below
-holds for an ideal source. The delay
-network loads each input with about 3.1 pF, so a source resistance costs
-bandwidth and modulation. With a resistor in series with each input source the
-ac and twotone benches give these worst figures on the optimiser's sizing:
+holds for an ideal source. The delay network's input capacitance (see `Linear
+transconductor`_) makes a source resistance cost bandwidth and modulation. With a
+resistor in series with each input source the ac and twotone benches give these
+worst figures on the optimiser's sizing:
 
 ====================  =======  ===============  ===============  ===============
 Source, each input    Corners  bw_mhz           imod_pp_ma       im3_supp_db

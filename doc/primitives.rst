@@ -86,8 +86,8 @@ mirror 100 uA. mirror_n20 has one input unit, so it runs at 100 uA per unit of
 2 fingers of 12 um by 1 um, and its mirror devices carry 4.2 uA/um. mirror_p1 has
 two input units, so it runs at 50 uA per unit (2.1 uA/um), and its figures in
 `Results`_ hold at that current. At 100 uA per unit mirror_p1 fails the 0.5 %
-output-change row at ss_hot. With 4 um
-fingers at 100 uA per unit and VB 0.4 V from IN, ``signoff sim
+output-change row at ss_hot. With 4 um fingers at 100 uA per unit and VB
+0.4 V from IN, ``signoff sim
 signoff/primitives.toml mirror`` at commit c372114 gave an output current change
 of 1.4 % at tt and 2.5 % at ss_hot for the 1:20 mirror, because the mirror devices
 sat near triode.

@@ -325,8 +325,7 @@ def write_report(path, summary, start, run, kind, limits):
         "",
         f"Each sample is one fixed-seed mismatch draw of the block at {TYPICAL}, simulated on {NETLISTS[kind]} with "
         f"the {BENCH} bench and the {TYPICAL} codes above, with no retrim, from ideal voltage sources at INP and INN. "
-        f"The row {ROW} asks for at least "
-        f"{limit:g} dB of IM3 suppression in every sample. The sign-off run checks it over {signoff_samples} samples, "
+        f"The row {ROW} asks for at least {limit:g} dB of IM3 suppression in every sample. The sign-off run checks it over {signoff_samples} samples, "
         f"and this run over {samples}. {verdict}",
         "",
         f"The samples ran with `signoff sim signoff/laser_driver.toml {BENCH} --corner {TYPICAL} --samples {samples}` "

@@ -14,7 +14,7 @@ Each cell's subckt comes from build/views/CELL.spice, which `python3 -m selmora.
 
 ## Wiring between cells
 
-The nets between cells are found from the top subckt. Every net that lands on two or more instances is wired, and the supplies (VDD, VSS and VSSA) are left out because they run on their own rails. That gives 13 nets: X, VCASC, VCI, VBN, VBP, VBPC, VCM, Y2, YR2, Y3, YR3, INP and INN. SUM, VBNC, OUT and the weight bits each touch only one cell, so they get no capacitor. The runs from the block's ports to the cells are also left out, since the testbenches drive the ports from ideal sources, so every figure here holds for an ideal source at INP and INN.
+The nets between cells are found from the top subckt. Every net that lands on two or more instances is wired, and the supplies (VDD, VSS and VSSA) are left out because they run on their own rails. That gives 13 nets: X, VCASC, VCI, VBN, VBP, VBPC, VCM, Y2, YR2, Y3, YR3, INP and INN. SUM, VBNC, OUT and the weight bits each touch only one cell, so they get no capacitor. The runs from the block's ports to the cells are also left out, since the testbenches drive the ports from ideal sources. Every figure here therefore holds for an ideal source at INP and INN.
 
 Each pin's position is the centre of the cell's pin box for that port (the met2 labels of the placer), moved by the cell's placement in `PLAN` (selmora/floorplan.py). The length of a net is the half-perimeter of the box around its pins. This is exact for two and three pins and short of a real route for nets with more pins (VBN, VBP, VBPC, VCI and X), so those figures are a lower bound.
 
